@@ -1,0 +1,34 @@
+# Pudgem, constant-gm bias generator on IHP SG13G2.
+#   make run    power the generator up at the typical corner: the four output currents and the start-up time
+#   make test   unit tests of the measurement scripts, then signoff run on each configuration in signoff/,
+#               then the pending list. Fails on SIGNOFF FAIL or ERROR (signoff's own exit code).
+# Needs: ngspice, the IHP SG13G2 kit under $PDK_ROOT, signoff, python3 with numpy and pytest.
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: run test unit signoff pending clean
+
+# The nominal part (no mismatch draw): power-on and brown-out from 1 ns supply steps, then the supply current.
+run:
+	$(SIGNOFF) sim signoff/pudgem.toml startup_step --corner tt --samples 0
+	@grep -h "^settled:" build/signoff/pudgem.sim.startup_step/spec/startup_step/tt/post.log
+	$(SIGNOFF) sim signoff/pudgem.toml iq --corner tt
+
+test: unit signoff pending
+
+unit:
+	$(PYTHON) tests/cases/make_cases.py
+	git diff --exit-code -- tests/cases || (echo "tests/cases differ from their generator's output"; exit 1)
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+pending:
+	@echo "== signoff/pending (open items: unmet rows with their figures, parts not built yet)"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
