@@ -37,8 +37,11 @@ def figure(out, name):
 
 # --- start-up time ---------------------------------------------------------------------------------
 
-def settle_case(name, level=1.0):
-    return run("settle.py", "--level", str(level), "--stim", case(name), "--held", case("held_10u.dat"))
+def settle_case(name, level=1.0, t_end_us=None):
+    t_end = t_end_us if t_end_us is not None else {"settle_touch.dat": 25, "settle_touch_late.dat": 25,
+                                                    "settle_moving.dat": 105, "settle_brownout.dat": 33}.get(name, 16)
+    return run("settle.py", "--level", str(level), "--stim", case(name), "--held", case("held_10u.dat"),
+               "--t-end-us", str(t_end))
 
 
 def test_step_settles_with_slowest_output():
@@ -95,18 +98,18 @@ def test_ripple_known_sinusoid_and_harmonic():
     ph = np.linspace(0, 2 * np.pi, 200001)
     wave = a * np.sin(ph) + b * np.cos(2 * ph)
     expect = max((1 + 0.5 * k) * np.ptp(wave) / i0 for k in range(4)) * 100
-    code, out = run("ripple.py", "--start-us", "20", "--data", case("psr_known.dat"))
+    code, out = run("ripple.py", "--start-us", "20", "--t-end-us", "30", "--data", case("psr_known.dat"))
     assert code == 0
     assert figure(out, "ripple_pct") == pytest.approx(expect, rel=0.01)
 
 
 def test_ripple_needs_enough_periods():
-    code, out = run("ripple.py", "--start-us", "26", "--data", case("psr_known.dat"))
+    code, out = run("ripple.py", "--start-us", "26", "--t-end-us", "30", "--data", case("psr_known.dat"))
     assert code != 0 and "ripple_pct" not in out
 
 
 def test_ripple_bad_input():
-    code, out = run("ripple.py", "--start-us", "1", "--data", case("empty.dat"))
+    code, out = run("ripple.py", "--start-us", "1", "--t-end-us", "30", "--data", case("empty.dat"))
     assert code != 0 and "empty file" in out
 
 
@@ -170,3 +173,14 @@ def test_opcount_prints_the_running_point():
 def test_opcount_refuses_a_sweep_that_stopped_early():
     code, out = run("opcount.py", "--expect", "2", case("op_one.dat"), case("op_cut.dat"))
     assert code != 0 and "stopped early" in out and "op_count" not in out
+
+
+def test_settle_refuses_a_cut_short_run():
+    # the step case ends at 16 us; a deck whose stop time is 31.2 us would have been aborted
+    code, out = settle_case("settle_step.dat", t_end_us=31.2)
+    assert code != 0 and "cut short" in out and "t_settle_us" not in out
+
+
+def test_ripple_refuses_a_cut_short_run():
+    code, out = run("ripple.py", "--start-us", "20", "--t-end-us", "40", "--data", case("psr_known.dat"))
+    assert code != 0 and "cut short" in out

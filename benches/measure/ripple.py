@@ -44,10 +44,15 @@ def main(argv=None):
     ap.add_argument("--periods", type=int, default=5)
     ap.add_argument("--start-us", type=float, required=True, help="when the supply ripple starts")
     ap.add_argument("--data", default=None, help="default $SIGNOFF_DIR/psr.dat")
+    ap.add_argument("--t-end-us", type=float, required=True,
+                    help="the deck's stop time: a run that ends earlier was cut short (an aborted transient)")
     a = ap.parse_args(argv)
     path = a.data or os.path.join(run_dir(), "psr.dat")
     try:
         d = read(path, ["time"] + OUTS)
+        if d["time"][-1] < a.t_end_us * 1e-6 * (1 - 1e-6):
+            raise MeasureError(f"{path}: the run ends at {d['time'][-1] * 1e6:.4g} us, before the deck's stop "
+                               f"time {a.t_end_us:.4g} us: the transient was cut short")
         worst = max(ripple(d["time"], d[n], a.freq, a.periods, a.start_us * 1e-6) for n in OUTS)
     except MeasureError as exc:
         print(f"ripple: no figure: {exc}", file=sys.stderr)

@@ -12,7 +12,7 @@ the stimulus's plateau (its last sample at the segment's top value) before it ne
 or at the end of the run. In each segment, for each output:
   final     = mean over the segment's last `--final-us` (2 us);
   t_settle  = last time the output lies outside +-band (1%) of final, minus the reference instant (0 if never).
-The run fails, printing no figure, when a final value is near zero (a stuck start), lies more than `band`
+The run fails, printing no figure, when the stimulus run ends before `--t-end-us` (an aborted transient), when a final value is near zero (a stuck start), lies more than `band`
 from the held value (a wrong operating point), or the output is still outside the band within the averaging
 window (not settled); and when the stimulus still moves in the last `--tail-us` (10 us) of a segment, since
 then the final value is taken mid-ramp.
@@ -105,6 +105,13 @@ def settle(t, stim, outs, held, level, band=0.01, final_s=2e-6, tail_s=10e-6, ze
     return worst, finals
 
 
+def require_end(path, t, t_end):
+    """A transient that ngspice aborted (timestep too small) writes a short file: refuse it."""
+    if t[-1] < t_end * (1 - 1e-6):
+        raise MeasureError(f"{path}: the run ends at {t[-1] * 1e6:.4g} us, before the deck's stop time "
+                           f"{t_end * 1e6:.4g} us: the transient was cut short")
+
+
 def held_values(path, final_s):
     d = read(path, ["time"] + OUTS)
     t = d["time"]
@@ -121,12 +128,15 @@ def main(argv=None):
     ap.add_argument("--band", type=float, default=0.01)
     ap.add_argument("--final-us", type=float, default=2.0)
     ap.add_argument("--tail-us", type=float, default=10.0)
+    ap.add_argument("--t-end-us", type=float, required=True,
+                    help="the deck's stop time: a run that ends earlier was cut short (an aborted transient)")
     a = ap.parse_args(argv)
     stim_path = a.stim or os.path.join(run_dir(), "stim.dat")
     held_path = a.held or os.path.join(run_dir(), "held.dat")
     try:
         held = held_values(held_path, a.final_us * 1e-6)
         d = read(stim_path, ["time", "stim"] + OUTS)
+        require_end(stim_path, d["time"], a.t_end_us * 1e-6)
         t_s, finals = settle(d["time"], d["stim"], d, held, a.level, a.band, a.final_us * 1e-6,
                              a.tail_us * 1e-6)
     except MeasureError as exc:

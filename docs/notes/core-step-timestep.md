@@ -10,7 +10,11 @@ kit's cap_cmim has a 55 mohm series resistor, so its time constant is femtosecon
 nodes like this, with a 20 ns maximum step and a 1 ns edge (or an ideal switch closing onto a
 rail through 10 ohm), leave the step control no room.
 
-Fix: in the bench, not the circuit. tran with a 0.1 ns print step and a 10 ns maximum step.
-Bench switches of 200 ohm. The settle script rejects any run whose log says 'aborted' or
-'Timestep too small' rather than reading its last sample. Every run since has gone to its stop
+Fix: in the core's block bench, not the circuit: tran with a 0.1 ns print step and a 10 ns maximum step.
+Bench switches of 200 ohm. The core's own bench script rejected any run whose log said 'aborted' or
+'Timestep too small' rather than reading its last sample; the project's measurement scripts
+(benches/measure/settle.py, ripple.py) likewise refuse a waveform that ends before the deck's
+stop time. Every run since has gone to its stop
 time at tt, slow_cold and fast_hot.
+The project's start-up benches (benches/startup_*.sp: gear, a 20 ns maximum step, 10 ohm bench
+switches) have run to their stop times at tt, slow_cold and fast_hot in every signoff run so far.
