@@ -1,14 +1,14 @@
 Pudgem start-up from VPG forced low while VPC is held at VDD and VNG at VSS
-* VDD and EN are up from the start; bench switches hold VPG at VSS, VPC at VDD (every PMOS cascode off)
-* and VNG at VSS until 3 us, then open; on to 18 us. The case of the second plan review: the core is
+* Bench switches hold VPG at VSS, VPC at VDD (every PMOS cascode off) and VNG at VSS from the start; VDD
+* steps up in 1 ns at 0.2 us (EN tied to VDD); the switches open at 5 us; on to 20 us. The case of the second plan review: the core is
 * off with VPG low, so a start-up sensing VPG alone would see a running core. Reference instant: the
 * release (control crossing half).
 * Figure t_settle_us.
 .param held=0
-vsup vdd 0 {vdd}
+vsup vdd 0 pwl(0 {held*vdd} 0.2u {held*vdd} 0.201u {vdd})
 ven en vdd 0
 * hold control: 1 = rails held; with held=1 never held
-vhold hold 0 pwl(0 {1-held} 3u {1-held} 3.001u 0)
+vhold hold 0 pwl(0 {1-held} 5u {1-held} 5.001u 0)
 estim stim 0 one hold 1
 vone one 0 1
 .model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e13
@@ -19,7 +19,7 @@ sfn xdut.vng 0 hold 0 swhold
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 18u 0 20n
+tran 5n 20u 0 20n
 let stim = v(stim)
 let iout1 = -i(v.xl1.vcol)
 let iout2 = -i(v.xl2.vcol)

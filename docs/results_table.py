@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Writes the results table of README.md from a whole `signoff run signoff/pudgem.toml`.
+
+Reads the rows (signoff/pudgem.limits.toml and the project's rows in signoff/pudgem.toml) and the run's
+figures (build/signoff/pudgem/spec/values.csv, which signoff leaves for datasheets), and replaces the part of
+README.md between the markers `<!-- results:begin -->` and `<!-- results:end -->` with one line a row: the
+worst figure at each corner (over mismatch seeds and supply/temperature points), judged against the row's
+limit. Usage: python3 docs/results_table.py "RUN DESCRIPTION" (the description names the run).
+"""
+import csv
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+
+
+def rows():
+    out = []
+    for path in ["signoff/pudgem.limits.toml", "signoff/pudgem.toml"]:
+        with open(os.path.join(ROOT, path), "rb") as f:
+            out.extend(tomllib.load(f).get("spec", []))
+    return out
+
+
+def worst(row, values):
+    lo, hi = row.get("min"), row.get("max")
+    if lo is not None and hi is not None:  # two-sided: farthest from the middle of the window
+        mid = (lo + hi) / 2
+        return max(values, key=lambda v: abs(v - mid))
+    return max(values) if hi is not None else min(values)
+
+
+def ok(row, v):
+    return (row.get("min") is None or v >= row["min"]) and (row.get("max") is None or v <= row["max"])
+
+
+def limit(row):
+    lo, hi, unit = row.get("min"), row.get("max"), row.get("unit", "")
+    if lo is not None and hi is not None:
+        text = f"{lo:g} to {hi:g}" if lo != hi else f"= {lo:g}"
+    else:
+        text = f"<= {hi:g}" if hi is not None else f">= {lo:g}"
+    return f"{text} {unit}".strip()
+
+
+def table(desc):
+    with open(os.path.join(ROOT, "build/signoff/pudgem/spec/values.csv")) as f:
+        vals = list(csv.DictReader(f))
+    lines = [f"Figures of {desc}; each cell is the worst at that corner over its mismatch seeds or its supply "
+             "and temperature points (`*`: outside the limit).", "",
+             "| row | limit | " + " | ".join(CORNERS) + " | status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row in rows():
+        name = row["name"]
+        mine = [v for v in vals if v["row"] == name and v["value"] not in ("", None)]
+        cells, missed, seen = [], False, False
+        for c in CORNERS:
+            vs = [float(v["value"]) for v in mine if v["where"].split()[0].rstrip(",") == c]
+            if not vs:
+                cells.append("-")
+                continue
+            seen = True
+            w = worst(row, vs)
+            missed |= not ok(row, w)
+            cells.append(f"{w:.4g}{'' if ok(row, w) else ' *'}")
+        if not seen:
+            status = "not measured (pending)"
+        else:
+            status = ("missed" if missed else "met") + (" (stretch)" if row.get("stretch") else "")
+        about = row.get("about", name)
+        lines.append(f"| {name}: {about} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) != 2:
+        print(__doc__)
+        return 2
+    readme = os.path.join(ROOT, "README.md")
+    with open(readme) as f:
+        text = f.read()
+    begin, end = "<!-- results:begin -->", "<!-- results:end -->"
+    if begin not in text or end not in text:
+        print("README.md has no results markers")
+        return 1
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    with open(readme, "w") as f:
+        f.write(head + begin + "\n" + table(sys.argv[1]) + "\n" + end + tail)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
