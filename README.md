@@ -1,0 +1,119 @@
+# Pudgem
+
+Pudgem is a constant-gm bias generator for an image-sensor column readout on IHP SG13G2. It sinks four
+cascoded currents of 10 uA (at the typical corner) into column amplifiers whose inputs sit at 1.0 V, from a
+3.0-3.6 V analog rail that it shares with the sensor's digital logic, over -40 to 125 C. Its figure of merit
+is gm·R, held within 10% over process, supply and temperature. A self-biased beta-multiplier core with a 1:4
+NMOS pair, an rppd source resistor and cascoded PMOS mirrors sets the current. A disconnecting start-up pulls
+the PMOS gate rail (and the cascode rail) down from the zero-current state, and then shuts itself fully off.
+All devices are sg13_hv MOS, rppd and cap_cmim. EN high runs; EN low parks every rail and leaves leakage only.
+
+This is the first cut: the whole generator on transistors (hand-written SPICE), a bench for every row of the
+specification, and signoff in CI. The core's layout, the Python model and the datasheet are still to come;
+they are listed in signoff/pending.
+
+## Pins (top cell `pudgem`, spice/pudgem.spice)
+
+| pin | kind | use |
+|---|---|---|
+| VDD | supply | 3.0-3.6 V analog rail, shared with digital logic (it carries ripple) |
+| VSS | ground | substrate and every NMOS bulk |
+| EN | input, 0/VDD CMOS | high runs; low parks VPG and VPC at VDD and VNG, VNC, VNB at VSS |
+| OUT1..OUT4 | output | cascoded NMOS sinks; each drives a column-amplifier load held near 1.0 V |
+
+The current follows the constant-gm law (gm·R fixed, so I ∝ 1/(µ·Cox·R²)). It is untrimmed and is taken as
+drawn. In the run named below, OUT1 settled from 9.75 to 10.01 uA over the tt seeds, from 7.46 to 7.71 uA over
+the slow_cold seeds and from 14.34 to 14.65 uA over the fast_hot seeds (`i_final_ua` of startup_step). `make
+run` prints 9.96 uA for all four outputs at tt with no mismatch draw.
+
+## Block diagram
+
+```
+EN ──►┌────────────────────┐ VPG ─────────────►┌────────────────┐
+      │ pudgem_core        │ VNG ─────────────►│ pudgem_casbias │
+      │  beta multiplier   │◄──────────── VPC ─┤  wide-swing    │
+      │  1:4 NMOS, rppd,   │ ENB ─────────────►│  cascode bias  ├─ VNC ─┐
+      │  cascoded PMOS,    │                   └────────────────┘       │
+      │  start-up, EN->ENB │ VPG, VPC, ENB ──►┌─────────────────────────┐ │
+      └──┬─────────────────┘                  │ pudgem_outbank          │◄┘
+         │ SUD                                │  PMOS copy 1:2 -> NMOS  ├──► OUT1..OUT4
+     VPROBE_SUD (0 V, in the level above)     │  4 cascoded NMOS sinks  │    (column loads
+         │                                    │  cmim: VPG,VPC to VDD;  │     at 1.0 V)
+        VSS                                   │        VNB,VNC to VSS   │
+                                              └─────────────────────────┘
+```
+
+- **pudgem_core** (spice/pudgem_core.spice): MN1 (30u/8u diode) and MN2 (four separate 30u/8u units) with
+  RS (7.2 kohm rppd, four strips) set 20 uA a branch. MP1/MP2 (48u/4u) under cascodes MP1C/MP2C (40u/1u, on
+  VPC); the PMOS diode runs through MP2C. Start-up: MSP (a 1:10 copy on VPG) under its own cascode on VPC
+  feeds VX into MSN, a small, long diode. While the core is off, VX is low and MPD pulls VPG down and MPDC
+  pulls VPC down, both through SUD. Once the core runs, VX rises and both pull-downs turn off. An EN inverter
+  makes ENB, and park switches act on VPG, VPC, VNG and VX.
+- **pudgem_casbias** (spice/pudgem_casbias.spice): 2.5 uA branches. VPC comes from an NMOS copy of VNG into a
+  diode-connected PMOS of 1/17 the cascode's density; VNC from a cascoded PMOS copy into a diode-connected
+  NMOS of 1/22 the output cascode's density.
+- **pudgem_outbank** (spice/pudgem_outbank.spice): a 10 uA PMOS copy into the NMOS reference MNR (50u/10u),
+  which is diode-connected through its cascode. It feeds four MO_k (50u/10u) under MOC_k (20u/1u), each its
+  own instance. Decoupling: 2 pF on VPG and on VNB, 0.39 pF on VPC and on VNC.
+
+Each device's size has its reason beside it in the netlist. Design failures met on the way, with their causes
+and fixes, are in docs/notes/. docs/review.md is the project's table of design-review findings, each with
+the test or run that shows it closed.
+
+## Results
+
+<!-- results:begin -->
+Figures of the whole `signoff run signoff/pudgem.toml` of 2026-12-25 (signoff 1.6c, ngspice-45, design sources and benches of commit 44a142f; verdict SIGNOFF OPEN, the model row pending); each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 0.93 | 1.4 | 0.9973 | met |
+| startup_ramp10: Start-up on a 10 us supply ramp | <= 5 us | 0 | 0 | 0 | met |
+| startup_ramp100: Start-up on a 100 us supply ramp | <= 5 us | 0 | 0 | 0 | met |
+| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 0.7746 | 1.407 | 1.003 | met |
+| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 0.7818 | 1.406 | 1.008 | met |
+| startup_dc: Operating points found by a DC sweep of the start-up node: only the intended one | = 1 | 1 | 1 | 1 | met |
+| pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.04097 | 0.03807 | 0.06044 | met |
+| gmr: gm*R of a replica NMOS, deviation from its value at tt, 3.3 V, 27 C | -10 to 10 % | -3.282 | -3.933 | 3.011 | met |
+| linereg: Output current change from VDD 3.0 V to 3.6 V | <= 1 % | 0.613 | 0.6976 | 0.4695 | met |
+| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 0.5712 | 0.7249 | 0.4144 | met |
+| iq: Own supply current at the VDD pin, outputs excluded | <= 70 uA | 56.63 | - | - | met |
+| model: Python model against transistors: output current error | <= 3 % | - | - | - | not measured (pending) |
+| noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 4.268 * | 3.538 * | 5.502 * | missed (stretch) |
+| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.3958 | - | - | met (stretch) |
+| headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.1092 | 0.08935 | 0.09339 | met |
+| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (second plan review, case 1) | <= 5 us | 0.9178 | 1.015 | 0.8575 | met |
+<!-- results:end -->
+
+The model row has no bench yet (third issue). Mismatch is a stretch row that the locked table runs at tt only.
+Every other row is run at all three corners: `tt` (tt, 3.3 V, 27 C), `slow_cold` (ss, 3.0 V, -40 C, res/cap
+wcs) and `fast_hot` (ff, 3.6 V, 125 C, res/cap bcs). The start-up rows run 10 fixed mismatch seeds at each
+corner. The pull-down row runs at -40 and 125 C and at 3.0 and 3.6 V at each corner, and the gm·R row at
+every combination of 3.0/3.3/3.6 V and -40/27/125 C. All figures are on the schematic: no block is drawn yet.
+
+## Set-up
+
+Needs: ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and python3 with numpy and pytest
+(`python3 -m pip install -r requirements.txt`).
+
+    make run     # power the generator up at tt: the four settled output currents, start-up time, supply current
+    make test    # unit tests of the measurement scripts, then `signoff run` on each configuration in signoff/,
+                 # then the pending list
+
+`signoff` is the project's sign-off tool, and the project needs it. It runs every bench at the corners,
+supplies, temperatures and mismatch seeds that the locked table (signoff/pudgem.limits.toml, a copy of the
+specification's) sets, and holds each figure to its limit. Its last line is the verdict, and only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
+(it exits 0, and CI passes). SIGNOFF FAIL or ERROR fails `make test` and CI. `.ci/run` installs what the run
+uses and calls `make test`.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| spice/ | the three leaf cells and the level above, hand-written SPICE |
+| benches/ | one plain ngspice deck a row; `gmr.py` (command bench); `colamp_load.sp` (column-amplifier load model); `startup_dut.inc` (what the start-up decks share) |
+| benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`) |
+| tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice |
+| signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows), pending |
+| docs/ | review.md (design-review table), notes/ (design failures), results_table.py (writes the table above) |
