@@ -116,13 +116,15 @@ def empty():
 
 def psr():
     """10 uA with a 1 MHz ripple of 0.1 uA amplitude and a 0.02 uA second harmonic in phase at the peaks,
-    plus 1 nA of deterministic pseudo-noise, ripple starting at 20 us; folded peak-to-peak is
-    2*(0.1+0.02) uA minus the harmonic's effect at the troughs. Answer computed analytically in the test."""
-    rng = np.random.default_rng(7)
-    t = np.sort(np.concatenate([np.linspace(0, 30e-6, 3001), rng.uniform(0, 30e-6, 600)]))
+    plus 1 nA of a fast, non-repeating disturbance standing in for numerical noise (it averages out in the
+    fold), on an uneven time grid as the simulator's; ripple starts at 20 us. Answer computed analytically
+    in the test."""
+    k = np.arange(600)
+    extra = (k + 0.5) / 600 * 30e-6 + 10e-9 * np.sin(1.7 * k)
+    t = np.unique(np.concatenate([np.linspace(0, 30e-6, 3001), extra]))
     w = 2 * np.pi * 1e6
     r = np.where(t >= 20e-6, 0.1e-6 * np.sin(w * t) + 0.02e-6 * np.cos(2 * w * t), 0.0)
-    noise = 1e-9 * rng.standard_normal(len(t))
+    noise = 1e-9 * np.sin(2 * np.pi * 37.3e6 * t + 0.61 * np.arange(len(t)))
     outs = {n: I0 + r * (1 + 0.5 * k) + noise for k, n in enumerate(OUTS)}
     write("psr_known.dat", {"time": t, **outs})
 
