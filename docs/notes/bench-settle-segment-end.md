@@ -10,4 +10,4 @@ samples on it were still above the level, so they closed the segment and looked 
 
 Fix: in benches/measure/settle.py a segment now closes at the end of the stimulus's plateau, its last sample
 at the segment's top value. The brown-out known-answer case (tests/cases/settle_brownout.dat) still gives
-3 tau ln 100, and the moving-ramp case is still refused. startup_step then gave 0.90-0.93 us at tt.
+3 tau ln 100, and the moving-ramp case is still refused. startup_step then gave 0.90-0.93 us at tt (`signoff sim signoff/pudgem.toml startup_step --corner tt`, 10 seeds, 2026-12-25).

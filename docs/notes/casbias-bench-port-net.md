@@ -8,3 +8,5 @@ Cause: VPC is a port of the instance xcb, so inside it the net carries the top-l
 
 Fix: force and probe a port net by its name at the level above (`ikick vpc 0 ...`); keep `xdut.net` for
 inner nets such as xcb.nca.
+
+Figures here come from the cascode-bias block bench (plain ngspice decks with a stand-in core and loads, run on 2026-12-25 outside the repository while the block was designed), not from a signoff run.

@@ -14,3 +14,5 @@ Vds - Vdsat (lower edge) to MP2C's, the cascode the core's diode runs through (u
 to the bank's MNRC. The diodes are now W=1.2u L=4u (PMOS, 1/17 of the cascode's density per amp) and W=1u
 L=4.5u (NMOS, 1/22 of MOC_k's), which leaves every stacked device >= 90 mV above Vdsat at tt, slow_cold and
 fast_hot.
+
+Figures here come from the cascode-bias block bench (plain ngspice decks with a stand-in core and loads, run on 2026-12-25 outside the repository while the block was designed), not from a signoff run.

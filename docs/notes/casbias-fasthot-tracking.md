@@ -13,3 +13,5 @@ where the window closes. Two diodes carry two thresholds and move twice as fast 
 Fix: a single diode per rail, with W/L chosen where its growth at fast_hot still fits: W=1.2u L=4u for VPC
 and W=1u L=4.5u for VNC. Worst margins are now 0.12 V (VPC side, mirror at slow_cold) and 0.09 V (VNC side,
 MNR at slow_cold); at fast_hot MP2C keeps 0.16 V and MNRC 0.10 V.
+
+Figures here come from the cascode-bias block bench (plain ngspice decks with a stand-in core and loads, run on 2026-12-25 outside the repository while the block was designed), not from a signoff run.

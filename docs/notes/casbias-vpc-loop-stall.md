@@ -15,3 +15,5 @@ small: 0.12 uA at VPC = VDD - 0.8 V and 0.5 uA at VDD - 1.0 V at tt (0.85 uA at 
 most 27 uA with VPC pulled to VSS. An alternative, tried on the bench and not adopted without the lead: feed
 VNC's diode from an uncascoded VPG copy and sink VPC's diode through a copy of the VNC diode, which removes the
 loop (the bench starts from a VPG-only kick at all three corners) for 0.2 uA more.
+
+Figures here come from the cascode-bias block bench (plain ngspice decks with a stand-in core and loads, run on 2026-12-25 outside the repository while the block was designed), not from a signoff run.

@@ -16,3 +16,5 @@ charge time scale together, and the sizing rule holds at every corner: C_VX > C_
 V_GS(MN1) / (10 * V_X,threshold), about 0.55 pF, built with 2x margin. After the fix, the step,
 enable, forced and brown-out starts settle in 0.76-0.87 us at tt, slow_cold and fast_hot. The
 pull-down peaks at about 100-170 uA for tens of ns and reads 10-100 pA once settled.
+
+Figures here come from the core's block bench (plain ngspice decks with stand-ins for the other blocks, run on 2026-12-25 outside the repository while the block was designed), not from a signoff run.

@@ -18,3 +18,5 @@ stop time. Every run since has gone to its stop
 time at tt, slow_cold and fast_hot.
 The project's start-up benches (benches/startup_*.sp: gear, a 20 ns maximum step, 10 ohm bench
 switches) have run to their stop times at tt, slow_cold and fast_hot in every signoff run so far.
+
+Figures here come from the core's block bench (plain ngspice decks with stand-ins for the other blocks, run on 2026-12-25 outside the repository while the block was designed), not from a signoff run.

@@ -20,3 +20,5 @@ pull-down path when EN is low. Release is still certain in DC: MSP carries (I_MN
 against a sink of about I_MPD/20. A hold capacitor on VX to VSS (see core-early-release.md)
 also keeps supply steps from coupling VX up. After the fix, a 1 ns step at slow_cold settles in
 0.85 us, and the forced hold discharges VX from 2.2 V to VSS in about 1 us.
+
+Figures here come from the core's block bench (plain ngspice decks with stand-ins for the other blocks, run on 2026-12-25 outside the repository while the block was designed), not from a signoff run.

@@ -16,3 +16,5 @@ at 10 kHz falls to 2.3 pA/rtHz. 40u/8u was also tried: 0.42%, inside the limit b
 a ten-seed estimate. The cost is gate capacitance on VNB: about 9.1 pF in all (five gates of 1.42 pF plus
 the 2 pF cmim) instead of about 3.2 pF, so the bank's own settling after its copy current appears grows
 from 0.54 us to 1.08 us at slow_cold (stand-in rails), which the start-up budget has to carry.
+
+Figures here come from the output bank's block bench (plain ngspice decks with stand-in rails, run on 2026-12-25 outside the repository while the block was designed), not from a signoff run.
