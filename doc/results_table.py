@@ -5,7 +5,7 @@ Reads the rows (signoff/pudgem.limits.toml and the project's rows in signoff/pud
 figures (build/signoff/pudgem/spec/values.csv, which signoff leaves for datasheets), and replaces the part of
 README.md between the markers `<!-- results:begin -->` and `<!-- results:end -->` with one line a row: the
 worst figure at each corner (over mismatch seeds and supply/temperature points), judged against the row's
-limit. Usage: python3 docs/results_table.py "RUN DESCRIPTION" (the description names the run).
+limit. Usage: python3 doc/results_table.py "RUN DESCRIPTION" (the description names the run).
 """
 import csv
 import os

@@ -57,7 +57,7 @@ EN ──►┌────────────────────┐ V
   own instance. Decoupling: 2 pF on VPG and on VNB, 0.39 pF on VPC and on VNC.
 
 Each device's size has its reason beside it in the netlist. Design failures met on the way, with their causes
-and fixes, are in docs/notes/. docs/review.md is the project's table of design-review findings, each with
+and fixes, are in doc/notes/. doc/review.md is the project's table of design-review findings, each with
 the test or run that shows it closed.
 
 ## Results
@@ -116,4 +116,4 @@ uses and calls `make test`.
 | benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`) |
 | tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice |
 | signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows), pending |
-| docs/ | review.md (design-review table), notes/ (design failures), results_table.py (writes the table above) |
+| doc/ | review.md (design-review table), notes/ (design failures), results_table.py (writes the table above) |
