@@ -104,8 +104,13 @@ def circuit_deck(header, netlist):
 .include {netlist}
 .include {ROOT}/spice/pudgem.spice
 .include {ROOT}/benches/colamp_load.sp
-vsup vdd 0 pwl(0 0 0.2u 0 0.201u {{vdd}})
-xdut vdd 0 vdd out1 out2 out3 out4 pudgem
+.include {ROOT}/benches/en_driver.sp
+vsup src 0 pwl(0 0 0.2u 0 0.201u {{vdd}})
+rsup src vdd 1 ; source resistance of the supply
+* en tied high through a logic output on the same rail
+xen 0 en vl en_driver
+elog vl 0 vdd 0 1
+xdut vdd 0 en out1 out2 out3 out4 pudgem
 xl1 out1 colamp_load
 xl2 out2 colamp_load
 xl3 out3 colamp_load

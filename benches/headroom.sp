@@ -1,17 +1,11 @@
 Pudgem saturation margin of every stacked device (design review R1, R3)
-* VDD steps to vdd at 0.2 us (EN tied to VDD); at 20 us, for each device that carries a mirrored or copied
-* current in series with another (mirrors, their cascodes, copies, output sinks), the margin
-* |Vds| - |Vdsat| from the PSP model's own operating-point outputs (vds, vdss) at the settled point.
-* Diode-connected devices (saturated by construction), switches (triode by design) and the start-up's
-* sense devices are left out. Figure sat_margin_v: the least margin.
-.include spice/pudgem.spice
-.include benches/colamp_load.sp
-vsup vdd 0 pwl(0 0 0.2u 0 0.201u {vdd})
-xdut vdd 0 vdd out1 out2 out3 out4 pudgem
-xl1 out1 colamp_load
-xl2 out2 colamp_load
-xl3 out3 colamp_load
-xl4 out4 colamp_load
+vsup src 0 pwl(0 0 0.2u 0 0.201u {vdd})
+* en tied high through a logic output on the same rail
+xen 0 en vl en_driver
+elog vl 0 vdd 0 1
+.include benches/dut.inc
+* |vds| - |vdsat| at 20 us of each stacked device that carries a mirrored current; diodes, switches and the
+* start-up's sense devices are left out
 .control
 tran 5n 20u 0 50n
 let sat_margin_v = 10

@@ -1,15 +1,9 @@
 Pudgem own supply current at the VDD pin, outputs excluded
-* VDD steps 0 -> vdd in 1 ns at 0.2 us (EN tied to VDD); the VDD pin current is averaged over 18-20 us.
-* The four sink currents flow from the column loads to VSS, not from VDD, so the VDD pin carries the
-* generator's own current only. Figure idd_ua.
-.include spice/pudgem.spice
-.include benches/colamp_load.sp
-vsup vdd 0 pwl(0 0 0.2u 0 0.201u {vdd})
-xdut vdd 0 vdd out1 out2 out3 out4 pudgem
-xl1 out1 colamp_load
-xl2 out2 colamp_load
-xl3 out3 colamp_load
-xl4 out4 colamp_load
+vsup src 0 pwl(0 0 0.2u 0 0.201u {vdd}) ; feeds the pin through rsup; the sinks return to vss, not here
+* en tied high through a logic output on the same rail
+xen 0 en vl en_driver
+elog vl 0 vdd 0 1
+.include benches/dut.inc
 .control
 save i(vsup) i(v.xl1.vcol)
 tran 5n 20u 0 50n

@@ -1,17 +1,18 @@
 Pudgem output current noise at 10 kHz, from .noise
-* OUT1's column load is written out here so that a noiseless CCVS (hsense, 1 V per A) can turn the load
-* source's current into a node voltage for .noise (design review R4); OUT2-OUT4 keep the load model.
-* First a transient power-up gives the settled OUT1 current; then .op, whose OUT1 current must match it
-* within 1%, or the noise would be that of another operating point (the zero-current state reads as a
-* small, passing noise) and no figure is printed. Figure in_pa_rthz: output current noise at 10 kHz.
 .include spice/pudgem.spice
 .include benches/colamp_load.sp
-vsup vdd 0 dc {vdd} ac 1 pwl(0 0 0.2u 0 0.201u {vdd})
-xdut vdd 0 vdd out1 out2 out3 out4 pudgem
+.include benches/en_driver.sp
+vsup src 0 dc {vdd} ac 1 pwl(0 0 0.2u 0 0.201u {vdd})
+rsup src vdd 1 ; source resistance of the supply
+* en tied high through a logic output on the same rail
+xen 0 en vl en_driver
+elog vl 0 vdd 0 1
+xdut vdd 0 en out1 out2 out3 out4 pudgem
+* out1's column load written out, so that a noiseless ccvs reads its current as a node voltage (R4)
 vcol1 col1 0 1.0
 rcol1 col1 out1 1k
 cpin1 out1 0 1p
-hsense nsense 0 vcol1 1
+hsense nsense 0 vcol1 1 ; 1 V per A
 xl2 out2 colamp_load
 xl3 out3 colamp_load
 xl4 out4 colamp_load
@@ -23,6 +24,7 @@ op
 let i_op_ua = -i(vcol1) * 1e6
 let i_tran_ua = tran1.i_tran_ua
 echo "OUT1: $&i_tran_ua uA settled in the transient, $&i_op_ua uA at the operating point"
+* an operating point off the running state (zero current reads as a small, passing noise) gives no figure
 let mism = abs(i_op_ua / i_tran_ua - 1)
 if mism > 0.01
   echo "noise: no figure: the operating point's OUT1 current differs from the transient's by more than 1%"

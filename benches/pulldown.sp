@@ -1,9 +1,14 @@
 Pudgem start-up pull-down current after settling
-* the bench wires the three leaf cells itself, with a 0 V probe from the core's SUD to VSS
 .include benches/colamp_load.sp
-vsup vdd 0 pwl(0 0 0.2u 0 0.201u {vdd})
-xcore    vdd 0 vdd enb vpg vpc vng sud pudgem_core
-xcasbias vdd 0 vdd enb vpg vpc vng vnc pudgem_casbias
+.include benches/en_driver.sp
+vsup src 0 pwl(0 0 0.2u 0 0.201u {vdd})
+rsup src vdd 1 ; source resistance of the supply
+* en tied high through a logic output on the same rail
+xen 0 en vl en_driver
+elog vl 0 vdd 0 1
+* the leaf cells wired here, so that a 0 V probe can stand between the core's sud and vss
+xcore    vdd 0 en enb vpg vpc vng sud pudgem_core
+xcasbias vdd 0 en enb vpg vpc vng vnc pudgem_casbias
 xoutbank vdd 0 enb vpg vpc vnc out1 out2 out3 out4 pudgem_outbank
 vprobe_sud sud 0 0
 xl1 out1 colamp_load

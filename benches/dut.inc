@@ -1,0 +1,10 @@
+* the generator on its fixture: decks add the supply source vsup on node src and drive node en
+.include spice/pudgem.spice
+.include benches/colamp_load.sp
+.include benches/en_driver.sp
+rsup src vdd 1 ; source resistance of the supply
+xdut vdd 0 en out1 out2 out3 out4 pudgem
+xl1 out1 colamp_load
+xl2 out2 colamp_load
+xl3 out3 colamp_load
+xl4 out4 colamp_load
