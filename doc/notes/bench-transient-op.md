@@ -1,24 +1,31 @@
 # Benches: operating points reached only by ngspice's transient fallback
 
-What failed: signoff noted that startup_forced, startup_forced_vpc and startup_dc reached an operating point
-only by ngspice's transient fallback (after Newton, gmin stepping and source stepping failed), so a node could
-float or be unsettled. In the forced benches it was the first point, with VDD up and the rails held by bench
-switches; the logs showed a singular matrix at an rppd internal node of RS, which carries no current there.
+## Forced-rail benches
+What failed: startup_forced and startup_forced_vpc asked for an operating point with VDD up and the rails
+held by bench switches; Newton, gmin stepping and source stepping failed (a singular matrix at an rppd inner
+node of RS, which carries nothing there), and ngspice fell back to its transient operating point.
 
-Cause: the held state of a self-biased core is a hard DC problem: MN1/MN2 and RS carry nothing, the start-up
-pull-downs fight the bench switches, and the default iteration limits (itl1, itl2) ran out before Newton
-converged.
+Cause: the held state of a self-biased core is a hard DC problem, and the default iteration limits ran out.
 
-Fix: the forced benches no longer ask for that point. They hold the rails from t = 0 with the supply at 0 V,
-step VDD up in 1 ns at 0.2 us, hold to 5 us and then release, so the held state is reached by the transient
-itself; no run of either bench falls back at any corner since. The configuration also raises itl1 and itl2 to
-500 ([spice] options).
-startup_dc still falls back. In the whole signoff run named in README.md, this happened at 3 to 8 sweep
-points in each of the 10 slow_cold seeds, at 1 to 3 points in 8 of the 10 tt seeds, and at none at
-fast_hot. In tt seed 1 the fallback is at the first point of the VPG-down sweep (VPG = VDD). In a rerun of
-slow_cold seed 1's deck, the VPC-forced sweep also switches between two branches at VPC = 2.57-2.65 V (states
-1.36 V apart, cascodes barely on, a non-zero forcing current on both).
-A fallback's state is only the starting guess for the next sweep point, which Newton solves in the ordinary
-way. benches/measure/opcount.py checks that each sweep covers its whole range and refuses one that stopped
-early. In that run all 120 sweeps (4 at each of 30 corner-seeds) cross zero exactly once, at the running
-point. The signoff note stays on record for this bench; a sweep that needs no fallback is still open work.
+Fix: the decks never ask for that point. The supply starts at 0 V and the rails are held while it steps up,
+so the transient reaches the held state itself; itl1 and itl2 are 500 ([spice] options in pudgem.toml).
+
+## startup_dc
+What failed: `signoff sim signoff/pudgem.toml startup_dc --corner slow_cold` (10 seeds, 2026-12-25) logged
+"Transient op started" 3 to 8 times in each seed's run.log, and tt did in 8 of 10 seeds. Traced point by point
+(slow_cold seed 5), the fallbacks sat at VPG = 2.13 and 2.22 V, where the start-up latch (VX, MPD, the MKS
+sink) flips; at 2.5-2.6 V, where VNG collapses and VNB floats with VNC at 0 V; at the first point of the down
+sweep (VPG = VDD); and, forcing VPC, at 2.29, 2.63 and 3.42 V. Steps of 1 mV instead of 5 mV left them.
+
+Cause: the bench, not ngspice. Through 1 ohm the probe held VPG (or VPC) stiff, and the rest of the circuit
+has its own positive loops, so the forced characteristic is S-shaped: at a fold the branch being followed
+ends, Newton from the last point has nothing near to converge to, and ngspice restarts the point from
+scratch (gmin, source stepping, transient). Finer steps can't cross a fold.
+
+Fix: each probe drives its rail through 25 kohm. Along the characteristic the probe's own voltage,
+V + R·I, then rises monotonically, so the sweep follows the whole curve, middle branch included, with no
+fold; the operating points are where the probe's current is zero, which a series resistor does not move.
+The resistance must exceed 1/|dI/dV| of the latch's middle branch and stay below V/I where the current
+falls as the rail rises: 10.5-62 kohm at slow_cold (seed 5), 5-69 kohm at tt and 3-70 kohm at fast_hot
+(seed 1). Every later point converges by Newton from the one before; the first point of each of the
+four sweeps is a plain operating point, reached by gmin stepping. op_count stays 1 at every seed.
