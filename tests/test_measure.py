@@ -39,15 +39,32 @@ def figure(out, name):
 
 def settle_case(name, level=1.0, t_end_us=None):
     t_end = t_end_us if t_end_us is not None else {"settle_touch.dat": 25, "settle_touch_late.dat": 25,
-                                                    "settle_moving.dat": 105, "settle_brownout.dat": 33}.get(name, 16)
+                                                    "settle_moving.dat": 105, "settle_brownout.dat": 33,
+                                                    "settle_brownout_first.dat": 39,
+                                                    "settle_releases_first.dat": 56,
+                                                    "settle_releases_last.dat": 56}.get(name, 16)
     return run("settle.py", "--level", str(level), "--stim", case(name), "--held", case("held_10u.dat"),
                "--t-end-us", str(t_end))
 
 
-def test_step_settles_with_slowest_output():
-    code, out = settle_case("settle_step.dat")
+def starts(out):
+    """(reference us, settle us, slowest output) of each start that settle.py prints."""
+    rows = []
+    for ln in out.splitlines():
+        if ln.startswith("start "):
+            head, tail = ln.split(": ")
+            t_s, name = tail.split(", ")
+            rows.append((float(head.split(" at ")[1].split()[0]), float(t_s.split()[0]), name))
+    return rows
+
+
+@pytest.mark.parametrize("name, slow", [("settle_step.dat", "iout4"), ("settle_step_first.dat", "iout1")])
+def test_step_settles_with_slowest_output(name, slow):
+    # the slowest output last, then first: the worst is picked whichever comes first
+    code, out = settle_case(name)
     assert code == 0
     assert figure(out, "t_settle_us") == pytest.approx((2 * TAU * LN100 - 1e-9) * 1e6, rel=5e-4)
+    assert [s[2] for s in starts(out)] == [slow]
 
 
 def test_touch_only_supply_gives_a_reference_and_zero():
@@ -62,9 +79,32 @@ def test_touch_only_supply_late_start():
     assert figure(out, "t_settle_us") == pytest.approx((9e-6 + TAU * LN100 - 10e-6) * 1e6, rel=2e-3)
 
 
-def test_brown_out_takes_the_worse_start():
-    code, out = settle_case("settle_brownout.dat")
+@pytest.mark.parametrize("name, refs, each", [
+    ("settle_brownout.dat", [1.01, 17.0], [TAU * LN100 - 10e-9, 3 * TAU * LN100]),
+    ("settle_brownout_first.dat", [1.001, 23.0], [3 * TAU * LN100 - 1e-9, TAU * LN100]),
+])
+def test_brown_out_takes_the_worse_start(name, refs, each):
+    # the slower start second, then first (in settle_brownout.dat the step's end falls between samples, so
+    # the power-on's reference is the first sample at the top, 10 ns after the outputs start)
+    code, out = settle_case(name)
     assert code == 0
+    got = starts(out)
+    assert [r[0] for r in got] == pytest.approx(refs, abs=1e-6)
+    assert [r[1] for r in got] == pytest.approx([e * 1e6 for e in each], rel=2e-3)
+    assert figure(out, "t_settle_us") == pytest.approx(3 * TAU * LN100 * 1e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("name, each", [("settle_releases_last.dat", (1.5, 2, 3)),
+                                        ("settle_releases_first.dat", (3, 2, 1.5))])
+def test_releases_each_open_a_start(name, each):
+    # a release control with three holds, low from the start: three starts at the releases, none at t=0;
+    # the slowest release last, then first, and within each the slow output (iout2) is the one named
+    code, out = settle_case(name, level=0.5)
+    assert code == 0
+    got = starts(out)
+    assert [r[0] for r in got] == pytest.approx([1.0005, 19.3005, 38.0005], abs=1e-6)
+    assert [r[1] for r in got] == pytest.approx([(k * TAU * LN100 + 0.5e-9) * 1e6 for k in each], rel=5e-4)
+    assert [r[2] for r in got] == ["iout2", "iout2", "iout2"]
     assert figure(out, "t_settle_us") == pytest.approx(3 * TAU * LN100 * 1e6, rel=2e-3)
 
 
@@ -91,14 +131,16 @@ def test_settle_level_never_reached():
 
 # --- supply ripple ----------------------------------------------------------------------------------
 
-def test_ripple_known_sinusoid_and_harmonic():
+@pytest.mark.parametrize("name", ["psr_known.dat", "psr_known_first.dat"])
+def test_ripple_known_sinusoid_and_harmonic(name):
     # folded waveform of output k: I0 + (1 + k/2) * (A sin(wt) + B cos(2wt)); its peak-to-peak, from a
-    # dense evaluation of that formula, over I0 (the mean of the folded wave is I0).
+    # dense evaluation of that formula, over I0 (the mean of the folded wave is I0). The largest ripple is
+    # on iout4 in psr_known.dat and on iout1 in psr_known_first.dat.
     a, b, i0 = 0.1e-6, 0.02e-6, 10e-6
     ph = np.linspace(0, 2 * np.pi, 200001)
     wave = a * np.sin(ph) + b * np.cos(2 * ph)
-    expect = max((1 + 0.5 * k) * np.ptp(wave) / i0 for k in range(4)) * 100
-    code, out = run("ripple.py", "--start-us", "20", "--t-end-us", "30", "--data", case("psr_known.dat"))
+    expect = 2.5 * np.ptp(wave) / i0 * 100
+    code, out = run("ripple.py", "--start-us", "20", "--t-end-us", "30", "--data", case(name))
     assert code == 0
     assert figure(out, "ripple_pct") == pytest.approx(expect, rel=0.01)
 

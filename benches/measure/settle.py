@@ -16,8 +16,8 @@ The run fails, printing no figure, when the stimulus run ends before `--t-end-us
 from the held value (a wrong operating point), or the output is still outside the band within the averaging
 window (not settled); and when the stimulus still moves in the last `--tail-us` (10 us) of a segment, since
 then the final value is taken mid-ramp.
-Prints `t_settle_us = X`, the worst over outputs and segments, and `i_final_ua`, OUT1's settled current in
-the last segment (an analog figure beside it: where every start is already settled at the reference
+Prints each start (`start K at T us: S us, OUTPUT`), then `t_settle_us = X`, the worst over outputs and
+segments, and `i_final_ua`, OUT1's settled current in the last segment (an analog figure beside it: where every start is already settled at the reference
 instant, t_settle is 0 in every mismatch sample, and this shows the samples differ).
 """
 import argparse
@@ -62,13 +62,16 @@ def segments(t, stim, level):
 
 
 def settle(t, stim, outs, held, level, band=0.01, final_s=2e-6, tail_s=10e-6, zero_a=1e-7):
-    """Worst t_settle in seconds over outputs and segments; MeasureError when there is no valid figure."""
+    """Worst t_settle in seconds over outputs and segments, the settled values of the last segment, and each
+    segment's (t_ref, t_settle, slowest output); MeasureError when there is no valid figure."""
     segs = segments(t, stim, level)
     if not segs:
         raise MeasureError(f"the stimulus never reaches its reference level {level:g}")
     worst = 0.0
     finals = {}
+    starts = []
     for k, (t_ref, t_end, i0, i1) in enumerate(segs, 1):
+        seg_worst, seg_name = 0.0, OUTS[0]
         if t_end - t_ref < tail_s:
             raise MeasureError(f"segment {k}: only {(t_end - t_ref) * 1e6:.2f} us after the reference instant, "
                                f"less than the {tail_s * 1e6:g} us a run must go on")
@@ -101,8 +104,11 @@ def settle(t, stim, outs, held, level, band=0.01, final_s=2e-6, tail_s=10e-6, ze
             if t_last > t_end - final_s:
                 raise MeasureError(f"segment {k}: {name} is still outside +-{band * 100:g}% at "
                                    f"{t_last * 1e6:.3f} us, inside the averaging window: not settled")
-            worst = max(worst, t_last - t_ref)
-    return worst, finals
+            if t_last - t_ref > seg_worst:
+                seg_worst, seg_name = t_last - t_ref, name
+        starts.append((t_ref, seg_worst, seg_name))
+        worst = max(worst, seg_worst)
+    return worst, finals, starts
 
 
 def require_end(path, t, t_end):
@@ -137,12 +143,14 @@ def main(argv=None):
         held = held_values(held_path, a.final_us * 1e-6)
         d = read(stim_path, ["time", "stim"] + OUTS)
         require_end(stim_path, d["time"], a.t_end_us * 1e-6)
-        t_s, finals = settle(d["time"], d["stim"], d, held, a.level, a.band, a.final_us * 1e-6,
-                             a.tail_us * 1e-6)
+        t_s, finals, starts = settle(d["time"], d["stim"], d, held, a.level, a.band, a.final_us * 1e-6,
+                                     a.tail_us * 1e-6)
     except MeasureError as exc:
         print(f"settle: no figure: {exc}", file=sys.stderr)
         print(f"settle: no figure: {exc}")
         return 1
+    for k, (t_ref, t_k, name) in enumerate(starts, 1):
+        print(f"start {k} at {t_ref * 1e6:.4f} us: {t_k * 1e6:.4f} us, {name}")
     print("settled: " + ", ".join(f"{n} {v * 1e6:.4f} uA" for n, v in finals.items()))
     print(f"i_final_ua = {finals['iout1'] * 1e6:.4f}")
     print(f"t_settle_us = {t_s * 1e6:.4f}")

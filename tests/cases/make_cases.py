@@ -35,13 +35,18 @@ def held(name, final=I0):
     write(name, {"time": t, **{n: np.full_like(t, final) for n in OUTS}})
 
 
-def supply_step():
+def supply_step(name="settle_step.dat", slow="iout4"):
     """1 ns step at 1 us (the edge's end is a sample, as an ngspice breakpoint is); outputs settle with tau,
-    the slowest (iout4) with 2 tau, from 1 us. Answer 2 tau ln 100 - 1 ns."""
+    the slowest (`slow`) with 2 tau, from 1 us. Answer 2 tau ln 100 - 1 ns, whichever output is slowest."""
     t = np.union1d(np.linspace(0, 16e-6, 1601), [1.001e-6])
     stim = np.clip((t - 1e-6) / 1e-9, 0, 1)
-    outs = {n: step_output(t, 1e-6, TAU, I0, 2.0 if n == "iout4" else 1.0) for n in OUTS}
-    write("settle_step.dat", {"time": t, "stim": stim, **outs})
+    outs = {n: step_output(t, 1e-6, TAU, I0, 2.0 if n == slow else 1.0) for n in OUTS}
+    write(name, {"time": t, "stim": stim, **outs})
+
+
+def supply_step_first():
+    """As supply_step, with the first output the slowest."""
+    supply_step("settle_step_first.dat", slow="iout1")
 
 
 def touch_only():
@@ -94,15 +99,46 @@ def never_settles():
     write("settle_ringing.dat", {"time": t, "stim": stim, **{n: y for n in OUTS}})
 
 
-def brown_out():
-    """Power-on at 1 us (settles with tau), brown-out: falls at 16 us, back at 17 us, settles with 3 tau.
-    Answer: worst segment, 3 tau ln 100 = 6.9078 us."""
-    t = np.linspace(0, 33e-6, 3301)
+def brown_out(name="settle_brownout.dat", scales=(1.0, 3.0), t_fall=16e-6, t_end=33e-6, extra=()):
+    """Power-on at 1 us, brown-out: falls at t_fall, back 1 us later; the two starts settle with scales[0] and
+    scales[1] times tau. Answer: the worse start, 3 tau ln 100 = 6.9078 us, second (default) or first."""
+    t = np.union1d(np.linspace(0, t_end, int(round(t_end / 10e-9)) + 1), extra)
     stim = np.clip((t - 1e-6) / 1e-9, 0, 1)
-    stim = np.where((t >= 16e-6) & (t < 17e-6), 0.0, stim)
-    y = np.where(t < 16e-6, step_output(t, 1e-6, TAU, I0), 0.0)
-    y = np.where(t >= 17e-6, step_output(t, 17e-6, TAU, I0, 3.0), y)
-    write("settle_brownout.dat", {"time": t, "stim": stim, **{n: y for n in OUTS}})
+    stim = np.where((t >= t_fall) & (t < t_fall + 1e-6), 0.0, stim)
+    y = np.where(t < t_fall, step_output(t, 1e-6, TAU, I0, scales[0]), 0.0)
+    y = np.where(t >= t_fall + 1e-6, step_output(t, t_fall + 1e-6, TAU, I0, scales[1]), y)
+    write(name, {"time": t, "stim": stim, **{n: y for n in OUTS}})
+
+
+def brown_out_first():
+    """As brown_out, with the power-on the slower start; the brown-out comes later (22 us), so that the
+    slow power-on has settled fully before its final window, and the step's end is a sample (1.001 us).
+    Answers: 3 tau ln 100 - 1 ns from 1.001 us, tau ln 100 from 23 us."""
+    brown_out("settle_brownout_first.dat", scales=(3.0, 1.0), t_fall=22e-6, t_end=39e-6, extra=[1.001e-6])
+
+
+def releases(name, scales):
+    """A release control as the forced-rail benches write it: 0 while rails are held, 1 otherwise, and 0 from
+    the start until the first release (power-up is no start). Holds 0-1 us, 19-19.3 us and 37-38 us; the
+    outputs drop to zero while held and settle after release k, iout2 with scales[k] times tau, the others
+    with tau. Answers: each start's reference half-way through its 1 ns release edge, scales[k] tau ln 100
+    after it (the outputs start at the edge's end, 0.5 ns later), from iout2."""
+    rel = [1.001e-6, 19.301e-6, 38.001e-6]
+    hold = [(0.0, rel[0]), (19e-6, rel[1]), (37e-6, rel[2])]
+    t = np.union1d(np.linspace(0, 56e-6, 5601), rel)
+    stim = np.ones_like(t)
+    for a, b in hold:
+        stim = np.where((t >= a) & (t < b), 0.0, stim)
+    outs = {}
+    for n in OUTS:
+        y = np.zeros_like(t)
+        for k, t0 in enumerate(rel):
+            t1 = rel[k + 1] if k + 1 < len(rel) else np.inf
+            y = np.where((t >= t0) & (t < t1), step_output(t, t0, TAU, I0, scales[k] if n == "iout2" else 1.0), y)
+        for a, b in hold:
+            y = np.where((t >= a) & (t < b), 0.0, y)
+        outs[n] = y
+    write(name, {"time": t, "stim": stim, **outs})
 
 
 def missing_column():
@@ -114,10 +150,11 @@ def empty():
     open(os.path.join(HERE, "empty.dat"), "w").close()
 
 
-def psr():
+def psr(name="psr_known.dat", worst_last=True):
     """10 uA with a 1 MHz ripple of 0.1 uA amplitude and a 0.02 uA second harmonic in phase at the peaks,
     plus 1 nA of a fast, non-repeating disturbance standing in for numerical noise (it averages out in the
-    fold), on an uneven time grid as the simulator's; ripple starts at 20 us. Answer computed analytically
+    fold), on an uneven time grid as the simulator's; ripple starts at 20 us. Output k carries (1 + k/2) times
+    the ripple, k = 0..3 from iout1 (worst last) or from iout4 (worst first). Answer computed analytically
     in the test."""
     k = np.arange(600)
     extra = (k + 0.5) / 600 * 30e-6 + 10e-9 * np.sin(1.7 * k)
@@ -125,8 +162,18 @@ def psr():
     w = 2 * np.pi * 1e6
     r = np.where(t >= 20e-6, 0.1e-6 * np.sin(w * t) + 0.02e-6 * np.cos(2 * w * t), 0.0)
     noise = 1e-9 * np.sin(2 * np.pi * 37.3e6 * t + 0.61 * np.arange(len(t)))
-    outs = {n: I0 + r * (1 + 0.5 * k) + noise for k, n in enumerate(OUTS)}
-    write("psr_known.dat", {"time": t, **outs})
+    order = OUTS if worst_last else OUTS[::-1]
+    outs = {n: I0 + r * (1 + 0.5 * k) + noise for k, n in enumerate(order)}
+    write(name, {"time": t, **{n: outs[n] for n in OUTS}})
+
+
+def psr_first():
+    psr("psr_known_first.dat", worst_last=False)
+
+
+def releases_cases():
+    releases("settle_releases_last.dat", (1.5, 2.0, 3.0))
+    releases("settle_releases_first.dat", (3.0, 2.0, 1.5))
 
 
 def sweep(name, x, i, vpg, vpc, vng):
@@ -157,7 +204,8 @@ def opcount_cases():
 
 
 if __name__ == "__main__":
-    for f in (supply_step, touch_only, touch_late, moving_ramp, wrong_state, stuck, never_settles, brown_out,
-              missing_column, empty, psr, opcount_cases):
+    for f in (supply_step, supply_step_first, touch_only, touch_late, moving_ramp, wrong_state, stuck,
+              never_settles, brown_out, brown_out_first, releases_cases, missing_column, empty, psr, psr_first,
+              opcount_cases):
         f()
     held("held_10u.dat")
