@@ -1,4 +1,6 @@
-* the generator on its fixture: decks add the supply source vsup on node src and drive node en
+* the generator on its fixture: decks add the supply source vsup on node src and drive node en.
+* Include it first: the en driver's mos then draw their mismatch after the generator's, and a seed is the same part
+* in every deck.
 .include spice/pudgem.spice
 .include benches/colamp_load.sp
 .include benches/en_driver.sp

@@ -107,14 +107,14 @@ def circuit_deck(header, netlist):
 .include {ROOT}/benches/en_driver.sp
 vsup src 0 pwl(0 0 0.2u 0 0.201u {{vdd}})
 rsup src vdd 1 ; source resistance of the supply
-* en tied high through a logic output on the same rail
-xen 0 en vl en_driver
-elog vl 0 vdd 0 1
 xdut vdd 0 en out1 out2 out3 out4 pudgem
 xl1 out1 colamp_load
 xl2 out2 colamp_load
 xl3 out3 colamp_load
 xl4 out4 colamp_load
+* en tied high through a logic output on the same rail
+xen 0 en vl en_driver
+elog vl 0 vdd 0 1
 .control
 save i(v.xl1.vcol)
 tran 5n 20u 0 50n

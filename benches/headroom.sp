@@ -1,9 +1,9 @@
 Pudgem saturation margin of every stacked device (design review R1, R3)
+.include benches/dut.inc
 vsup src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 * en tied high through a logic output on the same rail
 xen 0 en vl en_driver
 elog vl 0 vdd 0 1
-.include benches/dut.inc
 * |vds| - |vdsat| at 20 us of each stacked device that carries a mirrored current; diodes, switches and the
 * start-up's sense devices are left out
 .control

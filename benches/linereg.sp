@@ -1,10 +1,10 @@
 Pudgem line regulation: output change from VDD 3.0 V to 3.6 V
+.include benches/dut.inc
 * the bench sweeps the whole supply range itself, whatever the corner's vdd: 3.0 V, then a slow ramp to 3.6 V
 vsup src 0 pwl(0 0 0.2u 0 0.201u 3.0 20u 3.0 40u 3.6)
 * en tied high through a logic output on the same rail
 xen 0 en vl en_driver
 elog vl 0 vdd 0 1
-.include benches/dut.inc
 .control
 save i(v.xl1.vcol) i(v.xl2.vcol) i(v.xl3.vcol) i(v.xl4.vcol)
 tran 5n 55u 0 50n

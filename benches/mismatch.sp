@@ -1,9 +1,9 @@
 Pudgem output-to-output mismatch, one mismatch sample
+.include benches/dut.inc
 vsup src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 * en tied high through a logic output on the same rail
 xen 0 en vl en_driver
 elog vl 0 vdd 0 1
-.include benches/dut.inc
 .control
 save i(v.xl1.vcol) i(v.xl2.vcol)
 tran 5n 20u 0 50n

@@ -4,9 +4,6 @@ Pudgem output current noise at 10 kHz, from .noise
 .include benches/en_driver.sp
 vsup src 0 dc {vdd} ac 1 pwl(0 0 0.2u 0 0.201u {vdd})
 rsup src vdd 1 ; source resistance of the supply
-* en tied high through a logic output on the same rail
-xen 0 en vl en_driver
-elog vl 0 vdd 0 1
 xdut vdd 0 en out1 out2 out3 out4 pudgem
 * out1's column load written out, so that a noiseless ccvs reads its current as a node voltage (R4)
 vcol1 col1 0 1.0
@@ -16,6 +13,9 @@ hsense nsense 0 vcol1 1 ; 1 V per A
 xl2 out2 colamp_load
 xl3 out3 colamp_load
 xl4 out4 colamp_load
+* en tied high through a logic output on the same rail
+xen 0 en vl en_driver
+elog vl 0 vdd 0 1
 .control
 tran 5n 20u 0 50n
 meas tran itran avg i(vcol1) from=18u to=20u

@@ -1,10 +1,10 @@
 Pudgem supply rejection: 100 mVpp at 1 MHz on VDD, fed through 1 ohm
+.include benches/dut.inc
 vsup src0 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vrip src src0 sin(0 0.05 1meg 15u) ; 100 mVpp from 15 us, once the outputs have settled
 * en tied high through a logic output on the same rail, ripple and all
 xen 0 en vl en_driver
 elog vl 0 vdd 0 1
-.include benches/dut.inc
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,9 +3,6 @@ Pudgem start-up pull-down current after settling
 .include benches/en_driver.sp
 vsup src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 rsup src vdd 1 ; source resistance of the supply
-* en tied high through a logic output on the same rail
-xen 0 en vl en_driver
-elog vl 0 vdd 0 1
 * the leaf cells wired here, so that a 0 V probe can stand between the core's sud and vss
 xcore    vdd 0 en enb vpg vpc vng sud pudgem_core
 xcasbias vdd 0 en enb vpg vpc vng vnc pudgem_casbias
@@ -15,6 +12,9 @@ xl1 out1 colamp_load
 xl2 out2 colamp_load
 xl3 out3 colamp_load
 xl4 out4 colamp_load
+* en tied high through a logic output on the same rail
+xen 0 en vl en_driver
+elog vl 0 vdd 0 1
 .control
 save i(vprobe_sud) i(v.xl1.vcol)
 tran 5n 40u 0 50n

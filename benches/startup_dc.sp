@@ -1,10 +1,10 @@
 Pudgem operating points from DC sweeps of the gate rails
+.include benches/dut.inc
 .param fpg=1
 vsup src 0 {vdd}
 * en tied high through a logic output on the same rail
 xen 0 en vl en_driver
 elog vl 0 vdd 0 1
-.include benches/dut.inc
 * probes: vpg first (fpg=1), then vpc with vpg free; the idle one sits behind 1e15 ohm.
 * 25 kohm, not 1 ohm: a stiff source folds at the start-up latch, where ngspice leaves Newton.
 vfpg fpg 0 0

@@ -1,4 +1,5 @@
 Pudgem start-up from VPG forced low while VPC is held at VDD and VNG at VSS
+.include benches/startup.inc
 .param held=0
 .csparam tstop=20u
 .csparam tmax=20n
@@ -13,5 +14,4 @@ sfp xdut.vpg 0 hold 0 swhold   ; vpg to vss: a start-up that sensed vpg alone wo
 sfc vdd xdut.vpc hold 0 swhold ; vpc to vdd: every pmos cascode off
 sfn xdut.vng 0 hold 0 swhold   ; vng to vss
 bstim stim 0 v=1-v(hold) ; reference: the release
-.include benches/startup.inc
 .end

@@ -1,4 +1,5 @@
 Pudgem start-up on a 100 us supply ramp
+.include benches/startup.inc
 .param held=0
 .csparam tstop=112.2u
 .csparam tmax=50n
@@ -7,5 +8,4 @@ vsup src 0 pwl(0 {held*vdd} 0.2u {held*vdd} 100.2u {vdd})
 xen 0 en vl en_driver
 elog vl 0 vdd 0 1
 estim stim 0 src 0 {1/min(3.0, vdd)} ; reference: the source reaching min(3.0 V, vdd)
-.include benches/startup.inc
 .end

@@ -1,4 +1,5 @@
 Pudgem start-up after 1 ns supply steps: power-on, then a brown-out and restart
+.include benches/startup.inc
 .param held=0
 .csparam tstop=31.2u
 .csparam tmax=20n
@@ -9,5 +10,4 @@ vsup src 0 pwl(0 {held*vdd} 0.2u {held*vdd} 0.201u {vdd} 15.2u {vdd} 15.201u {he
 xen 0 en vl en_driver
 elog vl 0 vdd 0 1
 estim stim 0 src 0 {1/min(3.0, vdd)} ; reference: the source reaching min(3.0 V, vdd)
-.include benches/startup.inc
 .end
