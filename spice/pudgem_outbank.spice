@@ -37,6 +37,7 @@ CWO2   OUT2 VSS 2f  ; moc2 to its pin
 CWO3   OUT3 VSS 2f  ; moc3 to its pin
 CWO4   OUT4 VSS 2f  ; moc4 to its pin
 CWPG   VPG  VSS 18f ; ~30 um to xmpo and xcpg, ~200 um from the core
+* VPG's wire load to VSS works against XCPG and costs supply rejection: route VPG over a VDD shield.
 CWPC   VPC  VSS 18f ; ~30 um to xmpoc and xcpc, ~200 um from the core
 CWNC   VNC  VSS 35f ; ~280 um along the cascode row, ~150 um from the cascode bias
 CWENB  ENB  VSS 17f ; ~10 um to xmen, ~200 um from the core's inverter

@@ -1,0 +1,14 @@
+# Output bank: VPG's wire load to VSS costs supply rejection
+
+What failed: with estimated wire loads on the cascode bias and the output bank, the psr figure rose from
+0.571% to 0.722% at tt, 0.725% to 0.910% at slow_cold and 0.414% to 0.523% at fast_hot (limit 2%, budget 1%)
+(`signoff sim signoff/pudgem.toml psr --corner tt,slow_cold,fast_hot`, 2026-12-25, against the README's run
+of commit 44a142f). Setting every load but VPG's back to 1 aF left 0.722% at tt; setting VPG's alone to 1 aF
+gave 0.568% (`signoff sim signoff/pudgem.toml psr --corner tt --samples 0`, same day, edited copies).
+
+Cause: XCPG holds VPG to VDD so that the PMOS copies' Vsg stays still at 1 MHz. VPG's ~31 fF of routing to
+the substrate (estimated ~350 um from the core to both blocks) divides that: about 1.5% of the ripple
+reaches the copies' Vsg.
+
+Fix: none in the circuit yet; the row still holds with margin. When the blocks are drawn, VPG runs over a
+VDD shield (or between VDD lines), so its wire load goes to VDD, where it helps.
