@@ -1,23 +1,20 @@
 Known-answer case: the kit's rppd resistor must make 4kT/R thermal noise in .noise
-* Some poly resistor models make no noise at all, which would hide RS's share of the core's noise. A
-* 7.2 kohm rppd (four 2u x 13.6u strips in series, as RS) carries 20 uA to ground from a 1.0 V source
-* behind 1 kohm of ideal resistance; with R_rppd read from the operating point, the current noise must be
-* sqrt(4 k T / (1 kohm + R_rppd)). Flicker noise of the resistor, if the model has any, is far below it at
-* 1 MHz, where this case reads.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .temp 27
-vsup vdd 0 dc 3.3 ac 1
-vcol1 col1 0 0.1728
+vsup vdd 0 dc 3.3 ac 1  ; input source for .noise only
+vcol1 col1 0 0.1728     ; 20 uA through the strips
 rcol1 col1 out1 1k
+* rs as in the core: four 2u x 13.6u strips, ~7.2 kohm
 xr1 out1 r1 0 rppd w=2u l=13.6u
 xr2 r1 r2 0 rppd w=2u l=13.6u
 xr3 r2 r3 0 rppd w=2u l=13.6u
 xr4 r3 0 0 rppd w=2u l=13.6u
-hsense nsense 0 vcol1 1
+hsense nsense 0 vcol1 1 ; noiseless ccvs, 1 V per A
 .control
 op
 let r_rppd = v(out1) / (-i(vcol1))
 echo "r_ohm = $&r_rppd"
+* at 1 MHz the strips' flicker noise, if any, is far below their thermal noise
 noise v(nsense) vsup lin 1 1meg 1meg
 setplot noise1
 let in_pa_rthz = onoise_spectrum * 1e12

@@ -8,7 +8,7 @@ NMOS pair, an rppd source resistor and cascoded PMOS mirrors sets the current. A
 the PMOS gate rail (and the cascode rail) down from the zero-current state, and then shuts itself fully off.
 All devices are sg13_hv MOS, rppd and cap_cmim. EN high runs; EN low parks every rail and leaves leakage only.
 
-This is the first cut: the whole generator on transistors (hand-written SPICE), a bench for every row of the
+Built so far: the whole generator on transistors (hand-written SPICE), a bench for every row of the
 specification, and signoff in CI. The core's layout, the Python model and the datasheet are still to come;
 they are listed in signoff/pending.
 
@@ -37,7 +37,7 @@ EN ──►┌────────────────────┐ V
       │  start-up, EN->ENB │ VPG, VPC, ENB ──►┌─────────────────────────┐ │
       └──┬─────────────────┘                  │ pudgem_outbank          │◄┘
          │ SUD                                │  PMOS copy 1:2 -> NMOS  ├──► OUT1..OUT4
-     VPROBE_SUD (0 V, in the level above)     │  4 cascoded NMOS sinks  │    (column loads
+     wire in the top cell (benches: 0 V probe)│  4 cascoded NMOS sinks  │    (column loads
          │                                    │  cmim: VPG,VPC to VDD;  │     at 1.0 V)
         VSS                                   │        VNB,VNC to VSS   │
                                               └─────────────────────────┘
@@ -82,10 +82,10 @@ Figures of the whole `signoff run signoff/pudgem.toml` of 2026-12-25 (signoff 1.
 | noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 4.268 * | 3.538 * | 5.502 * | missed (stretch) |
 | mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.3958 | - | - | met (stretch) |
 | headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.1092 | 0.08935 | 0.09339 | met |
-| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (second plan review, case 1) | <= 5 us | 0.9178 | 1.015 | 0.8575 | met |
+| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 0.9178 | 1.015 | 0.8575 | met |
 <!-- results:end -->
 
-The model row has no bench yet (third issue). Mismatch is a stretch row that the locked table runs at tt only.
+The model row has no bench yet. Mismatch is a stretch row that the locked table runs at tt only.
 Every other row is run at all three corners: `tt` (tt, 3.3 V, 27 C), `slow_cold` (ss, 3.0 V, -40 C, res/cap
 wcs) and `fast_hot` (ff, 3.6 V, 125 C, res/cap bcs). The start-up rows run 10 fixed mismatch seeds at each
 corner. The pull-down row runs at -40 and 125 C and at 3.0 and 3.6 V at each corner, and the gm·R row at
@@ -112,7 +112,7 @@ uses and calls `make test`.
 | path | what |
 |---|---|
 | spice/ | the three leaf cells and the level above, hand-written SPICE |
-| benches/ | one plain ngspice deck a row; `gmr.py` (command bench); `colamp_load.sp` (column-amplifier load model); `startup_dut.inc` (what the start-up decks share) |
+| benches/ | one plain ngspice deck a row; `gmr.py` (command bench); `colamp_load.sp` (column-amplifier load model); `en_driver.sp` (the logic output that drives EN); `dut.inc` (the generator, 1 ohm of supply resistance, the loads); `startup.inc` (that, and the control block the start-up decks share) |
 | benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`) |
 | tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice |
 | signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows), pending |

@@ -1,4 +1,4 @@
-# Benches: three slips found on their first signoff runs
+# Benches: three slips found when the blocks were joined
 
 Each was found with `signoff sim signoff/pudgem.toml BENCH --corner tt` on 2026-12-25, while the blocks were
 first joined.

@@ -1,6 +1,6 @@
 # Start-up bench: the brown-out's falling edge was read as a supply still moving
 
-What failed: the first signoff run of startup_step at tt gave no figure in any of its 10 seeds: the settle
+What failed: a signoff run of startup_step at tt gave no figure in any of its 10 seeds: the settle
 script reported that the stimulus still moved in the last 10 us of the power-on segment, so the final value
 would be taken mid-ramp.
 

@@ -1,6 +1,6 @@
 # Output bank: VPG's wire load to VSS costs supply rejection
 
-What failed: with estimated wire loads on the cascode bias and the output bank, the psr figure rose from
+What moved: with estimated wire loads on the cascode bias and the output bank, the psr figure rose from
 0.571% to 0.722% at tt, 0.725% to 0.910% at slow_cold and 0.414% to 0.523% at fast_hot (limit 2%, budget 1%)
 (`signoff sim signoff/pudgem.toml psr --corner tt,slow_cold,fast_hot`, 2026-12-25, against the README's run
 of commit 44a142f). Setting every load but VPG's back to 1 aF left 0.722% at tt; setting VPG's alone to 1 aF
