@@ -91,6 +91,36 @@ wcs) and `fast_hot` (ff, 3.6 V, 125 C, res/cap bcs). The start-up rows run 10 fi
 corner. The pull-down row runs at -40 and 125 C and at 3.0 and 3.6 V at each corner, and the gm·R row at
 every combination of 3.0/3.3/3.6 V and -40/27/125 C. All figures are on the schematic: no block is drawn yet.
 
+Since that run the benches feed VDD through 1 ohm and drive EN from a logic output (tied high where the
+integrator ties it), the cascode bias and the output bank carry estimated wire loads, startup_forced and
+startup_enable also start from the running state, and the project row startup_upset forces the rails from it
+(design review R11-R13). With the core of commit 55c5502, before its start-up re-arm and buffered enable, the
+runs below (2026-12-25, schematic) gave, worst over the seeds or points (`*`: outside the limit):
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| startup_step | <= 5 us | 0.934 | 1.407 | 1.000 |
+| startup_ramp10, startup_ramp100 | <= 5 us | 0 | 0 | 0 |
+| startup_enable (EN dips from the running state) | <= 5 us | 2.513 | 5.502 * | 1.866 |
+| startup_forced (also forced from the running state) | <= 5 us | 3.001 | 8.004 * | 2.047 |
+| startup_upset (project row) | <= 5 us | 3.242 | 8.177 * | 2.284 |
+| startup_forced_vpc (project row) | <= 5 us | 0.925 | 1.024 | 0.864 |
+| startup_dc | = 1 | 1 | 1 | 1 |
+| pulldown | <= 50 nA | 0.0410 | 0.0381 | 0.0604 |
+| gmr | -10 to 10 % | -3.282 | -3.933 | 3.011 |
+| linereg | <= 1 % | 0.613 | 0.698 | 0.469 |
+| psr | <= 2 % | 0.722 | 0.910 | 0.523 |
+| iq | <= 70 uA | 56.63 | - | - |
+| headroom (project row) | >= 0.05 V | 0.109 | 0.089 | 0.093 |
+| noise (stretch) | <= 3 pA/rtHz | 4.268 * | 3.538 * | 5.502 * |
+| mismatch (stretch, sigma) | <= 0.5 % | 0.396 | - | - |
+
+Runs: `signoff sim signoff/pudgem.toml startup_step startup_ramp10 startup_ramp100 startup_forced_vpc
+startup_dc --corner tt,slow_cold,fast_hot`, `signoff sim signoff/pudgem.toml startup_forced startup_enable
+startup_upset --corner tt,slow_cold,fast_hot` and `signoff sim signoff/pudgem.toml pulldown gmr linereg psr iq
+headroom noise mismatch --corner tt,slow_cold,fast_hot` (iq and mismatch are read at tt, their rows' corner).
+The psr rise comes from VPG's wire load to VSS (doc/notes/outbank-vpg-wire-psr.md).
+
 ## Set-up
 
 Needs: ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and python3 with numpy and pytest

@@ -25,7 +25,10 @@ scratch (gmin, source stepping, transient). Finer steps can't cross a fold.
 Fix: each probe drives its rail through 25 kohm. Along the characteristic the probe's own voltage,
 V + R·I, then rises monotonically, so the sweep follows the whole curve, middle branch included, with no
 fold; the operating points are where the probe's current is zero, which a series resistor does not move.
-The resistance must exceed 1/|dI/dV| of the latch's middle branch and stay below V/I where the current
-falls as the rail rises: 10.5-62 kohm at slow_cold (seed 5), 5-69 kohm at tt and 3-70 kohm at fast_hot
-(seed 1). Every later point converges by Newton from the one before; the first point of each of the
-four sweeps is a plain operating point, reached by gmin stepping. op_count stays 1 at every seed.
+The resistance must exceed 1/|dI/dV| on the latch's middle branch and stay below 1/|dI/dV| where the
+current falls as the rail rises: 10.5-62 kohm at slow_cold (seed 5), 5-69 kohm at tt and 3-70 kohm at fast_hot
+(seed 1). In all 30 runs of `signoff sim signoff/pudgem.toml startup_step startup_ramp10 startup_ramp100
+startup_forced_vpc startup_dc --corner tt,slow_cold,fast_hot` (2026-12-25) no run.log holds "Transient op",
+and a point-by-point trace of each run (libngspice, outside the repository) shows every point converging by Newton from the one before, except
+the first point of each sweep: that is an operating point from scratch, which ngspice reaches by gmin
+stepping (Newton on a circuit with a shunt conductance that it lowers to nothing). op_count is 1 in all 30.
