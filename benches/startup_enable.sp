@@ -18,7 +18,7 @@ ven ens 0 pwl(0 {held*vdd} 3u {held*vdd} 3.002u {vdd}
 + 101u {vdd} 101.002u {l0} 101.003u {l0} 101.005u {vdd}
 + 115u {vdd} 115.002u {l0} 115.022u {l0} 115.024u {vdd}
 + 129u {vdd} 129.002u {l0} 129.202u {l0} 129.204u {vdd})
-rdrv ens en 2k ; output resistance of a small logic gate
+rdrv ens en 2k ; output resistance of a small logic gate (as benches/en_driver.sp)
 * reference: en's source scaled to each edge's own swing, so 0.5 is mid-edge; each return opens a start
 vref stim 0 pwl(0 0 3u 0 3.002u 1
 + 17u 1  17.002u 0  17.003u 0  17.005u 1
