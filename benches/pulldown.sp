@@ -2,8 +2,8 @@ Pudgem start-up pull-down current after settling
 * the bench wires the three leaf cells itself, with a 0 V probe from the core's SUD to VSS
 .include benches/colamp_load.sp
 vsup vdd 0 pwl(0 0 0.2u 0 0.201u {vdd})
-xcore    vdd 0 vdd enb vpg vpc vng sud pudgem_core
-xcasbias vdd 0 vdd enb vpg vpc vng vnc pudgem_casbias
+xcore    vdd 0 vdd enb eni vpg vpc vng sud pudgem_core
+xcasbias vdd 0 eni enb vpg vpc vng vnc pudgem_casbias
 xoutbank vdd 0 enb vpg vpc vnc out1 out2 out3 out4 pudgem_outbank
 vprobe_sud sud 0 0
 xl1 out1 colamp_load
