@@ -20,6 +20,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure.netlist import NetlistError, run_ngspice, subckt  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COPY_RATIO = 2.0  # I_MN1 / I_OUT1: the output bank's PMOS copy runs at half the core's branch current
 
@@ -48,52 +51,45 @@ def reference_header(text):
 
 
 def core_devices(netlist):
-    """MN1's instance line and the RS strip lines of the pudgem_core subcircuit in the cell netlist."""
-    m = re.search(r"^\.subckt\s+pudgem_core\b.*?^\.ends", netlist, re.I | re.S | re.M)
-    if not m:
-        raise BenchError("no pudgem_core subcircuit in $SIGNOFF_NETLIST")
-    body = m.group(0).replace("\n+", " ")
-    mn1 = [ln for ln in body.splitlines() if re.match(r"\s*xmn1\s", ln, re.I)]
-    rs = [ln for ln in body.splitlines() if re.match(r"\s*xrs\w*\s", ln, re.I)]
+    """MN1 and the RS strips of pudgem_core, found by their nets (the names change on extraction): MN1 is the
+    NMOS diode on VNG with its source on VSS; RS is every rppd strip reached from MN2's common source ns
+    through rppd strips (a dummy strip with both ends on one net is left out). Each comes back as
+    (nets, params) with nets in the order of its line."""
+    _, devs = subckt(netlist, "pudgem_core")
+    mn1 = [d for d in devs if d[1] == "x" and d[3] == "sg13_hv_nmos" and d[2][1] == "vng"
+           and {d[2][0], d[2][2]} == {"vng", "vss"}]
     if len(mn1) != 1:
-        raise BenchError("pudgem_core has no single instance XMN1")
-    if not rs:
-        raise BenchError("pudgem_core has no XRS* resistor")
-    return mn1[0], rs
+        raise BenchError(f"pudgem_core has {len(mn1)} NMOS diodes from VNG to VSS, not one (MN1)")
+    strips = [d for d in devs if d[1] == "x" and d[3] == "rppd" and d[2][0] != d[2][1]]
+    chain, reach, grew = [], {"ns"}, True
+    while grew:
+        grew = False
+        for d in strips:
+            if d not in chain and (d[2][0] in reach or d[2][1] in reach):
+                chain.append(d)
+                reach |= {d[2][0], d[2][1]} - {"vss"}
+                grew = True
+    if not chain or "vss" not in {n for d in chain for n in d[2][:2]}:
+        raise BenchError("pudgem_core has no rppd path from ns to VSS (RS)")
+    return (mn1[0][2], mn1[0][4]), [(d[2], d[4]) for d in chain]
 
 
-def params(line):
-    """The instance's model and its parameter text (everything after the model name)."""
-    toks = line.split(";")[0].split()
-    for k, tok in enumerate(toks):
-        if "=" in tok:
-            return toks[k - 1], " ".join(toks[k:])
-    return toks[-1], ""
+def param_text(params):
+    return " ".join(f"{k}={v}" for k, v in params.items())
 
 
-def copy_strip(line):
-    """A bench copy of one RS strip, wired as in the core: MN2's common source `ns` becomes the bench
-    node rtop, VSS becomes ground, inner joins between strips keep their names under a prefix."""
-    toks = line.split(";")[0].split()
-    name, n1, n2, bn = toks[:4]
-    rest = " ".join(toks[4:])
+def copy_strip(k, strip):
+    """A bench copy of one RS strip, wired as in the core: MN2's common source ns becomes the bench node
+    rtop, VSS becomes ground, inner joins between strips keep their names under a prefix."""
+    nets, params = strip
 
     def node(n):
-        low = n.lower()
-        return "rtop" if low == "ns" else "0" if low == "vss" else "rs_" + low
-    return f"{name}_copy {node(n1)} {node(n2)} {node(bn)} {rest}"
+        return "rtop" if n == "ns" else "0" if n == "vss" else "rs_" + n
+    return f"xrs{k}_copy {node(nets[0])} {node(nets[1])} {node(nets[2])} rppd {param_text(params)}"
 
 
 def run(deck_text, name, workdir):
-    path = os.path.join(workdir, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck_text)
-    p = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True, timeout=900)
-    log = p.stdout + p.stderr
-    with open(os.path.join(workdir, name + ".log"), "w") as f:
-        f.write(log)
-    if p.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise BenchError(f"ngspice failed on {name} (see {name}.log)")
+    log = run_ngspice(deck_text, name, workdir)
     found = dict(re.findall(r"^RESULT (\w+) (\S+)", log, re.M))
     return {k: float(v) for k, v in found.items()}
 
@@ -122,8 +118,8 @@ echo "RESULT iout1 $&i_a"
 
 
 def replica_deck(header, mn1, rs_lines, i_mn1):
-    model, mpar = params(mn1)
-    strips = "\n".join(copy_strip(line) for line in rs_lines)
+    model, mpar = "sg13_hv_nmos", param_text(mn1[1])
+    strips = "\n".join(copy_strip(k, strip) for k, strip in enumerate(rs_lines))
     return f"""gmr: replica NMOS of MN1's size and a bench copy of RS at MN1's current
 .include {header}
 irep 0 g {i_mn1:.6e}
@@ -171,7 +167,7 @@ def main():
             mn1, rs = core_devices(f.read())
         point = gm_r("point", header_text, netlist_path, mn1, rs, workdir)
         ref = gm_r("ref", reference_header(header_text), netlist_path, mn1, rs, workdir)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as exc:
+    except (BenchError, NetlistError, OSError, subprocess.TimeoutExpired) as exc:
         print(f"gmr: no figure: {exc}")
         return 1
     print(f"dev_pct = {100 * (point / ref - 1):.4f}")

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Saturation margin |Vds| - |Vdsat| of every stacked device (design review R1, R3): a signoff command bench.
+
+The devices are found by their nets in $SIGNOFF_NETLIST, so the same rule holds for a schematic and an
+extracted cell: the copies and mirrors on a bias rail (gate on VPG, VNG or VNB), and the cascodes (gate on
+VPC or VNC), leaving out diodes, switches and the start-up's sense devices. The whole generator powers up;
+at 20 us each device's vds and vdss come from the PSP model's operating-point outputs.
+Figure sat_margin_v: the least margin. A block in which a group is missing stops the bench with no figure.
+"""
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure.netlist import NetlistError, mos, run_ngspice, subckt  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+N, P = "sg13_hv_nmos", "sg13_hv_pmos"
+
+
+def stacked(text):
+    """[(path, model)] of every stacked device, each group checked to be present."""
+    _, core = subckt(text, "pudgem_core")
+    _, cas = subckt(text, "pudgem_casbias")
+    _, bank = subckt(text, "pudgem_outbank")
+    casc = [m for m in mos(core, P, g="vpc") if m[1] in ("vng", "vpg")]
+    groups = {
+        "core: MN2 units (VNG to VPG)": ("xcore", N, mos(core, N, d="vpg", g="vng")),
+        "core: PMOS cascodes (VPC)": ("xcore", P, casc),
+        "core: PMOS mirror (VPG, under the cascodes)":
+            ("xcore", P, [m for m in mos(core, P, g="vpg", s="vdd") if m[1] in {c[3] for c in casc}]),
+        "casbias: NMOS copy of VNG": ("xcasbias", N, [m for m in mos(cas, N, g="vng") if m[1] != "vng"]),
+        "casbias: PMOS copy of VPG": ("xcasbias", P, mos(cas, P, g="vpg", s="vdd")),
+        "casbias: PMOS copy cascode": ("xcasbias", P, mos(cas, P, d="vnc", g="vpc")),
+        "outbank: PMOS copy": ("xoutbank", P, mos(bank, P, g="vpg", s="vdd")),
+        "outbank: PMOS copy cascode": ("xoutbank", P, mos(bank, P, g="vpc")),
+        "outbank: reference and sinks (VNB)": ("xoutbank", N, [m for m in mos(bank, N, g="vnb") if m[1] != "vnb"]),
+        "outbank: NMOS cascodes (VNC)": ("xoutbank", N, mos(bank, N, g="vnc")),
+    }
+    out = []
+    for what, (inst, model, found) in groups.items():
+        if not found:
+            raise NetlistError(f"no device found for {what}")
+        print(f"{what}: {len(found)} device(s)")
+        out += [(f"xdut.{inst}.{m[0]}", model) for m in found]
+    return out
+
+
+def deck(header, netlist, devices):
+    lines = "\n".join(
+        f"let m = abs(@n.{path}.n{model}[vds]) - abs(@n.{path}.n{model}[vdss])\n"
+        f"echo \"RESULT {path} $&m\"" for path, model in devices)
+    return f"""headroom: whole generator power-up
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/pudgem.spice
+.include {ROOT}/benches/colamp_load.sp
+vsup src 0 pwl(0 0 0.2u 0 0.201u {{vdd}})
+rsup src vdd 1
+ven ensrc 0 pwl(0 0 0.2u 0 0.203u {{vdd}})
+ren ensrc en 1k
+xdut vdd 0 en out1 out2 out3 out4 pudgem
+xl1 out1 colamp_load
+xl2 out2 colamp_load
+xl3 out3 colamp_load
+xl4 out4 colamp_load
+.control
+tran 5n 20u 0 50n
+{lines}
+.endc
+.end
+"""
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+    except KeyError as exc:
+        print(f"headroom: no figure: {exc.args[0]} is not set (run under signoff)")
+        return 2
+    try:
+        with open(netlist) as f:
+            devices = stacked(f.read())
+        log = run_ngspice(deck(header, netlist, devices), "headroom", workdir)
+    except (NetlistError, OSError) as exc:
+        print(f"headroom: no figure: {exc}")
+        return 1
+    found = dict(re.findall(r"^RESULT (\S+) (\S+)", log, re.M))
+    missing = [p for p, _ in devices if p not in found]
+    if missing:
+        print(f"headroom: no figure: no margin printed for {', '.join(missing)}")
+        return 1
+    margins = {p: float(v) for p, v in found.items()}
+    for p, v in sorted(margins.items(), key=lambda kv: kv[1]):
+        print(f"margin {p} {v:.4f} V")
+    print(f"sat_margin_v = {min(margins.values()):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

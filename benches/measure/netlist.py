@@ -1,0 +1,92 @@
+"""Devices of a cell netlist found by their nets, so that a bench finds the same devices in the schematic and
+in an extracted netlist (extraction renumbers devices but keeps the port names and the labelled nets).
+
+A device is (name, kind, nets, model, params): kind 'x' for a subcircuit call (the kit's MOS and rppd
+wrappers), nets in the order of the line, model the wrapper's name. Any line this can't read is an error.
+"""
+import re
+import subprocess
+import os
+
+
+class NetlistError(Exception):
+    """The netlist lacks what a bench needs: a subcircuit, a device, or a readable line."""
+
+
+def _logical_lines(text):
+    out = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not out:
+                raise NetlistError(f"continuation line with nothing before it: {raw!r}")
+            out[-1] += " " + line.lstrip()[1:]
+        else:
+            out.append(line.strip())
+    return out
+
+
+def subckt(text, name):
+    """(ports, devices) of subcircuit `name`; net names are lower-cased."""
+    lines = _logical_lines(text)
+    for k, line in enumerate(lines):
+        toks = line.split()
+        if toks[0].lower() == ".subckt" and toks[1].lower() == name.lower():
+            ports = [t.lower() for t in toks[2:] if "=" not in t]
+            devs = []
+            for body in lines[k + 1:]:
+                if body.lower().startswith(".ends"):
+                    return ports, devs
+                devs.append(_device(body))
+            raise NetlistError(f"subcircuit {name} has no .ends")
+    raise NetlistError(f"no subcircuit {name} in the netlist")
+
+
+def _device(line):
+    toks = line.split()
+    head = toks[0]
+    if head.startswith("."):
+        return (head.lower(), "dot", [], "", {})
+    pos = [t for t in toks[1:] if "=" not in t]
+    params = dict(t.lower().split("=", 1) for t in toks[1:] if "=" in t)
+    kind = head[0].lower()
+    if kind == "x":
+        if len(pos) < 2:
+            raise NetlistError(f"unreadable subcircuit call: {line!r}")
+        return (head.lower(), "x", [n.lower() for n in pos[:-1]], pos[-1].lower(), params)
+    if kind in "rc":
+        return (head.lower(), kind, [n.lower() for n in pos[:2]], "", params)
+    return (head.lower(), kind, [n.lower() for n in pos], "", params)
+
+
+def mos(devs, model, d=None, g=None, s=None):
+    """MOS calls of `model` (sg13_hv_nmos or sg13_hv_pmos) whose drain, gate and source match where given;
+    drain and source may be swapped (a drawn device has no fixed orientation)."""
+    found = []
+    for name, kind, nets, mod, params in devs:
+        if kind != "x" or mod != model or len(nets) != 4:
+            continue
+        dn, gn, sn, _ = nets
+        if g is not None and gn != g:
+            continue
+        for a, b in ((dn, sn), (sn, dn)):
+            if (d is None or a == d) and (s is None or b == s):
+                found.append((name, a, gn, b))
+                break
+    return found
+
+
+def run_ngspice(deck_text, name, workdir, timeout=900):
+    """Run one deck in batch; return its log. A non-zero exit or an error line raises NetlistError."""
+    path = os.path.join(workdir, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck_text)
+    p = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True, timeout=timeout)
+    log = p.stdout + p.stderr
+    with open(os.path.join(workdir, name + ".log"), "w") as f:
+        f.write(log)
+    if p.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise NetlistError(f"ngspice failed on {name} (see {name}.log)")
+    return log
