@@ -1,14 +1,18 @@
 # Pudgem, constant-gm bias generator on IHP SG13G2.
 #   make run    power the generator up at the typical corner: the four output currents and the start-up time
-#   make test   unit tests of the measurement scripts, then signoff run on each configuration in signoff/,
-#               then the pending list. Fails on SIGNOFF FAIL or ERROR (signoff's own exit code).
-# Needs: ngspice, the IHP SG13G2 kit under $PDK_ROOT, signoff, python3 with numpy and pytest.
+#   make layout the core's layout from its klayout.db script: build/gds/pudgem_core.gds
+#   make layout-png   the committed picture of it, doc/pudgem_core_layout.png
+#   make test   unit tests of the measurement scripts, then the layout, then signoff run on each configuration
+#               in signoff/, then the pending list. Fails on SIGNOFF FAIL or ERROR (signoff's own exit code).
+# Needs: ngspice, KLayout, the IHP SG13G2 kit under $PDK_ROOT, signoff, python3 with numpy and pytest.
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit signoff pending clean
+.PHONY: run test unit layout layout-png signoff pending clean
 
 # The nominal part (no mismatch draw): power-on and brown-out from 1 ns supply steps, then the supply current.
 run:
@@ -23,7 +27,14 @@ unit:
 	git diff --exit-code -- tests/cases || (echo "tests/cases differ from their generator's output"; exit 1)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the script takes seconds: always rerun, so that a patched copy never keeps a stale GDS
+layout:
+	$(KLAYOUT) -zz -r layout/pudgem_core.py
+
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/plot_layout.py
+
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 pending:

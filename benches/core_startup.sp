@@ -1,0 +1,56 @@
+Pudgem core alone: start-up after a 1 ns supply step
+* The core (as drawn, once extracted) with the cascode bias pudgem_casbias on transistors for its VPC; the
+* output bank is left out. VDD steps 0 -> vdd in 1 ns at 0.2 us through 1 ohm; EN follows through 10 kohm
+* with a 5 ns edge, as an integrator ties it to the supply. SUD is returned to VSS, as the top cell does.
+* The branch current is read as v(ns) = I(MN2) * RS (ns is labelled in the layout).
+* First the same deck with the supply held up and a 1 us kick that pulls VPG down and lifts VNG: the
+* intended operating point. Then the step; final = mean of v(ns) over its last 2 us.
+* Figure t_settle_us: last time v(ns) lies outside +-1% of final, from the supply reaching min(3.0 V, vdd).
+* No figure (the row fails) when the step ends near zero current or more than 1% from the held value.
+.param held=1
+vsup src 0 pwl(0 {held*vdd} 0.2u {held*vdd} 0.201u {vdd})
+rsup src vdd 1
+ven enin 0 pwl(0 {held*vdd} 0.2u {held*vdd} 0.205u {vdd})
+ren enin en 10k
+xdut vdd 0 en enb eni vpg vpc vng 0 pudgem_core
+xcb vdd 0 eni enb vpg vpc vng vnc pudgem_casbias
+.include spice/pudgem_casbias.spice
+* held-run kick (zero in the step run): 20 uA out of VPG and into VNG for the first microsecond
+ikp vpg 0 pwl(0 {held*20u} 1u {held*20u} 1.01u 0)
+ikn 0 vng pwl(0 {held*20u} 1u {held*20u} 1.01u 0)
+.control
+save v(xdut.ns) v(src) i(vsup)
+tran 5n 15.2u 0 20n
+meas tran vheld avg v(xdut.ns) from=13.2u to=15.2u
+set vh = "$&vheld"
+alterparam held=0
+reset
+tran 5n 15.2u 0 20n
+meas tran vfin avg v(xdut.ns) from=13.2u to=15.2u
+meas tran isup avg i(vsup) from=13.2u to=15.2u
+meas tran vtop max v(src)
+* reference instant: the 1 ns edge from 0.2 us reaching min(3.0 V, vdd)
+let vref = 3.0
+if vtop lt 3.0
+  let vref = vtop
+end
+let tref = 0.2e-6 + 1e-9 * vref / vtop
+let outside = abs(v(xdut.ns) - vfin) gt (0.01 * vfin)
+let tlast = vecmax(time * outside)
+let ts_us = (tlast - tref) * 1e6
+let ts_us = ts_us * (ts_us gt 0)
+let dheld_pct = (vfin / $vh - 1) * 100
+let vns_mv = vfin * 1e3
+let idd_ua = -isup * 1e6
+echo "settled v(ns): $&vns_mv mV, held run: $vh V, step against held: $&dheld_pct %, supply: $&idd_ua uA"
+if vfin lt 0.02
+  echo "stuck: v(ns) ends near zero, no figure"
+else
+  if abs(dheld_pct) gt 1
+    echo "wrong operating point: the step ends away from the held run, no figure"
+  else
+    echo "t_settle_us = $&ts_us"
+  end
+end
+.endc
+.end
