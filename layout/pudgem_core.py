@@ -46,8 +46,8 @@ def shapes(cell, layer):
 class Part:
     """One placed element of a row: pcell instances and extra shapes, with pins (net, x, y, up)."""
 
-    def __init__(self, width, height, draw, pins, mos=True, bottom=0.0):
-        self.width, self.height, self.draw, self.pins, self.mos, self.bottom = width, height, draw, pins, mos, bottom
+    def __init__(self, width, height, draw, pins, mos=True):
+        self.width, self.height, self.draw, self.pins, self.mos = width, height, draw, pins, mos
 
     def place(self, x, y):
         self.draw(x, y)
@@ -225,18 +225,17 @@ for c, (lo, hi) in enumerate(bands):
         y += layout_rows[c][0] + ABOVE
 
 # ---- draw the rows ------------------------------------------------------------------------------------
-X0 = 0.0
-all_pins = []
-for (height, well, placed, width), base in zip(layout_rows, row_base):
+all_pins = []                  # (net, x, y, up, row)
+for r, ((height, well, placed, width), base) in enumerate(zip(layout_rows, row_base)):
     for part, x in placed:
-        for net, px, py, up in part.place(X0 + x, base):
-            all_pins.append((net, px, py, up, base, height))
-    mos_x = [X0 + x for part, x in placed if part.mos] + [X0 + x + part.width for part, x in placed if part.mos]
+        all_pins += [(*pin, r) for pin in part.place(x, base)]
+    # thick gate oxide: one box over the row's transistors and taps (RS stays outside)
+    mos_x = [x for part, x in placed if part.mos] + [x + part.width for part, x in placed if part.mos]
     box("tgo", min(mos_x) - 0.8, base - BELOW - 0.2, max(mos_x) + 0.8, base + height + 0.6)
 
 # nwell: rows 4 and 5 and the channel between
 nrows = [(b, l[0], l[3]) for l, b in zip(layout_rows, row_base) if l[1] == "n"]
-box("nwell", X0 - 1.2, nrows[0][0] - BELOW - 0.6, X0 + max(w for *_, w in nrows) + 1.2, nrows[-1][0] + nrows[-1][1] + 1.2)
+box("nwell", -1.2, nrows[0][0] - BELOW - 0.6, max(w for *_, w in nrows) + 1.2, nrows[-1][0] + nrows[-1][1] + 1.2)
 
 
 def via_stack(x, y):
@@ -252,11 +251,9 @@ def via2(x, y):
 
 
 # pins: a metal3 drop from each pin to its net's track in the channel above (up) or below (down)
-row_of = {b: i for i, b in enumerate(row_base)}
 ends = {}                       # track -> [xmin, xmax]
-for net, px, py, up, base, height in all_pins:
-    c = row_of[base] + (1 if up else 0)
-    key = (c, "lo" if up else "hi", net)
+for net, px, py, up, r in all_pins:
+    key = (r + 1, "lo", net) if up else (r, "hi", net)
     ty = track_y[key]
     via_stack(px, py)
     box("m3", px - TRACK / 2, py - 0.15 if up else py + 0.15, px + TRACK / 2, ty + (0.15 if up else -0.15))
@@ -269,7 +266,7 @@ by_net = {}
 for key in track_y:
     by_net.setdefault(key[2], []).append(key)
 spines = sorted(n for n, keys in by_net.items() if len(keys) > 1)
-spine_x = {n: X0 - 2.0 - i * PITCH for i, n in enumerate(spines)}
+spine_x = {n: -2.0 - i * PITCH for i, n in enumerate(spines)}
 for net in spines:
     ys = [track_y[k] for k in by_net[net]]
     sx = spine_x[net]
@@ -284,12 +281,11 @@ for key, (x0, x1) in ends.items():
 # ---- labels: every port, and every inner net a bench probes -----------------------------------------------
 PORTS = ["VDD", "VSS", "EN", "ENB", "ENI", "VPG", "VPC", "VNG", "SUD"]
 INNER = ["vx", "ns", "dead", "sx", "pd", "kd", "p1", "p2"]
-for net in PORTS + INNER:
+for net in PORTS + INNER:      # on the spine where there is one, else at the track's left end
+    k = by_net[net][0]
     if net in spine_x:
-        k = by_net[net][0]
         top.shapes(LAY["m3.label"]).insert(db.DText(net, db.DTrans(spine_x[net], track_y[k])))
     else:
-        k = by_net[net][0]
         top.shapes(LAY["m2.label"]).insert(db.DText(net, db.DTrans(ends[k][0], track_y[k])))
 
 os.makedirs("build/gds", exist_ok=True)
