@@ -9,8 +9,10 @@ the PMOS gate rail (and the cascode rail) down from the zero-current state, and 
 All devices are sg13_hv MOS, rppd and cap_cmim. EN high runs; EN low parks every rail and leaves leakage only.
 
 This is the first cut: the whole generator on transistors (hand-written SPICE), a bench for every row of the
-specification, and signoff in CI. The core's layout, the Python model and the datasheet are still to come;
-they are listed in signoff/pending.
+specification, and signoff in CI. The core and its start-up are drawn (layout/pudgem_core.py, a klayout.db
+script with the kit's PCells; doc/pudgem_core_layout.png) and signed off alone in signoff/pudgem_core.toml;
+pudgem.toml simulates that layout, extracted. The Python model and the datasheet are still to come; they are
+listed in signoff/pending.
 
 ## Pins (top cell `pudgem`, spice/pudgem.spice)
 
@@ -89,11 +91,12 @@ The model row has no bench yet (third issue). Mismatch is a stretch row that the
 Every other row is run at all three corners: `tt` (tt, 3.3 V, 27 C), `slow_cold` (ss, 3.0 V, -40 C, res/cap
 wcs) and `fast_hot` (ff, 3.6 V, 125 C, res/cap bcs). The start-up rows run 10 fixed mismatch seeds at each
 corner. The pull-down row runs at -40 and 125 C and at 3.0 and 3.6 V at each corner, and the gm·R row at
-every combination of 3.0/3.3/3.6 V and -40/27/125 C. All figures are on the schematic: no block is drawn yet.
+every combination of 3.0/3.3/3.6 V and -40/27/125 C. All figures in this table are on the schematic: the run
+predates the core's layout.
 
 ## Set-up
 
-Needs: ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and python3 with numpy and pytest
+Needs: ngspice (45), KLayout (0.30), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and python3 with numpy and pytest
 (`python3 -m pip install -r requirements.txt`).
 
     make run     # power the generator up at tt: the four settled output currents, start-up time, supply current
@@ -115,5 +118,6 @@ uses and calls `make test`.
 | benches/ | one plain ngspice deck a row; `gmr.py` (command bench); `colamp_load.sp` (column-amplifier load model); `startup_dut.inc` (what the start-up decks share) |
 | benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`) |
 | tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice |
-| signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows), pending |
+| layout/ | pudgem_core.py (the core's layout, `make layout`), plot_layout.py (its picture, `make layout-png`) |
+| signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows), pudgem_core.toml (the drawn core: DRC, LVS, its own row, the layout fault), pending |
 | doc/ | review.md (design-review table), notes/ (design failures), results_table.py (writes the table above) |
