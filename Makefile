@@ -32,3 +32,15 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---- longer sweeps, outside `make test` and CI; their results are recorded in doc/notes/ ----
+.PHONY: crossings mismatch-corners
+
+# Crossings the locked corners leave out (sweeps/crossings.toml): doc/notes/crossings.md.
+crossings:
+	sh sweeps/crossings.sh
+
+# The mismatch bench's 30 seeds at slow_cold and fast_hot (and tt beside them), gm*R over 10 seeds at tt:
+# doc/notes/mismatch-corners.md.
+mismatch-corners:
+	sh sweeps/mismatch_corners.sh

@@ -99,6 +99,8 @@ Needs: ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and python
     make run     # power the generator up at tt: the four settled output currents, start-up time, supply current
     make test    # unit tests of the measurement scripts, then `signoff run` on each configuration in signoff/,
                  # then the pending list
+    make crossings         # outside CI: each block's shortest bench at the crossings of sweeps/crossings.toml
+    make mismatch-corners  # outside CI: mismatch at slow_cold and fast_hot (30 seeds), gm*R over 10 seeds
 
 `signoff` is the project's sign-off tool, and the project needs it. It runs every bench at the corners,
 supplies, temperatures and mismatch seeds that the locked table (signoff/pudgem.limits.toml, a copy of the
@@ -117,3 +119,4 @@ uses and calls `make test`.
 | tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice |
 | signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows), pending |
 | doc/ | review.md (design-review table), notes/ (design failures), results_table.py (writes the table above) |
+| sweeps/ | runs outside CI and `make test`: `make crossings` (doc/notes/crossings.md), `make mismatch-corners` (doc/notes/mismatch-corners.md), the noise attempts' configuration and per-device breakdown (doc/attempts/noise.md) |
