@@ -102,6 +102,8 @@ Needs: ngspice (45), KLayout (0.30), the IHP SG13G2 kit under `$PDK_ROOT`, `sign
     make run     # power the generator up at tt: the four settled output currents, start-up time, supply current
     make test    # unit tests of the measurement scripts, then `signoff run` on each configuration in signoff/,
                  # then the pending list
+    make crossings         # outside CI: each block's shortest bench at the crossings of sweeps/crossings.toml
+    make mismatch-corners  # outside CI: mismatch at slow_cold and fast_hot (30 seeds), gm*R over 10 seeds
 
 `signoff` is the project's sign-off tool, and the project needs it. It runs every bench at the corners,
 supplies, temperatures and mismatch seeds that the locked table (signoff/pudgem.limits.toml, a copy of the
@@ -121,3 +123,4 @@ uses and calls `make test`.
 | layout/ | pudgem_core.py (the core's layout, `make layout`), plot_layout.py (its picture, `make layout-png`) |
 | signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows), pudgem_core.toml (the drawn core: DRC, LVS, its own row, the layout fault), pending |
 | doc/ | review.md (design-review table), notes/ (design failures), results_table.py (writes the table above) |
+| sweeps/ | runs outside CI and `make test`: `make crossings` (doc/notes/crossings.md), `make mismatch-corners` (doc/notes/mismatch-corners.md), the noise attempts' configuration and per-device breakdown (doc/attempts/noise.md) |
