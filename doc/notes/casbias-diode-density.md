@@ -1,6 +1,6 @@
 # casbias: cascode-bias diodes at the wrong density
 
-What failed: the first cut of pudgem_casbias used a VPC diode of W=1.5u L=4u and a VNC diode of W=2u L=2u on
+What failed: an earlier pudgem_casbias used a VPC diode of W=1.5u L=4u and a VNC diode of W=2u L=2u on
 the 2.5 uA branches. On the bench stand-ins (beta-multiplier core at 20 uA, bank at 10 uA) the output devices
 MO_k and the bank reference MNR sat in triode at every corner (Vds - Vdsat = -0.13 V at tt, -0.16 V at
 fast_hot) and the core mirror MP1/MP2 kept only 0.08-0.16 V.

@@ -1,6 +1,6 @@
 # Core: the EN-gated weak sink pumped VX up
 
-What failed: the first cut held VX low with an EN-gated weak sink made as the plan describes it,
+What failed: an earlier core held VX low with an EN-gated weak sink made as the plan describes it,
 four series NMOS of W=0.45u L=100u with their gates on EN (about 0.35 uA at tt). At slow_cold
 (ss, 3.0 V, -40 C) the 1 ns supply step and the enable edge took 2.8 us to settle the core
 current into 1%, against a 3.5 us budget for the whole chain.
