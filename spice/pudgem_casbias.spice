@@ -20,7 +20,7 @@ CWPC  VPC VSS 15f   ; ~40 um in the block, ~150 um to the core's cascodes
 CWNG  VNG VSS 13f   ; ~15 um to xmnv, ~150 um from mn1
 CWPG  VPG VSS 13f   ; ~15 um to xmpcp, ~150 um from the core's mirror
 CWNC  VNC VSS 3f    ; ~30 um in the block; the run to the bank is outbank's
-CWEN  EN  VSS 14f   ; ~20 um to the switches, ~150 um from the pin and the core's inverter
+CWEN  EN  VSS 14f   ; ~20 um to the switches, ~150 um from the core's enable buffer (eni)
 CWENB ENB VSS 13f   ; ~10 um to xmnen, ~150 um from the core's inverter
 CWDD  VDD VSS 5f    ; 2 um rail, ~60 um
 .ends pudgem_casbias
