@@ -97,32 +97,38 @@ predates the core's layout.
 Since that run the benches feed VDD through 1 ohm and drive EN from a logic output (tied high where the
 integrator ties it), the cascode bias and the output bank carry estimated wire loads, startup_forced and
 startup_enable also start from the running state, and the project row startup_upset forces the rails from it
-(design review R11-R13). With the core of commit 55c5502, before its start-up re-arm and buffered enable, the
-runs below (2026-12-25, schematic) gave, worst over the seeds or points (`*`: outside the limit):
+(design review R11-R13). With the drawn core (extracted, with its start-up re-arm and buffered enable), the
+runs below (2026-12-25) gave, worst over the seeds or points (`*`: outside the limit):
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| startup_step | <= 5 us | 0.934 | 1.407 | 1.000 |
+| iout | -2 to 2 % | -0.868 | - | - |
+| startup_step | <= 5 us | 1.074 | 1.113 | 1.067 |
 | startup_ramp10, startup_ramp100 | <= 5 us | 0 | 0 | 0 |
-| startup_enable (EN dips from the running state) | <= 5 us | 2.513 | 5.502 * | 1.866 |
-| startup_forced (also forced from the running state) | <= 5 us | 3.001 | 8.004 * | 2.047 |
-| startup_upset (project row) | <= 5 us | 3.242 | 8.177 * | 2.284 |
-| startup_forced_vpc (project row) | <= 5 us | 0.925 | 1.024 | 0.864 |
+| startup_enable (with EN dips from the running state) | <= 5 us | 1.124 | 1.130 | 1.152 |
+| startup_forced (also forced from the running state) | <= 5 us | 1.122 | 1.209 | 1.107 |
+| startup_upset (project row) | <= 5 us | 1.213 | 1.290 | 1.258 |
+| startup_forced_vpc (project row) | <= 5 us | 0.921 | 1.013 | 0.869 |
 | startup_dc | = 1 | 1 | 1 | 1 |
-| pulldown | <= 50 nA | 0.0410 | 0.0381 | 0.0604 |
-| gmr | -10 to 10 % | -3.282 | -3.933 | 3.011 |
-| linereg | <= 1 % | 0.613 | 0.698 | 0.469 |
-| psr | <= 2 % | 0.722 | 0.910 | 0.523 |
-| iq | <= 70 uA | 56.63 | - | - |
-| headroom (project row) | >= 0.05 V | 0.109 | 0.089 | 0.093 |
-| noise (stretch) | <= 3 pA/rtHz | 4.268 * | 3.538 * | 5.502 * |
-| mismatch (stretch, sigma) | <= 0.5 % | 0.396 | - | - |
+| pulldown | <= 50 nA | 0.121 | 0.122 | 0.118 |
+| gmr | -10 to 10 % | -3.219 | -3.849 | 2.904 |
+| linereg | <= 1 % | 0.613 | 0.697 | 0.469 |
+| psr | <= 2 % | 0.810 | 1.015 | 0.585 |
+| iq | <= 70 uA | 57.62 | - | - |
+| headroom (project row) | >= 0.05 V | 0.109 | 0.089 | 0.094 |
+| loop_gain (project row) | <= 0.8 | 0.603 | 0.598 | 0.615 |
+| noise (stretch) | <= 3 pA/rtHz | 4.249 * | 3.521 * | 5.480 * |
+| mismatch (stretch, sigma) | <= 0.5 % | 0.437 | - | - |
+| core_startup (signoff/pudgem_core.toml) | <= 5 us | 0.666 | 0.642 | 0.693 |
 
-Runs: `signoff sim signoff/pudgem.toml startup_step startup_ramp10 startup_ramp100 startup_forced_vpc
-startup_dc --corner tt,slow_cold,fast_hot`, `signoff sim signoff/pudgem.toml startup_forced startup_enable
-startup_upset --corner tt,slow_cold,fast_hot` and `signoff sim signoff/pudgem.toml pulldown gmr linereg psr iq
-headroom noise mismatch --corner tt,slow_cold,fast_hot` (iq and mismatch are read at tt, their rows' corner).
-The psr rise comes from VPG's wire load to VSS (doc/notes/outbank-vpg-wire-psr.md).
+Runs: `make layout`, then `signoff sim signoff/pudgem.toml startup_forced startup_enable startup_upset
+startup_dc --corner tt,slow_cold,fast_hot`, `signoff sim signoff/pudgem.toml startup_step startup_ramp10
+startup_ramp100 startup_forced_vpc pulldown gmr linereg psr iq headroom noise mismatch iout loop_gain --corner
+tt,slow_cold,fast_hot` and `signoff sim signoff/pudgem_core.toml core_startup --corner tt,slow_cold,fast_hot`
+(iout, iq and mismatch are read at tt, their rows' corner). With the core of commit 55c5502, before the re-arm
+and the buffered enable, the same benches missed at slow_cold: startup_upset 8.18 us, startup_forced 8.00 us,
+startup_enable 5.50 us (doc/review.md, R11-R13). psr at slow_cold is above its 1% budget, inside its 2% limit:
+VPG's wire load to VSS (doc/notes/outbank-vpg-wire-psr.md).
 
 ## Set-up
 

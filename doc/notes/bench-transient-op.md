@@ -32,3 +32,20 @@ startup_forced_vpc startup_dc --corner tt,slow_cold,fast_hot` (2026-12-25) no ru
 and a point-by-point trace of each run (libngspice, outside the repository) shows every point converging by Newton from the one before, except
 the first point of each sweep: that is an operating point from scratch, which ngspice reaches by gmin
 stepping (Newton on a circuit with a shunt conductance that it lowers to nothing). op_count is 1 in all 30.
+
+## startup_dc with the drawn core
+What failed: with the core that carries the dead-core detector (drawn, extracted), the same bench logged no
+transient fallback in its 30 runs, but the trace showed 3 to 6 points a seed at slow_cold, 0 to 2 at tt and
+none at fast_hot where Newton from the point before failed and ngspice solved the point afresh by gmin
+stepping (`signoff sim signoff/pudgem.toml startup_forced startup_enable startup_upset startup_dc --corner
+tt,slow_cold,fast_hot`, 2026-12-25, after `make layout`). They sit where VPG's probe reaches 2.14-2.15 V and
+VPC's 2.19-2.44 V (slow_cold seed 7): the detector's output `dead` jumps from 0.14 to 0.75 V and VX from 1.62
+to 1.0 V between two points, after which VNG is held at the detector's threshold and VPG at 2.079 V.
+
+Cause: a fold of the circuit, not of the simulator: the detector resets VX, and VX's own latch (MKS mirrors
+the pull-down current back onto VX) snaps; the probe's current hardly changes across it, so no probe
+resistance parametrizes it. Steps of 0.2 mV and probe resistances of 10, 15, 40 and 60 kohm left the fold
+in place (slow_cold seed 7, VPG up).
+
+Fix: none yet. op_count stays 1 in all 30 runs, and the point found at each fold lies on the branch the
+sweep goes on to follow (seed 7, VPG up).
