@@ -10,7 +10,7 @@ has to repeat each row once it is drawn.
 | id | finding (in short) | test or run | figure | closed |
 |---|---|---|---|---|
 | R1 | cascode-bias diodes scaled twice, leaving MO_k, the bank reference and MP1/MP2 in triode | row `headroom` (project row, >= 50 mV): \|Vds\| - \|Vdsat\| from the PSP model's vds and vdss for every stacked device, at every corner; diodes at 1/17 (VPC) and 1/22 (VNC) of the biased device's density | least margin 109 mV tt (xoutbank.xmnr), 89 mV slow_cold (xmnr), 93 mV fast_hot (xmnrc) | yes |
-| R2 | MN2's drain is VPG, so its DIBL and CLM reach the core current; line regulation and the model's K | row `linereg` at all three corners (MN1/MN2 at L = 8 um); the model's share comes with the model (third issue, pending) | 0.61% tt, 0.70% slow_cold, 0.47% fast_hot (limit 1%; the architecture's 0.5% budget is exceeded at tt and slow_cold) | yes for line regulation; model part pending |
+| R2 | MN2's drain is VPG, so its DIBL and CLM reach the core current; line regulation and the model's K | row `linereg` at all three corners (MN1/MN2 at L = 8 um); the model's share comes with the model (pending) | 0.61% tt, 0.70% slow_cold, 0.47% fast_hot (limit 1%; the architecture's 0.5% budget is exceeded at tt and slow_cold) | yes for line regulation; model part pending |
 | R3 | overdrives grow ~1.6x at fast_hot while Vth falls: headroom sized at tt fails there | row `headroom` at every corner; row `gmr` at fast_hot | headroom 93 mV at fast_hot, 89 mV at slow_cold; gm·R at fast_hot -2.6% to +3.0% | yes |
 | R4 | the noise bench could not measure current noise, and its .op could leave the core off | bench `noise`: a noiseless CCVS (hsense) reads the load source's current; the .op OUT1 current must match the transient's within 1% or no figure is printed. Known answers (tests/test_noise_path.py, in ngspice): a 99 k + 1 k resistor loop gives 4kT/R; the kit's rppd makes thermal noise | op and transient OUT1 agree to the printed digits at every corner (9.9576, 7.6506, 14.6121 uA); resistor case 0.407137 pA/rtHz against 0.407137 expected; rppd case 1.4246 against 1.4244 pA/rtHz (pytest runs of 2026-12-25) | yes (method); the stretch row itself is missed, see R10 |
 | R5 | start-up budget counted small-signal C/gm only, not the slews of decoupled rails; VPC starts at VDD and blocks the cascodes | the five start-up rows at slow_cold, 10 seeds each; cmim 2 pF on VPG and VNB, 0.39 pF on VPC and VNC; MPDC also drags VPC low | slow_cold worst: step 1.40 us, ramp10 0, ramp100 0, enable 1.41 us, forced 1.41 us (limit 5) | yes |

@@ -1,4 +1,4 @@
-# Sweeps: two slips on their first runs
+# Sweeps: two slips when they were first run
 
 Both were found while the sweeps outside CI (sweeps/, `make crossings`, `make mismatch-corners`) were first
 run on 2026-12-25, on the design of commit 9d7622e.
