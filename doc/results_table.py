@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Writes the results table of README.md from a whole `signoff run signoff/pudgem.toml`.
 
-Reads the rows (signoff/pudgem.limits.toml and the project's rows in signoff/pudgem.toml) and the run's
-figures (build/signoff/pudgem/spec/values.csv, which signoff leaves for datasheets), and replaces the part of
+Reads the rows (signoff/pudgem.limits.toml, the project's rows in signoff/pudgem.toml and the core's own row
+in signoff/pudgem_core.toml) and the runs' figures (build/signoff/pudgem/spec/values.csv and
+build/signoff/pudgem_core/spec/values.csv, which signoff leaves for datasheets), and replaces the part of
 README.md between the markers `<!-- results:begin -->` and `<!-- results:end -->` with one line a row: the
 worst figure at each corner (over mismatch seeds and supply/temperature points), judged against the row's
-limit. Usage: python3 doc/results_table.py "RUN DESCRIPTION" (the description names the run).
+limit, and the netlists it ran on. Usage: python3 doc/results_table.py "RUN DESCRIPTION" (the description
+names the runs). The file it writes into is generated in that part only.
 """
 import csv
 import os
@@ -16,11 +18,22 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 
 
+# configuration, the runs' values, what each row of it simulates
+CONFIGS = [
+    (["signoff/pudgem.limits.toml", "signoff/pudgem.toml"], "build/signoff/pudgem/spec/values.csv",
+     "core extracted; casbias, outbank schematic"),
+    (["signoff/pudgem_core.toml"], "build/signoff/pudgem_core/spec/values.csv", "core extracted, alone"),
+]
+
+
 def rows():
     out = []
-    for path in ["signoff/pudgem.limits.toml", "signoff/pudgem.toml"]:
-        with open(os.path.join(ROOT, path), "rb") as f:
-            out.extend(tomllib.load(f).get("spec", []))
+    for paths, values, netlist in CONFIGS:
+        with open(os.path.join(ROOT, values)) as f:
+            vals = list(csv.DictReader(f))
+        for path in paths:
+            with open(os.path.join(ROOT, path), "rb") as f:
+                out.extend((row, vals, netlist) for row in tomllib.load(f).get("spec", []))
     return out
 
 
@@ -46,13 +59,11 @@ def limit(row):
 
 
 def table(desc):
-    with open(os.path.join(ROOT, "build/signoff/pudgem/spec/values.csv")) as f:
-        vals = list(csv.DictReader(f))
     lines = [f"Figures of {desc}; each cell is the worst at that corner over its mismatch seeds or its supply "
              "and temperature points (`*`: outside the limit).", "",
-             "| row | limit | " + " | ".join(CORNERS) + " | status |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for row in rows():
+             "| row | limit | " + " | ".join(CORNERS) + " | netlists | status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for row, vals, netlist in rows():
         name = row["name"]
         mine = [v for v in vals if v["row"] == name and v["value"] not in ("", None)]
         cells, missed, seen = [], False, False
@@ -70,7 +81,7 @@ def table(desc):
         else:
             status = ("missed" if missed else "met") + (" (stretch)" if row.get("stretch") else "")
         about = row.get("about", name)
-        lines.append(f"| {name}: {about} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")
+        lines.append(f"| {name}: {about} | {limit(row)} | " + " | ".join(cells) + f" | {netlist} | {status} |")
     return "\n".join(lines)
 
 

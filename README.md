@@ -8,11 +8,12 @@ NMOS pair, an rppd source resistor and cascoded PMOS mirrors sets the current. A
 the PMOS gate rail (and the cascode rail) down from the zero-current state, and then shuts itself fully off.
 All devices are sg13_hv MOS, rppd and cap_cmim. EN high runs; EN low parks every rail and leaves leakage only.
 
-Built so far: the whole generator on transistors (hand-written SPICE), a bench for every row of the
-specification, and signoff in CI. The core and its start-up are drawn (layout/pudgem_core.py, a klayout.db
-script with the kit's PCells; doc/pudgem_core_layout.png) and signed off alone in signoff/pudgem_core.toml;
-pudgem.toml simulates that layout, extracted. The Python model and the datasheet are still to come; they are
-listed in signoff/pending.
+The whole generator is on transistors (hand-written SPICE), with a bench for every row of the specification
+and signoff in CI. The core and its start-up are drawn (layout/pudgem_core.py, a klayout.db script with the
+kit's PCells; doc/pudgem_core_layout.png), signed off alone in signoff/pudgem_core.toml (DRC, LVS, its own
+row), and every row of signoff/pudgem.toml simulates that layout extracted; the cascode bias and the output
+bank are still schematics, with estimated wire loads. The Python model and the datasheet are not written;
+they, and every figure not met, are listed in signoff/pending.
 
 ## Pins (top cell `pudgem`, spice/pudgem.spice)
 
@@ -35,8 +36,8 @@ EN ──►┌────────────────────┐ V
       │ pudgem_core        │ VNG ─────────────►│ pudgem_casbias │
       │  beta multiplier   │◄──────────── VPC ─┤  wide-swing    │
       │  1:4 NMOS, rppd,   │ ENB ─────────────►│  cascode bias  ├─ VNC ─┐
-      │  cascoded PMOS,    │                   └────────────────┘       │
-      │  start-up, EN->ENB │ VPG, VPC, ENB ──►┌─────────────────────────┐ │
+      │  cascoded PMOS,    │ ENI ─────────────►└────────────────┘       │
+      │  start-up, EN buf. │ VPG, VPC, ENB ──►┌─────────────────────────┐ │
       └──┬─────────────────┘                  │ pudgem_outbank          │◄┘
          │ SUD                                │  PMOS copy 1:2 -> NMOS  ├──► OUT1..OUT4
      wire in the top cell (benches: 0 V probe)│  4 cascoded NMOS sinks  │    (column loads
@@ -49,8 +50,10 @@ EN ──►┌────────────────────┐ V
   RS (7.2 kohm rppd, four strips) set 20 uA a branch. MP1/MP2 (48u/4u) under cascodes MP1C/MP2C (40u/1u, on
   VPC); the PMOS diode runs through MP2C. Start-up: MSP (a 1:10 copy on VPG) under its own cascode on VPC
   feeds VX into MSN, a small, long diode. While the core is off, VX is low and MPD pulls VPG down and MPDC
-  pulls VPC down, both through SUD. Once the core runs, VX rises and both pull-downs turn off. An EN inverter
-  makes ENB, and park switches act on VPG, VPC, VNG and VX.
+  pulls VPC down, both through SUD. Once the core runs, VX rises and both pull-downs turn off. A dead-core
+  detector (a 1/5 copy of MN1 against a ~1 uA pull-up) resets VX whenever VNG falls, so a core that dies
+  from the running state starts again at once. EN passes an inverter (ENB) and a buffer (ENI): every park
+  switch, here and in the cascode bias, acts at that one threshold, on VPG, VPC, VNG and VX.
 - **pudgem_casbias** (spice/pudgem_casbias.spice): 2.5 uA branches. VPC comes from an NMOS copy of VNG into a
   diode-connected PMOS of 1/17 the cascode's density; VNC from a cascoded PMOS copy into a diode-connected
   NMOS of 1/22 the output cascode's density.
@@ -59,7 +62,7 @@ EN ──►┌────────────────────┐ V
   own instance. Decoupling: 2 pF on VPG and on VNB, 0.39 pF on VPC and on VNC.
 
 Each device's size has its reason beside it in the netlist. Design failures met on the way, with their causes
-and fixes, are in doc/notes/. doc/review.md is the project's table of design-review findings, each with
+and fixes, are in doc/notes/. doc/design_review.rst is the project's table of design-review findings, each with
 the test or run that shows it closed.
 
 ## Results
@@ -87,48 +90,20 @@ Figures of the whole `signoff run signoff/pudgem.toml` of 2026-12-25 (signoff 1.
 | startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 0.9178 | 1.015 | 0.8575 | met |
 <!-- results:end -->
 
-The model row has no bench yet. Mismatch is a stretch row that the locked table runs at tt only.
-Every other row is run at all three corners: `tt` (tt, 3.3 V, 27 C), `slow_cold` (ss, 3.0 V, -40 C, res/cap
-wcs) and `fast_hot` (ff, 3.6 V, 125 C, res/cap bcs). The start-up rows run 10 fixed mismatch seeds at each
-corner. The pull-down row runs at -40 and 125 C and at 3.0 and 3.6 V at each corner, and the gm·R row at
-every combination of 3.0/3.3/3.6 V and -40/27/125 C. All figures in this table are on the schematic: the run
-predates the core's layout.
+The model row has no bench: the model is not written. iout, iq and mismatch are rows at tt alone, as the
+locked table sets them; every other row is run at all three corners: `tt` (tt, 3.3 V, 27 C), `slow_cold`
+(ss, 3.0 V, -40 C, res/cap wcs) and `fast_hot` (ff, 3.6 V, 125 C, res/cap bcs). The start-up rows run 10
+fixed mismatch seeds at each corner. The pull-down row runs at -40 and 125 C and at 3.0 and 3.6 V at each
+corner, and the gm·R row at every combination of 3.0/3.3/3.6 V and -40/27/125 C. The benches feed VDD
+through 1 ohm and drive EN from a logic output (benches/en_driver.sp), tied high where an integrator ties it;
+startup_forced and startup_enable also start from the running state (a rail force, EN dips), and the project
+row startup_upset forces each rail from it (design review R11-R13). psr at slow_cold lies above its 1%
+budget, inside its 2% limit: VPG's wire load to VSS (doc/notes/outbank-vpg-wire-psr.md).
 
-Since that run the benches feed VDD through 1 ohm and drive EN from a logic output (tied high where the
-integrator ties it), the cascode bias and the output bank carry estimated wire loads, startup_forced and
-startup_enable also start from the running state, and the project row startup_upset forces the rails from it
-(design review R11-R13). With the drawn core (extracted, with its start-up re-arm and buffered enable), the
-runs below (2026-12-25) gave, worst over the seeds or points (`*`: outside the limit):
-
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| iout | -2 to 2 % | -0.868 | - | - |
-| startup_step | <= 5 us | 1.074 | 1.113 | 1.067 |
-| startup_ramp10, startup_ramp100 | <= 5 us | 0 | 0 | 0 |
-| startup_enable (with EN dips from the running state) | <= 5 us | 1.124 | 1.130 | 1.152 |
-| startup_forced (also forced from the running state) | <= 5 us | 1.122 | 1.209 | 1.107 |
-| startup_upset (project row) | <= 5 us | 1.213 | 1.290 | 1.258 |
-| startup_forced_vpc (project row) | <= 5 us | 0.921 | 1.013 | 0.869 |
-| startup_dc | = 1 | 1 | 1 | 1 |
-| pulldown | <= 50 nA | 0.121 | 0.122 | 0.118 |
-| gmr | -10 to 10 % | -3.219 | -3.849 | 2.904 |
-| linereg | <= 1 % | 0.613 | 0.697 | 0.469 |
-| psr | <= 2 % | 0.810 | 1.015 | 0.585 |
-| iq | <= 70 uA | 57.62 | - | - |
-| headroom (project row) | >= 0.05 V | 0.109 | 0.089 | 0.094 |
-| loop_gain (project row) | <= 0.8 | 0.603 | 0.598 | 0.615 |
-| noise (stretch) | <= 3 pA/rtHz | 4.249 * | 3.521 * | 5.480 * |
-| mismatch (stretch, sigma) | <= 0.5 % | 0.437 | - | - |
-| core_startup (signoff/pudgem_core.toml) | <= 5 us | 0.666 | 0.642 | 0.693 |
-
-Runs: `make layout`, then `signoff sim signoff/pudgem.toml startup_forced startup_enable startup_upset
-startup_dc --corner tt,slow_cold,fast_hot`, `signoff sim signoff/pudgem.toml startup_step startup_ramp10
-startup_ramp100 startup_forced_vpc pulldown gmr linereg psr iq headroom noise mismatch iout loop_gain --corner
-tt,slow_cold,fast_hot` and `signoff sim signoff/pudgem_core.toml core_startup --corner tt,slow_cold,fast_hot`
-(iout, iq and mismatch are read at tt, their rows' corner). With the core of commit 55c5502, before the re-arm
-and the buffered enable, the same benches missed at slow_cold: startup_upset 8.18 us, startup_forced 8.00 us,
-startup_enable 5.50 us (doc/review.md, R11-R13). psr at slow_cold is above its 1% budget, inside its 2% limit:
-VPG's wire load to VSS (doc/notes/outbank-vpg-wire-psr.md).
+Outside CI (same design sources): `make crossings` ran each block's shortest bench at nine crossings of
+process, supply, temperature and passives, and `make mismatch-corners` the mismatch bench at slow_cold and
+fast_hot; their records are doc/notes/crossings.md and doc/notes/mismatch-corners.md. The noise row's three
+attempts are in doc/attempts/noise.md.
 
 ## Set-up
 
@@ -158,5 +133,5 @@ uses and calls `make test`.
 | tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice |
 | layout/ | pudgem_core.py (the core's layout, `make layout`), plot_layout.py (its picture, `make layout-png`) |
 | signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows), pudgem_core.toml (the drawn core: DRC, LVS, its own row, the layout fault), pending |
-| doc/ | review.md (design-review table), notes/ (design failures), results_table.py (writes the table above) |
+| doc/ | design_review.rst (design-review table), notes/ (design failures), attempts/ (recorded attempts at a missed row), results_table.py (writes the table above), pudgem_core_layout.png |
 | sweeps/ | runs outside CI and `make test`: `make crossings` (doc/notes/crossings.md), `make mismatch-corners` (doc/notes/mismatch-corners.md), the noise attempts' configuration and per-device breakdown (doc/attempts/noise.md) |
