@@ -68,26 +68,30 @@ the test or run that shows it closed.
 ## Results
 
 <!-- results:begin -->
-Figures of the whole `signoff run signoff/pudgem.toml` of 2026-12-25 (signoff 1.6c, ngspice-45, design sources and benches of commit 44a142f; verdict SIGNOFF OPEN, the model row pending); each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
+Figures of one `make test` run of 2026-12-25 on the design sources and benches of commit 0b7452e (signoff 1.6c, ngspice-45): `signoff run signoff/pudgem.toml`, verdict SIGNOFF OPEN (the model row pending), and `signoff run signoff/pudgem_core.toml`, verdict SIGNOFF PASS (DRC zero errors, LVS match, core area 10634 um2); each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 0.93 | 1.4 | 0.9973 | met |
-| startup_ramp10: Start-up on a 10 us supply ramp | <= 5 us | 0 | 0 | 0 | met |
-| startup_ramp100: Start-up on a 100 us supply ramp | <= 5 us | 0 | 0 | 0 | met |
-| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 0.7746 | 1.407 | 1.003 | met |
-| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 0.7818 | 1.406 | 1.008 | met |
-| startup_dc: Operating points found by a DC sweep of the start-up node: only the intended one | = 1 | 1 | 1 | 1 | met |
-| pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.04097 | 0.03807 | 0.06044 | met |
-| gmr: gm*R of a replica NMOS, deviation from its value at tt, 3.3 V, 27 C | -10 to 10 % | -3.282 | -3.933 | 3.011 | met |
-| linereg: Output current change from VDD 3.0 V to 3.6 V | <= 1 % | 0.613 | 0.6976 | 0.4695 | met |
-| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 0.5712 | 0.7249 | 0.4144 | met |
-| iq: Own supply current at the VDD pin, outputs excluded | <= 70 uA | 56.63 | - | - | met |
-| model: Python model against transistors: output current error | <= 3 % | - | - | - | not measured (pending) |
-| noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 4.268 * | 3.538 * | 5.502 * | missed (stretch) |
-| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.3958 | - | - | met (stretch) |
-| headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.1092 | 0.08935 | 0.09339 | met |
-| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 0.9178 | 1.015 | 0.8575 | met |
+| row | limit | tt | slow_cold | fast_hot | netlists | status |
+|---|---|---|---|---|---|---|
+| iout: Settled current of each output at typical, deviation of the worst output from 10 uA | -2 to 2 % | -0.8684 | - | - | core extracted; casbias, outbank schematic | met |
+| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 1.074 | 1.113 | 1.067 | core extracted; casbias, outbank schematic | met |
+| startup_ramp10: Start-up on a 10 us supply ramp | <= 5 us | 0 | 0 | 0 | core extracted; casbias, outbank schematic | met |
+| startup_ramp100: Start-up on a 100 us supply ramp | <= 5 us | 0 | 0 | 0 | core extracted; casbias, outbank schematic | met |
+| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.124 | 1.13 | 1.152 | core extracted; casbias, outbank schematic | met |
+| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 1.122 | 1.209 | 1.107 | core extracted; casbias, outbank schematic | met |
+| startup_dc: Operating points found by a DC sweep of the start-up node: only the intended one | = 1 | 1 | 1 | 1 | core extracted; casbias, outbank schematic | met |
+| pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.1214 | 0.1224 | 0.1183 | core extracted; casbias, outbank schematic | met |
+| gmr: gm*R of a replica NMOS, deviation from its value at tt, 3.3 V, 27 C | -10 to 10 % | -3.219 | -3.849 | 2.904 | core extracted; casbias, outbank schematic | met |
+| linereg: Output current change from VDD 3.0 V to 3.6 V | <= 1 % | 0.6126 | 0.6969 | 0.4693 | core extracted; casbias, outbank schematic | met |
+| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 0.8099 | 1.015 | 0.585 | core extracted; casbias, outbank schematic | met |
+| iq: Own supply current at the VDD pin, outputs excluded | <= 70 uA | 57.62 | - | - | core extracted; casbias, outbank schematic | met |
+| model: Python model against transistors: output current error | <= 3 % | - | - | - | core extracted; casbias, outbank schematic | not measured (pending) |
+| noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 4.249 * | 3.521 * | 5.48 * | core extracted; casbias, outbank schematic | missed (stretch) |
+| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.437 | - | - | core extracted; casbias, outbank schematic | met (stretch) |
+| headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.1088 | 0.08905 | 0.09372 | core extracted; casbias, outbank schematic | met |
+| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 0.9214 | 1.013 | 0.8686 | core extracted; casbias, outbank schematic | met |
+| startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 1.213 | 1.29 | 1.258 | core extracted; casbias, outbank schematic | met |
+| loop_gain: Core loop gain, broken at VNG: peak magnitude over 1 Hz to 1 GHz | <= 0.8 | 0.6032 | 0.5983 | 0.6153 | core extracted; casbias, outbank schematic | met |
+| core_startup: The core alone: its branch current within 1% of final after a 1 ns supply step | <= 5 us | 0.6663 | 0.6423 | 0.6929 | core extracted, alone | met |
 <!-- results:end -->
 
 The model row has no bench: the model is not written. iout, iq and mismatch are rows at tt alone, as the
