@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: run test unit layout layout-png signoff pending clean
 
 # The nominal part (no mismatch draw): power-on and brown-out from 1 ns supply steps, then the supply current.
-run:
+run: layout
 	$(SIGNOFF) sim signoff/pudgem.toml startup_step --corner tt --samples 0
 	@grep -h "^settled:" build/signoff/pudgem.sim.startup_step/spec/startup_step/tt/post.log
 	$(SIGNOFF) sim signoff/pudgem.toml iq --corner tt

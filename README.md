@@ -25,9 +25,9 @@ they, and every figure not met, are listed in signoff/pending.
 | OUT1..OUT4 | output | cascoded NMOS sinks; each drives a column-amplifier load held near 1.0 V |
 
 The current follows the constant-gm law (gm·R fixed, so I ∝ 1/(µ·Cox·R²)). It is untrimmed and is taken as
-drawn. In the run named below, OUT1 settled from 9.75 to 10.01 uA over the tt seeds, from 7.46 to 7.71 uA over
-the slow_cold seeds and from 14.34 to 14.65 uA over the fast_hot seeds (`i_final_ua` of startup_step). `make
-run` prints 9.96 uA for all four outputs at tt with no mismatch draw.
+drawn. In the run named below, OUT1 settled from 9.79 to 9.96 uA over the tt seeds, from 7.50 to 7.65 uA over
+the slow_cold seeds and from 14.40 to 14.61 uA over the fast_hot seeds (`i_final_ua` of startup_step). `make
+run` prints 9.91 uA for all four outputs at tt with no mismatch draw (the core extracted).
 
 ## Block diagram
 
