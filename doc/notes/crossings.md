@@ -1,7 +1,8 @@
 # Crossings outside the locked corners
 
-What ran: `make crossings` (sh sweeps/crossings.sh) on 2026-12-25 from 11:35 UTC, design sources and benches
-of commit 9d7622e, signoff 1.6c, ngspice-45, schematic netlists. Each run is
+What ran: `make crossings` (sh sweeps/crossings.sh) on 2026-12-25 from 12:32 UTC, design sources and benches
+of commit 0b7452e (the core extracted from its layout; the cascode bias and the output bank schematic with
+estimated wire loads; VDD through 1 ohm, EN from a logic output), signoff 1.6c, ngspice-45. Each run is
 
     signoff sim -j 1 sweeps/crossings.toml BENCH --corner CROSSING
 
@@ -32,16 +33,19 @@ No block stops working and no row is missed: 60 runs, 60 verdicts "met", none wi
 
 | bench | least margin over the crossings | where |
 |---|---|---|
-| startup_step | 1.34 us of 5 | ff_rcwcs_hot (slowest of all crossings, above slow_cold's 1.14 us; cause not looked into, with 3.7 us to spare) |
-| pulldown | 0.061 nA of 50 | ff_lowv_hot (= fast_hot), 125 C, 3.6 V |
+| startup_step | 1.39 us of 5 | ff_rcwcs_hot (the slowest crossing, above slow_cold's 1.11 us, with 3.6 us to spare) |
+| pulldown | 0.124 nA of 50 | sf_typ, 125 C, 3.6 V |
 | linereg | 0.78% of 1 | sf_lowv_cold |
-| psr | 0.73% of 2 | slow_cold, fs_lowv_cold |
-| headroom | 0.082 V against 0.05 (MNR) | fs_lowv_cold |
-| gmr | -4.46% of -10 | ss_rcbcs_cold, 125 C, 3.0 V |
+| psr | 1.02% of 2 | fs_lowv_cold, slow_cold, sf_lowv_cold |
+| headroom | 0.082 V against 0.05 | fs_lowv_cold |
+| gmr | -4.40% of -10 | ss_rcbcs_cold, 125 C, 3.0 V |
 
 Beside the rows: the output current moves with the constant-gm law (I proportional to 1/(µ·R²)) from
-7.09 uA (fs_lowv_cold, least seed) to 15.32 uA (sf_lowv_hot, greatest seed), against 10 uA at tt; the
+7.19 uA (fs_lowv_cold, least seed) to 15.29 uA (sf_lowv_hot, greatest seed), against 10 uA at tt; the
 column amplifiers see that spread, which the specification does not bound (it holds gm·R instead).
+
+An earlier run of the same target on the schematic core of commit 9d7622e (without wire loads, ideal
+sources) also met every row; its least margins were 1.34 us, 0.061 nA, 0.78%, 0.73%, 0.082 V and -4.46%.
 
 ## Table (bench, crossing, figure, limit, met)
 
@@ -50,63 +54,63 @@ of the row's points.
 
 | bench | crossing | figure (worst) | limit | met |
 |---|---|---|---|---|
-| startup_step | slow_cold | 1.1429 us (worst seed; 10 seeds from 1.1325 to 1.1429) | <= 5 us | yes |
-| pulldown | slow_cold | 0.0380896 nA at temp=125 vdd=3.6; 4 values from 0.012865 to 0.03809 | <= 50 nA | yes |
-| linereg | slow_cold | 0.697579 % | <= 1 % | yes |
-| psr | slow_cold | 0.7264 % | <= 2 % | yes |
-| headroom | slow_cold | 0.0893473 V | >= 0.05 V | yes |
-| gmr | slow_cold | -3.9327 % at temp=125 vdd=3.0; 9 values from -3.9327 to 1.4163 | -10 to 10 % | yes |
-| startup_step | ff_lowv_hot | 0.875 us (worst seed; 10 seeds from 0.8426 to 0.875) | <= 5 us | yes |
-| pulldown | ff_lowv_hot | 0.0604466 nA at temp=125 vdd=3.6; 4 values from 0.012917 to 0.060447 | <= 50 nA | yes |
-| linereg | ff_lowv_hot | 0.469477 % | <= 1 % | yes |
-| psr | ff_lowv_hot | 0.466 % | <= 2 % | yes |
-| headroom | ff_lowv_hot | 0.0937882 V | >= 0.05 V | yes |
-| gmr | ff_lowv_hot | 3.0112 % at temp=-40 vdd=3.6; 9 values from -2.6258 to 3.0112 | -10 to 10 % | yes |
-| startup_step | ss_rcbcs_cold | 0.9747 us (worst seed; 10 seeds from 0.9666 to 0.9747) | <= 5 us | yes |
-| pulldown | ss_rcbcs_cold | 0.0381416 nA at temp=125 vdd=3.6; 4 values from 0.012833 to 0.038142 | <= 50 nA | yes |
-| linereg | ss_rcbcs_cold | 0.601145 % | <= 1 % | yes |
-| psr | ss_rcbcs_cold | 0.6307 % | <= 2 % | yes |
-| headroom | ss_rcbcs_cold | 0.109383 V | >= 0.05 V | yes |
-| gmr | ss_rcbcs_cold | -4.457 % at temp=125 vdd=3.0; 9 values from -4.457 to 1.0845 | -10 to 10 % | yes |
-| startup_step | ff_rcwcs_hot | 1.3374 us (worst seed; 10 seeds from 1.3079 to 1.3374) | <= 5 us | yes |
-| pulldown | ff_rcwcs_hot | 0.04801 nA at temp=125 vdd=3.6; 4 values from 0.012974 to 0.04801 | <= 50 nA | yes |
-| linereg | ff_rcwcs_hot | 0.592964 % | <= 1 % | yes |
-| psr | ff_rcwcs_hot | 0.4602 % | <= 2 % | yes |
-| headroom | ff_rcwcs_hot | 0.117446 V | >= 0.05 V | yes |
-| gmr | ff_rcwcs_hot | 3.395 % at temp=-40 vdd=3.6; 9 values from -2.1137 to 3.395 | -10 to 10 % | yes |
-| startup_step | sf_typ | 1.0122 us (worst seed; 10 seeds from 0.9874 to 1.0122) | <= 5 us | yes |
-| pulldown | sf_typ | 0.0494776 nA at temp=125 vdd=3.6; 4 values from 0.012821 to 0.049478 | <= 50 nA | yes |
-| linereg | sf_typ | 0.625614 % | <= 1 % | yes |
-| psr | sf_typ | 0.5702 % | <= 2 % | yes |
-| headroom | sf_typ | 0.112399 V | >= 0.05 V | yes |
-| gmr | sf_typ | -3.7099 % at temp=125 vdd=3.0; 9 values from -3.7099 to 1.8029 | -10 to 10 % | yes |
-| startup_step | fs_typ | 1.0182 us (worst seed; 10 seeds from 0.9951 to 1.0182) | <= 5 us | yes |
-| pulldown | fs_typ | 0.0340196 nA at temp=125 vdd=3.6; 4 values from 0.012913 to 0.03402 | <= 50 nA | yes |
-| linereg | fs_typ | 0.602033 % | <= 1 % | yes |
-| psr | fs_typ | 0.5735 % | <= 2 % | yes |
-| headroom | fs_typ | 0.105718 V | >= 0.05 V | yes |
-| gmr | fs_typ | -2.8462 % at temp=125 vdd=3.0; 9 values from -2.8462 to 2.6381 | -10 to 10 % | yes |
-| startup_step | sf_lowv_cold | 1.0324 us (worst seed; 10 seeds from 0.9989 to 1.0324) | <= 5 us | yes |
-| pulldown | sf_lowv_cold | 0.0465489 nA at temp=125 vdd=3.6; 4 values from 0.01284 to 0.046549 | <= 50 nA | yes |
-| linereg | sf_lowv_cold | 0.784623 % | <= 1 % | yes |
-| psr | sf_lowv_cold | 0.7219 % | <= 2 % | yes |
-| headroom | sf_lowv_cold | 0.0872408 V | >= 0.05 V | yes |
-| gmr | sf_lowv_cold | -3.4595 % at temp=125 vdd=3.0; 9 values from -3.4595 to 1.9757 | -10 to 10 % | yes |
-| startup_step | fs_lowv_cold | 1.0446 us (worst seed; 10 seeds from 1.0143 to 1.0446) | <= 5 us | yes |
-| pulldown | fs_lowv_cold | 0.0335763 nA at temp=125 vdd=3.6; 4 values from 0.012933 to 0.033576 | <= 50 nA | yes |
-| linereg | fs_lowv_cold | 0.751949 % | <= 1 % | yes |
-| psr | fs_lowv_cold | 0.7259 % | <= 2 % | yes |
-| headroom | fs_lowv_cold | 0.0823944 V | >= 0.05 V | yes |
-| gmr | fs_lowv_cold | 2.8099 % at temp=-40 vdd=3.6; 9 values from -2.5987 to 2.8099 | -10 to 10 % | yes |
-| startup_step | sf_lowv_hot | 0.8017 us (worst seed; 10 seeds from 0.7939 to 0.8017) | <= 5 us | yes |
-| pulldown | sf_lowv_hot | 0.0513535 nA at temp=125 vdd=3.6; 4 values from 0.012811 to 0.051354 | <= 50 nA | yes |
-| linereg | sf_lowv_hot | 0.427627 % | <= 1 % | yes |
-| psr | sf_lowv_hot | 0.4579 % | <= 2 % | yes |
-| headroom | sf_lowv_hot | 0.150052 V | >= 0.05 V | yes |
-| gmr | sf_lowv_hot | -3.9822 % at temp=125 vdd=3.0; 9 values from -3.9822 to 1.6191 | -10 to 10 % | yes |
-| startup_step | fs_lowv_hot | 0.892 us (worst seed; 10 seeds from 0.8867 to 0.892) | <= 5 us | yes |
-| pulldown | fs_lowv_hot | 0.0346621 nA at temp=125 vdd=3.6; 4 values from 0.012895 to 0.034662 | <= 50 nA | yes |
-| linereg | fs_lowv_hot | 0.420349 % | <= 1 % | yes |
-| psr | fs_lowv_hot | 0.4656 % | <= 2 % | yes |
-| headroom | fs_lowv_hot | 0.113028 V | >= 0.05 V | yes |
-| gmr | fs_lowv_hot | -3.1119 % at temp=125 vdd=3.0; 9 values from -3.1119 to 2.4547 | -10 to 10 % | yes |
+| startup_step | slow_cold | 1.1135 us (worst seed; 10 seeds from 1.0999 to 1.1135) | <= 5 | yes |
+| pulldown | slow_cold | 0.122387 nA at temp=125 vdd=3.6; 4 values from 0.057624 to 0.12239 | <= 50 | yes |
+| linereg | slow_cold | 0.696919 % | <= 1 | yes |
+| psr | slow_cold | 1.0154 % | <= 2 | yes |
+| headroom | slow_cold | 0.0890502 V | >= 0.05 | yes |
+| gmr | slow_cold | -3.8485 % at temp=125 vdd=3.0; 9 values from -3.8485 to 1.3762 | >= -10, <= 10 | yes |
+| startup_step | ff_lowv_hot | 0.9344 us (worst seed; 10 seeds from 0.9154 to 0.9344) | <= 5 | yes |
+| pulldown | ff_lowv_hot | 0.118345 nA at temp=125 vdd=3.6; 4 values from 0.056491 to 0.11835 | <= 50 | yes |
+| linereg | ff_lowv_hot | 0.469285 % | <= 1 | yes |
+| psr | ff_lowv_hot | 0.6384 % | <= 2 | yes |
+| headroom | ff_lowv_hot | 0.0941106 V | >= 0.05 | yes |
+| gmr | ff_lowv_hot | 2.9042 % at temp=-40 vdd=3.6; 9 values from -2.5803 to 2.9042 | >= -10, <= 10 | yes |
+| startup_step | ss_rcbcs_cold | 0.9674 us (worst seed; 10 seeds from 0.9569 to 0.9674) | <= 5 | yes |
+| pulldown | ss_rcbcs_cold | 0.119107 nA at temp=125 vdd=3.6; 4 values from 0.057316 to 0.11911 | <= 50 | yes |
+| linereg | ss_rcbcs_cold | 0.600649 % | <= 1 | yes |
+| psr | ss_rcbcs_cold | 0.8785 % | <= 2 | yes |
+| headroom | ss_rcbcs_cold | 0.10901 V | >= 0.05 | yes |
+| gmr | ss_rcbcs_cold | -4.3972 % at temp=125 vdd=3.0; 9 values from -4.3972 to 1.0154 | >= -10, <= 10 | yes |
+| startup_step | ff_rcwcs_hot | 1.3853 us (worst seed; 10 seeds from 1.3665 to 1.3853) | <= 5 | yes |
+| pulldown | ff_rcwcs_hot | 0.116205 nA at temp=125 vdd=3.6; 4 values from 0.056835 to 0.11621 | <= 50 | yes |
+| linereg | ff_rcwcs_hot | 0.592573 % | <= 1 | yes |
+| psr | ff_rcwcs_hot | 0.6567 % | <= 2 | yes |
+| headroom | ff_rcwcs_hot | 0.117658 V | >= 0.05 | yes |
+| gmr | ff_rcwcs_hot | 3.3105 % at temp=-40 vdd=3.6; 9 values from -2.0452 to 3.3105 | >= -10, <= 10 | yes |
+| startup_step | sf_typ | 1.0678 us (worst seed; 10 seeds from 1.0531 to 1.0678) | <= 5 | yes |
+| pulldown | sf_typ | 0.124265 nA at temp=125 vdd=3.6; 4 values from 0.05707 to 0.12427 | <= 50 | yes |
+| linereg | sf_typ | 0.62521 % | <= 1 | yes |
+| psr | sf_typ | 0.807 % | <= 2 | yes |
+| headroom | sf_typ | 0.112026 V | >= 0.05 | yes |
+| gmr | sf_typ | -3.6517 % at temp=125 vdd=3.0; 9 values from -3.6517 to 1.717 | >= -10, <= 10 | yes |
+| startup_step | fs_typ | 1.0794 us (worst seed; 10 seeds from 1.0645 to 1.0794) | <= 5 | yes |
+| pulldown | fs_typ | 0.117633 nA at temp=125 vdd=3.6; 4 values from 0.057012 to 0.11763 | <= 50 | yes |
+| linereg | fs_typ | 0.601579 % | <= 1 | yes |
+| psr | fs_typ | 0.8128 % | <= 2 | yes |
+| headroom | fs_typ | 0.105386 V | >= 0.05 | yes |
+| gmr | fs_typ | -2.7767 % at temp=125 vdd=3.0; 9 values from -2.7767 to 2.5727 | >= -10, <= 10 | yes |
+| startup_step | sf_lowv_cold | 1.1025 us (worst seed; 10 seeds from 1.0839 to 1.1025) | <= 5 | yes |
+| pulldown | sf_lowv_cold | 0.123977 nA at temp=125 vdd=3.6; 4 values from 0.057153 to 0.12398 | <= 50 | yes |
+| linereg | sf_lowv_cold | 0.784273 % | <= 1 | yes |
+| psr | sf_lowv_cold | 1.0148 % | <= 2 | yes |
+| headroom | sf_lowv_cold | 0.0869189 V | >= 0.05 | yes |
+| gmr | sf_lowv_cold | -3.3895 % at temp=125 vdd=3.0; 9 values from -3.3895 to 1.9008 | >= -10, <= 10 | yes |
+| startup_step | fs_lowv_cold | 1.1216 us (worst seed; 10 seeds from 1.1025 to 1.1216) | <= 5 | yes |
+| pulldown | fs_lowv_cold | 0.117667 nA at temp=125 vdd=3.6; 4 values from 0.057117 to 0.11767 | <= 50 | yes |
+| linereg | fs_lowv_cold | 0.751356 % | <= 1 | yes |
+| psr | fs_lowv_cold | 1.0208 % | <= 2 | yes |
+| headroom | fs_lowv_cold | 0.0821083 V | >= 0.05 | yes |
+| gmr | fs_lowv_cold | 2.7583 % at temp=-40 vdd=3.6; 9 values from -2.5173 to 2.7583 | >= -10, <= 10 | yes |
+| startup_step | sf_lowv_hot | 0.7975 us (worst seed; 10 seeds from 0.7843 to 0.7975) | <= 5 | yes |
+| pulldown | sf_lowv_hot | 0.122415 nA at temp=125 vdd=3.6; 4 values from 0.056951 to 0.12241 | <= 50 | yes |
+| linereg | sf_lowv_hot | 0.42744 % | <= 1 | yes |
+| psr | sf_lowv_hot | 0.6263 % | <= 2 | yes |
+| headroom | sf_lowv_hot | 0.150412 V | >= 0.05 | yes |
+| gmr | sf_lowv_hot | -3.9347 % at temp=125 vdd=3.0; 9 values from -3.9347 to 1.5209 | >= -10, <= 10 | yes |
+| startup_step | fs_lowv_hot | 0.8899 us (worst seed; 10 seeds from 0.8774 to 0.8899) | <= 5 | yes |
+| pulldown | fs_lowv_hot | 0.116887 nA at temp=125 vdd=3.6; 4 values from 0.05684 to 0.11689 | <= 50 | yes |
+| linereg | fs_lowv_hot | 0.420124 % | <= 1 | yes |
+| psr | fs_lowv_hot | 0.6356 % | <= 2 | yes |
+| headroom | fs_lowv_hot | 0.113346 V | >= 0.05 | yes |
+| gmr | fs_lowv_hot | -3.0548 % at temp=125 vdd=3.0; 9 values from -3.0548 to 2.3752 | >= -10, <= 10 | yes |
