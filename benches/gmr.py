@@ -21,7 +21,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure.netlist import NetlistError, run_ngspice, subckt  # noqa: E402
+from measure.netlist import NetlistError, generator_deck, run_ngspice, subckt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COPY_RATIO = 2.0  # I_MN1 / I_OUT1: the output bank's PMOS copy runs at half the core's branch current
@@ -95,23 +95,7 @@ def run(deck_text, name, workdir):
 
 
 def circuit_deck(header, netlist):
-    return f"""gmr: whole generator power-up
-.include {header}
-.include {netlist}
-.include {ROOT}/spice/pudgem.spice
-.include {ROOT}/benches/colamp_load.sp
-.include {ROOT}/benches/en_driver.sp
-vsup src 0 pwl(0 0 0.2u 0 0.201u {{vdd}})
-rsup src vdd 1 ; source resistance of the supply
-xdut vdd 0 en out1 out2 out3 out4 pudgem
-xl1 out1 colamp_load
-xl2 out2 colamp_load
-xl3 out3 colamp_load
-xl4 out4 colamp_load
-* en tied high through a logic output on the same rail
-xen 0 en vl en_driver
-elog vl 0 vdd 0 1
-.control
+    return generator_deck("gmr: whole generator power-up", header, netlist, ROOT) + f""".control
 save i(v.xl1.vcol)
 tran 5n 20u 0 50n
 meas tran iout1 avg i(v.xl1.vcol) from=18u to=20u

@@ -12,7 +12,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure.netlist import NetlistError, mos, run_ngspice, subckt  # noqa: E402
+from measure.netlist import NetlistError, generator_deck, mos, run_ngspice, subckt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 N, P = "sg13_hv_nmos", "sg13_hv_pmos"
@@ -50,23 +50,7 @@ def deck(header, netlist, devices):
     lines = "\n".join(
         f"let m = abs(@n.{path}.n{model}[vds]) - abs(@n.{path}.n{model}[vdss])\n"
         f"echo \"RESULT {path} $&m\"" for path, model in devices)
-    return f"""headroom: whole generator power-up
-.include {header}
-.include {netlist}
-.include {ROOT}/spice/pudgem.spice
-.include {ROOT}/benches/colamp_load.sp
-.include {ROOT}/benches/en_driver.sp
-vsup src 0 pwl(0 0 0.2u 0 0.201u {{vdd}})
-rsup src vdd 1 ; source resistance of the supply
-xdut vdd 0 en out1 out2 out3 out4 pudgem
-xl1 out1 colamp_load
-xl2 out2 colamp_load
-xl3 out3 colamp_load
-xl4 out4 colamp_load
-* en tied high through a logic output on the same rail
-xen 0 en vl en_driver
-elog vl 0 vdd 0 1
-.control
+    return generator_deck("headroom: whole generator power-up", header, netlist, ROOT) + f""".control
 tran 5n 20u 0 50n
 {lines}
 .endc

@@ -90,3 +90,25 @@ def run_ngspice(deck_text, name, workdir, timeout=900):
     if p.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
         raise NetlistError(f"ngspice failed on {name} (see {name}.log)")
     return log
+
+
+def generator_deck(title, header, netlist, root):
+    """The head of a command bench's deck: the run's header and cells, the whole generator powered up through
+    1 ohm with EN tied high through a logic output, and the four column loads (as benches/dut.inc)."""
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {root}/spice/pudgem.spice
+.include {root}/benches/colamp_load.sp
+.include {root}/benches/en_driver.sp
+vsup src 0 pwl(0 0 0.2u 0 0.201u {{vdd}})
+rsup src vdd 1 ; source resistance of the supply
+xdut vdd 0 en out1 out2 out3 out4 pudgem
+xl1 out1 colamp_load
+xl2 out2 colamp_load
+xl3 out3 colamp_load
+xl4 out4 colamp_load
+* en tied high through a logic output on the same rail
+xen 0 en vl en_driver
+elog vl 0 vdd 0 1
+"""
