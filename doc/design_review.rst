@@ -6,9 +6,11 @@ of the plan (P1), the review of the landed netlists (R11-R14) and the repairs th
 benches (A2-A5). Each row gives the finding, its severity, the fix (or the reason for none) and the test or
 run that covers it, with the figure it gave.
 
-Unless a row says otherwise, figures come from one ``make test`` run of 2026-12-25 on the design sources
-and benches of commit 0b7452e (signoff 1.6c, ngspice-45): ``signoff run signoff/pudgem.toml`` (verdict
-SIGNOFF OPEN, the model row pending) and ``signoff run signoff/pudgem_core.toml`` (SIGNOFF PASS). In that
+Unless a row says otherwise, figures come from the CI run of 2026-12-25 (``bash .ci/run`` from a clean
+clone with an empty HOME) on commit e807ca7 (signoff 1.6c, ngspice-45): ``signoff run
+signoff/pudgem.toml`` (verdict SIGNOFF OPEN, the model row pending) and ``signoff run
+signoff/pudgem_core.toml`` (SIGNOFF PASS); the ``make test`` run on commit 0b7452e, with the same design
+sources, gave the same figures. In that
 run the core is simulated from its layout, extracted with capacitance; the cascode bias and the output bank
 are schematics with estimated wire loads. Start-up figures are the worst over 10 mismatch seeds; "tt /
 slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run met the row.

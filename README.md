@@ -68,7 +68,7 @@ the test or run that shows it closed.
 ## Results
 
 <!-- results:begin -->
-Figures of one `make test` run of 2026-12-25 on the design sources and benches of commit 0b7452e (signoff 1.6c, ngspice-45): `signoff run signoff/pudgem.toml`, verdict SIGNOFF OPEN (the model row pending), and `signoff run signoff/pudgem_core.toml`, verdict SIGNOFF PASS (DRC zero errors, LVS match, core area 10634 um2); each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
+Figures of the CI run of 2026-12-25 (`bash .ci/run` from a clean clone with an empty HOME, 5 min 19 s) on commit e807ca7 (signoff 1.6c, ngspice-45): `signoff run signoff/pudgem.toml`, verdict SIGNOFF OPEN (the model row pending), and `signoff run signoff/pudgem_core.toml`, verdict SIGNOFF PASS (DRC zero errors, LVS match, core area 10634 um2); the `make test` run on commit 0b7452e, whose design sources are the same, gave the same figures; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
 
 | row | limit | tt | slow_cold | fast_hot | netlists | status |
 |---|---|---|---|---|---|---|

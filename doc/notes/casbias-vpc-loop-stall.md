@@ -12,7 +12,7 @@ in time the state is stuck.
 Fix: the core's start-up also drags VPC (architecture, R5); with that kick the bench starts at all three
 corners and the rails settle within 0.6 us of its release. The casbias diode is weak, so the pull needed is
 small: 0.12 uA at VPC = VDD - 0.8 V and 0.5 uA at VDD - 1.0 V at tt (0.85 uA at VDD - 1.0 V, fast_hot), at
-most 27 uA with VPC pulled to VSS. An alternative, tried on the bench and not adopted without the lead: feed
+most 27 uA with VPC pulled to VSS. An alternative, tried on the bench and not adopted because it departs from the planned topology: feed
 VNC's diode from an uncascoded VPG copy and sink VPC's diode through a copy of the VNC diode, which removes the
 loop (the bench starts from a VPG-only kick at all three corners) for 0.2 uA more.
 
