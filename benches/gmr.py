@@ -21,7 +21,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure.netlist import NetlistError, generator_deck, run_ngspice, subckt  # noqa: E402
+from measure.netlist import NetlistError, generator_deck, run_ngspice, signoff_paths, subckt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COPY_RATIO = 2.0  # I_MN1 / I_OUT1: the output bank's PMOS copy runs at half the core's branch current
@@ -143,13 +143,7 @@ def gm_r(tag, header_text, netlist_path, mn1, rs, workdir):
 
 def main():
     try:
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist_path = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as exc:
-        print(f"gmr: no figure: {exc.args[0]} is not set (run under signoff)")
-        return 2
-    try:
+        header_path, netlist_path, workdir = signoff_paths()
         with open(header_path) as f:
             header_text = f.read()
         with open(netlist_path) as f:

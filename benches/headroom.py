@@ -12,7 +12,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure.netlist import NetlistError, generator_deck, mos, run_ngspice, subckt  # noqa: E402
+from measure.netlist import NetlistError, generator_deck, mos, run_ngspice, signoff_paths, subckt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 N, P = "sg13_hv_nmos", "sg13_hv_pmos"
@@ -60,13 +60,7 @@ tran 5n 20u 0 50n
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as exc:
-        print(f"headroom: no figure: {exc.args[0]} is not set (run under signoff)")
-        return 2
-    try:
+        header, netlist, workdir = signoff_paths()
         with open(netlist) as f:
             devices = stacked(f.read())
         log = run_ngspice(deck(header, netlist, devices), "headroom", workdir)

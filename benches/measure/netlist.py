@@ -112,3 +112,11 @@ xl4 out4 colamp_load
 xen 0 en vl en_driver
 elog vl 0 vdd 0 1
 """
+
+
+def signoff_paths():
+    """($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR) of a command bench's run; NetlistError outside signoff."""
+    try:
+        return tuple(os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as exc:
+        raise NetlistError(f"{exc.args[0]} is not set (run under signoff)") from None
