@@ -4,7 +4,8 @@
 #   make layout-png   the committed picture of it, doc/pudgem_core_layout.png
 #   make test   unit tests of the measurement scripts, then the layout, then signoff run on each configuration
 #               in signoff/, then the pending list. Fails on SIGNOFF FAIL or ERROR (signoff's own exit code).
-# Needs: ngspice, KLayout, the IHP SG13G2 kit under $PDK_ROOT, signoff, python3 with numpy and pytest.
+# Needs: ngspice, KLayout, the IHP SG13G2 kit under $PDK_ROOT, signoff, python3 with numpy and pytest
+# (matplotlib for make curves).
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -45,7 +46,7 @@ clean:
 	rm -rf build
 
 # ---- longer sweeps, outside `make test` and CI; their results are recorded in doc/notes/ ----
-.PHONY: crossings mismatch-corners
+.PHONY: crossings mismatch-corners curves temp-sweep
 
 # Crossings the locked corners leave out (sweeps/crossings.toml): doc/notes/crossings.md.
 crossings:
@@ -55,3 +56,14 @@ crossings:
 # doc/notes/mismatch-corners.md.
 mismatch-corners:
 	sh sweeps/mismatch_corners.sh
+
+# The datasheet's transistor-level curves (sweeps/curves.toml): start-up, gm*R over temperature, supply
+# rejection, output compliance and noise, plotted into doc/curve_*.png by doc/plot_curves.py: doc/notes/curves.md.
+# NOISE_MODEL=FILE (frequency in Hz, noise in pA/rtHz, a header line) adds the model's noise spectrum.
+curves: layout
+	sh sweeps/curves.sh
+
+# OUT1..OUT4's settled current from -40 to 125 C in 5 C steps at 3.0, 3.3 and 3.6 V, tt, no mismatch:
+# build/temp-sweep/iout_temp.csv (for the model's plot beside it; doc/notes/curves.md).
+temp-sweep: layout
+	sh sweeps/temp_sweep.sh

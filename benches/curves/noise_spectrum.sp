@@ -1,0 +1,53 @@
+Pudgem output current noise spectrum of OUT1 from 10 Hz to 10 MHz, from .noise
+* The noise row's bench (benches/noise.sp) over a spectrum: the same fixture and the same way of sensing
+* OUT1's current, and the same check that the operating point is the running state. Writes
+* noise_spectrum.dat (frequency in Hz, OUT1's current noise in pA/rtHz).
+.include spice/pudgem.spice
+.include benches/colamp_load.sp
+.include benches/en_driver.sp
+vsup src 0 dc {vdd} ac 1 pwl(0 0 0.2u 0 0.201u {vdd})
+rsup src vdd 1 ; source resistance of the supply
+xdut vdd 0 en out1 out2 out3 out4 pudgem
+* out1's column load written out, so that a noiseless ccvs reads its current as a node voltage (R4)
+vcol1 col1 0 1.0
+rcol1 col1 out1 1k
+cpin1 out1 0 1p
+hsense nsense 0 vcol1 1 ; 1 V per A
+xl2 out2 colamp_load
+xl3 out3 colamp_load
+xl4 out4 colamp_load
+* en tied high through a logic output on the same rail
+xen 0 en vl en_driver
+elog vl 0 vdd 0 1
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 20u 0 50n
+meas tran itran avg i(vcol1) from=18u to=20u
+let i_tran_ua = -itran * 1e6
+op
+let i_op_ua = -i(vcol1) * 1e6
+let i_tran_ua = tran1.i_tran_ua
+echo "OUT1: $&i_tran_ua uA settled in the transient, $&i_op_ua uA at the operating point"
+* an operating point off the running state (zero current reads as a small noise) gives no spectrum
+let mism = abs(i_op_ua / i_tran_ua - 1)
+if mism > 0.01
+  echo "noise_spectrum: no spectrum: the operating point's OUT1 current differs from the transient's by more than 1%"
+else
+  noise v(nsense) vsup dec 20 10 10meg
+  setplot noise1
+  let in_pa_rthz = onoise_spectrum * 1e12
+  wrdata noise_spectrum.dat in_pa_rthz
+  let n_last = length(in_pa_rthz) - 1
+  let in_10_pa_rthz = in_pa_rthz[0]
+  let in_10meg_pa_rthz = in_pa_rthz[n_last]
+  echo "in_10_pa_rthz = $&in_10_pa_rthz"
+  echo "in_10meg_pa_rthz = $&in_10meg_pa_rthz"
+  * the row's point, 10 kHz, as the noise bench takes it
+  noise v(nsense) vsup lin 1 10k 10k
+  setplot noise3
+  let in_10k_pa_rthz = onoise_spectrum * 1e12
+  echo "in_10k_pa_rthz = $&in_10k_pa_rthz"
+end
+.endc
+.end

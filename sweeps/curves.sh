@@ -1,0 +1,46 @@
+#!/bin/sh
+# `make curves`: the datasheet's transistor-level curves (sweeps/curves.toml), then their plots in doc/ by
+# doc/plot_curves.py. One bench at one corner a run, the core extracted from its layout (make layout first):
+#   startup_step  tt, slow_cold, fast_hot, --samples 0 (no mismatch draw): stim.dat   -> curve_startup.png
+#   gmr           tt process, 13 temperatures at each of 3.0, 3.3, 3.6 V (--at)        -> curve_gmr_temp.png
+#   psr_ac, psr   tt, slow_cold, fast_hot: AC curve and the row's 1 MHz transient       -> curve_psr.png
+#   compliance    tt, slow_cold, fast_hot: DC sweep of OUT1's pin                      -> curve_compliance.png
+#   noise_spectrum tt, slow_cold, fast_hot: .noise from 10 Hz to 10 MHz                 -> curve_noise.png
+# Two runs at a time, one core each. Runs in build/curves/NAME (NAME = BENCH.CORNER, or gmr.vddV), their
+# logs and run times in build/curves/logs/, what ran in build/curves/run.txt, the plots' key numbers in
+# build/curves/summary.txt. A run that exits non-zero is listed and fails the target once the plots are
+# tried; the plot script fails on any run file it can't read.
+# NOISE_MODEL=FILE (frequency in Hz, noise in pA/rtHz, one header line) draws the model's spectrum beside
+# the transistors' in curve_noise.png.
+set -e
+OUT=build/curves
+TEMPS="-40,-25,-10,5,20,27,35,50,65,80,95,110,125"
+signoff validate sweeps/curves.toml
+rm -rf "$OUT" && mkdir -p "$OUT/logs"
+{
+  echo "commit $(git rev-parse --short HEAD)$([ -z "$(git status --porcelain)" ] || echo ' with uncommitted changes')"
+  echo "date $(date -u +%Y-%m-%dT%H:%MZ)"
+  echo "$(signoff --version)"
+  echo "ngspice $(ngspice -v | sed -n 's/.*\(ngspice-[0-9][0-9a-z.]*\).*/\1/p' | head -1)"
+  echo "command make curves (sh sweeps/curves.sh)"
+} > "$OUT/run.txt"
+cat "$OUT/run.txt"
+# one line a run: NAME BENCH CORNER [more signoff sim arguments]
+{
+  for c in tt slow_cold fast_hot; do echo "startup_step.$c startup_step $c --samples 0"; done
+  for v in 3.0 3.3 3.6; do echo "gmr.vdd$v gmr tt --at temp=$TEMPS --at vdd=$v"; done
+  for b in psr_ac psr compliance noise_spectrum; do
+    for c in tt slow_cold fast_hot; do echo "$b.$c $b $c"; done
+  done
+} | xargs -P 2 -L 1 sh -c 'n=$0 b=$1 c=$2; shift 2; t0=$(date +%s)
+    rc=0; signoff sim -j 1 sweeps/curves.toml "$b" --corner "$c" "$@" --out '"$OUT"'/"$n" \
+      > '"$OUT"'/logs/"$n.log" 2>&1 || rc=$?
+    echo "$n $(( $(date +%s) - t0 )) s, exit $rc" >> '"$OUT"'/logs/times
+    [ $rc -eq 0 ] || echo "$n: signoff sim exited $rc" | tee -a '"$OUT"'/logs/failed'
+sort "$OUT/logs/times"
+rc=0
+python3 doc/plot_curves.py --runs "$OUT" --out doc ${NOISE_MODEL:+--noise-model "$NOISE_MODEL"} \
+  > "$OUT/summary.txt" 2>&1 || rc=$?
+cat "$OUT/summary.txt"
+[ $rc -eq 0 ] || { echo "curves: the plot script exited $rc; no plot was written"; exit 1; }
+if [ -s "$OUT/logs/failed" ]; then echo "curves: some runs exited non-zero:"; cat "$OUT/logs/failed"; exit 1; fi

@@ -112,13 +112,16 @@ attempts are in doc/attempts/noise.md.
 ## Set-up
 
 Needs: ngspice (45), KLayout (0.30), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and python3 with numpy and pytest
-(`python3 -m pip install -r requirements.txt`).
+(and matplotlib for `make curves`; `python3 -m pip install -r requirements.txt`).
 
     make run     # power the generator up at tt: the four settled output currents, start-up time, supply current
     make test    # unit tests of the measurement scripts, then `signoff run` on each configuration in signoff/,
                  # then the pending list
     make crossings         # outside CI: each block's shortest bench at the crossings of sweeps/crossings.toml
     make mismatch-corners  # outside CI: mismatch at slow_cold and fast_hot (30 seeds), gm*R over 10 seeds
+    make curves            # outside CI: the datasheet's transistor curves, doc/curve_*.png (doc/notes/curves.md);
+                           # NOISE_MODEL=FILE draws the model's noise spectrum beside the transistors'
+    make temp-sweep        # outside CI: OUT1..OUT4 from -40 to 125 C at 3.0/3.3/3.6 V, build/temp-sweep/iout_temp.csv
 
 `signoff` is the project's sign-off tool, and the project needs it. It runs every bench at the corners,
 supplies, temperatures and mismatch seeds that the locked table (signoff/pudgem.limits.toml, a copy of the
@@ -133,9 +136,10 @@ uses and calls `make test`.
 |---|---|
 | spice/ | the three leaf cells and the level above, hand-written SPICE |
 | benches/ | one plain ngspice deck a row; `gmr.py`, `headroom.py` (command benches); `core_startup.sp` (the core alone, for signoff/pudgem_core.toml); `colamp_load.sp` (column-amplifier load model); `en_driver.sp` (the logic output that drives EN); `dut.inc` (the generator, 1 ohm of supply resistance, the loads); `startup.inc` (that, and the control block the start-up decks share) |
+| benches/curves/ | the datasheet curves' decks, run by `make curves`: `psr_ac.sp` (supply rejection, 10 kHz-100 MHz), `compliance.sp` (OUT1's current against its pin voltage), `noise_spectrum.sp` (OUT1's noise, 10 Hz-10 MHz) |
 | benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`), devices found by their nets (`netlist.py`) |
 | tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice |
 | layout/ | pudgem_core.py (the core's layout, `make layout`), plot_layout.py (its picture, `make layout-png`) |
 | signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows), pudgem_core.toml (the drawn core: DRC, LVS, its own row, the layout fault), pending |
-| doc/ | design_review.rst (design-review table), notes/ (design failures), attempts/ (recorded attempts at a missed row), results_table.py (writes the table above), pudgem_core_layout.png |
-| sweeps/ | runs outside CI and `make test`: `make crossings` (doc/notes/crossings.md), `make mismatch-corners` (doc/notes/mismatch-corners.md), the noise attempts' configuration and per-device breakdown (doc/attempts/noise.md) |
+| doc/ | design_review.rst (design-review table), notes/ (design failures), attempts/ (recorded attempts at a missed row), results_table.py (writes the table above), pudgem_core_layout.png, plot_curves.py (writes the curve_*.png plots from `make curves`' runs) |
+| sweeps/ | runs outside CI and `make test`: `make crossings` (doc/notes/crossings.md), `make mismatch-corners` (doc/notes/mismatch-corners.md), `make curves` and `make temp-sweep` (curves.toml, curves.sh, temp_sweep.sh, iout_temp.py; doc/notes/curves.md), the noise attempts' configuration and per-device breakdown (doc/attempts/noise.md) |
