@@ -325,7 +325,7 @@ def draw_startup(plt, data, info, path):
         ax.grid(alpha=0.3)
         ax.tick_params(labelsize=8)
     axes[0].set_ylabel(f"OUT1..OUT4 (overlaid), uA; faint: VDD (1 V = {scale:g} uA)", fontsize=8)
-    axes[0].set_ylim(0, 20)
+    axes[0].set_ylim(0, 26)  # room above the fast_hot overshoot for the legend
     axes[0].legend(fontsize=6.5, loc="upper right", title="corner: start-up time, power-on / restart",
                    title_fontsize=6.5)
     nets = netlists([data[c]["hdr"] for c in CORNERS])
