@@ -138,7 +138,7 @@ uses and calls `make test`.
 | benches/ | one plain ngspice deck a row; `gmr.py`, `headroom.py` (command benches); `core_startup.sp` (the core alone, for signoff/pudgem_core.toml); `colamp_load.sp` (column-amplifier load model); `en_driver.sp` (the logic output that drives EN); `dut.inc` (the generator, 1 ohm of supply resistance, the loads); `startup.inc` (that, and the control block the start-up decks share) |
 | benches/curves/ | the datasheet curves' decks, run by `make curves`: `psr_ac.sp` (supply rejection, 10 kHz-100 MHz), `compliance.sp` (OUT1's current against its pin voltage), `noise_spectrum.sp` (OUT1's noise, 10 Hz-10 MHz) |
 | benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`), devices found by their nets (`netlist.py`) |
-| tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice |
+| tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice, the curve scripts' refusals of missing or unreadable runs |
 | layout/ | pudgem_core.py (the core's layout, `make layout`), plot_layout.py (its picture, `make layout-png`) |
 | signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows), pudgem_core.toml (the drawn core: DRC, LVS, its own row, the layout fault), pending |
 | doc/ | design_review.rst (design-review table), notes/ (design failures), attempts/ (recorded attempts at a missed row), results_table.py (writes the table above), pudgem_core_layout.png, plot_curves.py (writes the curve_*.png plots from `make curves`' runs) |
