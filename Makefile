@@ -46,7 +46,7 @@ clean:
 	rm -rf build
 
 # ---- longer sweeps, outside `make test` and CI; their results are recorded in doc/notes/ ----
-.PHONY: crossings mismatch-corners curves temp-sweep
+.PHONY: crossings mismatch-corners curves temp-sweep model-records startup-seeds datasheet-plots
 
 # Crossings the locked corners leave out (sweeps/crossings.toml): doc/notes/crossings.md.
 crossings:
@@ -59,11 +59,29 @@ mismatch-corners:
 
 # The datasheet's transistor-level curves (sweeps/curves.toml): start-up, gm*R over temperature, supply
 # rejection, output compliance and noise, plotted into doc/curve_*.png by doc/plot_curves.py: doc/notes/curves.md.
-# NOISE_MODEL=FILE (frequency in Hz, noise in pA/rtHz, a header line) adds the model's noise spectrum.
+# The model's noise spectra (make model-records) are drawn beside the transistors'.
+NOISE_MODEL ?= $(foreach c,tt slow_cold fast_hot,build/model-records/model_noise_$(c).csv)
 curves: layout
-	sh sweeps/curves.sh
+	NOISE_MODEL="$(NOISE_MODEL)" sh sweeps/curves.sh
 
 # OUT1..OUT4's settled current from -40 to 125 C in 5 C steps at 3.0, 3.3 and 3.6 V, tt, no mismatch:
 # build/temp-sweep/iout_temp.csv (for the model's plot beside it; doc/notes/curves.md).
 temp-sweep: layout
 	sh sweeps/temp_sweep.sh
+
+# The model's records (sweeps/model_records.toml): its OUT1 over temperature beside temp-sweep's
+# (doc/curve_temp.png), 10,000 mismatch draws a corner (doc/curve_mismatch.png), its noise spectra for
+# curves: doc/notes/model-records.md. Needs make temp-sweep first.
+model-records: layout
+	sh sweeps/model_records.sh
+
+# The 300-seed start-up record: the start-up rows with 300 mismatch seeds at each locked corner, the
+# histogram of t_settle and the count of runs stuck (hours; JOBS runs at a time): doc/notes/startup-seeds.md.
+startup-seeds: layout
+	sh sweeps/startup_seeds.sh
+
+# Every datasheet plot, in the order they need each other.
+datasheet-plots:
+	$(MAKE) temp-sweep
+	$(MAKE) model-records
+	$(MAKE) curves

@@ -266,9 +266,7 @@ def load_noise(runs, model_path):
         log_path = os.path.join(folder, "run.log")
         out[c] = {"hdr": header(folder), "f": d["frequency"], "n": d["in_pa_rthz"],
                   "n_10k": figure(text(log_path), "in_10k_pa_rthz", log_path)}
-    model = None
-    if model_path:
-        model = (model_path,) + read_model_noise(model_path)
+    model = [(path,) + read_model_noise(path) for path in (model_path or [])]
     return out, model
 
 
@@ -410,10 +408,11 @@ def draw_noise(plt, data, model, info, path):
         r = data[c]
         ax.loglog(r["f"], r["n"], color=COLOURS[c], linewidth=1.2,
                   label=f"{label(c, r['hdr'])}: {r['n_10k']:.2f} pA/rtHz at 10 kHz")
-    if model:
-        mpath, mf, mn = model
-        ax.loglog(mf, mn, color="black", linestyle="--", linewidth=1.0,
-                  label=f"Python model ({os.path.basename(mpath)})")
+    for mpath, mf, mn in model:
+        name = os.path.basename(mpath)
+        corner = next((c for c in CORNERS if c in name), None)
+        ax.loglog(mf, mn, color=COLOURS[corner] if corner else "black", linestyle="--", linewidth=1.0,
+                  label=f"Python model{', ' + corner if corner else ''}: {loglog_at(mf, mn, 1e4):.2f} at 10 kHz")
     ax.plot([1e4], [3.0], marker="_", markersize=14, markeredgewidth=2, color="tab:red", linestyle="none",
             label="noise row (stretch): 3 pA/rtHz at 10 kHz")
     ax.axvline(1e4, color="0.5", linewidth=0.6, linestyle=":")
@@ -425,7 +424,7 @@ def draw_noise(plt, data, model, info, path):
     ax.tick_params(labelsize=8)
     ax.legend(fontsize=6.5, loc="upper right")
     nets = netlists([data[c]["hdr"] for c in CORNERS])
-    more = f" | model: {os.path.basename(model[0])}" if model else ""
+    more = f" | model: {', '.join(os.path.basename(m[0]) for m in model)}" if model else ""
     png = finish(fig, path, caption(info, "noise_spectrum", "tt slow_cold fast_hot", nets) + more)
     plt.close(fig)
     return png
@@ -455,16 +454,17 @@ def summary(info, st, gm, ps, co, no, model):
         r = no[c]
         print(f"noise {c}: {r['n_10k']:.3f} pA/rtHz at 10 kHz, {r['n'][0]:.1f} at 10 Hz, "
               f"{loglog_at(r['f'], r['n'], 1e3):.2f} at 1 kHz, {r['n'][-1]:.2f} at 10 MHz")
-    if model:
-        print(f"noise model {model[0]}: {loglog_at(model[1], model[2], 1e4):.3f} pA/rtHz at 10 kHz")
+    for mpath, mf, mn in model:
+        print(f"noise model {mpath}: {loglog_at(mf, mn, 1e4):.3f} pA/rtHz at 10 kHz")
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--runs", default="build/curves", help="the run folders of sweeps/curves.sh")
     ap.add_argument("--out", default="doc", help="folder for the PNGs")
-    ap.add_argument("--noise-model", default=None,
-                    help="the model's noise spectrum: frequency in Hz, noise in pA/rtHz, one header line")
+    ap.add_argument("--noise-model", action="append", default=[],
+                    help="the model's noise spectrum: frequency in Hz, noise in pA/rtHz, one header line; "
+                         "may be given once for each corner (a corner's name in the file's name picks its colour)")
     a = ap.parse_args(argv)
     try:
         info = run_info(a.runs)

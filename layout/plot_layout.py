@@ -5,10 +5,11 @@ KLayout's LayoutView in batch mode, with the kit's layer colours; labels and the
 hide the devices (thick oxide, heat markers, pins) are left out.
 """
 import os
+import sys
 
 import pya
 
-pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+pdk = os.environ.get("PDK_ROOT") or sys.exit("PDK_ROOT is not set: the kit is found under it")
 view = pya.LayoutView()
 view.load_layout("build/gds/pudgem_core.gds", True)
 view.load_layer_props(pdk + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")

@@ -14,7 +14,7 @@ by a metal3 spine at the left edge. Tap columns between devices keep every N+ ar
 import os
 import sys
 
-pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+pdk = os.environ.get("PDK_ROOT") or sys.exit("PDK_ROOT is not set: the kit is found under it")
 sys.path += [pdk + "/ihp-sg13g2/libs.tech/klayout/python",
              pdk + "/ihp-sg13g2/libs.tech/klayout/python/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402

@@ -2,6 +2,8 @@
 """Records too long for CI, made by the model at one corner: a signoff command bench of
 sweeps/model_records.toml (cells pudgem_core, pudgem_casbias, pudgem_outbank), run by `make model-records`.
 
+    python3 model/records.py point      the model's OUT1..OUT4 at the run's point (run over temperature and
+                                        supply by `make temp-sweep`, beside the transistors)
     python3 model/records.py noise      OUTk's current noise from 10 Hz to 10 MHz: model_noise.csv
     python3 model/records.py mismatch   10,000 draws of the model over the devices' mismatch (each device's
                                         sigma from 200 copies under the kit's mismatch sections):
@@ -31,12 +33,19 @@ def paths():
         raise blocks.BlockError(f"{exc.args[0]} is not set (run under signoff)") from None
 
 
+def point(p):
+    i2, outs = model.outputs(p)
+    print(f"model: vdd {p.vdd:g} V, {p.temp_c:g} C: core I2 {i2 * 1e6:.4f} uA, outputs "
+          + " ".join(f"{o * 1e6:.4f}" for o in outs) + " uA")
+    print(f"iout1_model_ua = {outs[0] * 1e6:.4f}")
+
+
 def noise(p, workdir):
     f = np.geomspace(10, 10e6, 61)
     s = model.noise_density(p, f)
     with open(os.path.join(workdir, "model_noise.csv"), "w") as fh:
-        fh.write("# OUTk current noise from the model (model/records.py noise), "
-                 f"vdd {p.vdd:g} V, {p.temp_c:g} C\n# f_hz, in_pa_rthz\n")
+        fh.write(f"f_hz, in_pa_rthz (OUTk current noise of the model, written by model/records.py noise; "
+                 f"vdd {p.vdd:g} V, {p.temp_c:g} C)\n")
         for fi, si in zip(f, s):
             fh.write(f"{fi:.6g}, {si * 1e12:.6g}\n")
     print(f"model noise: {float(model.noise_density(p, [10.0])[0]) * 1e12:.3f} pA/rtHz at 10 Hz, "
@@ -63,13 +72,15 @@ def mismatch(p, header, workdir):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("noise", "mismatch"):
-        print("usage: records.py noise|mismatch")
+    if len(argv) != 2 or argv[1] not in ("point", "noise", "mismatch"):
+        print("usage: records.py point|noise|mismatch")
         return 2
     try:
         header, netlist, workdir = paths()
         p = blocks.extract(header, netlist, workdir)
-        if argv[1] == "noise":
+        if argv[1] == "point":
+            point(p)
+        elif argv[1] == "noise":
             noise(p, workdir)
         else:
             mismatch(p, header, workdir)

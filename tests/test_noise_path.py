@@ -13,11 +13,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 K_B = 1.380649e-23
 T = 300.15
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK = os.environ.get("PDK_ROOT", "")
 
 
 def ngspice(deck, tmp_path):
     assert shutil.which("ngspice"), "ngspice is not installed"
+    assert PDK, "PDK_ROOT is not set: the kit is found under it"
     osdi = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice", "osdi", "r3_cmc.osdi")
     assert os.path.isfile(osdi), f"the kit's r3_cmc model is missing: {osdi}"
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")

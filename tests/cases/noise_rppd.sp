@@ -1,5 +1,5 @@
 Known-answer case: the kit's rppd resistor must make 4kT/R thermal noise in .noise
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ  ; ngspice expands $PDK_ROOT
 .temp 27
 vsup vdd 0 dc 3.3 ac 1  ; input source for .noise only
 vcol1 col1 0 0.1728     ; 20 uA through the strips
