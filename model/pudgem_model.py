@@ -56,9 +56,9 @@ DESIGN = {
     "mpc": (40e-6, 1e-6),           # MP1C, MP2C
     "mpo": (24e-6, 4e-6),           # the bank's PMOS copy: half of MP
     "mpoc": (20e-6, 1e-6),          # its cascode
-    "mnr": (50e-6, 10e-6),          # the bank's reference
+    "mnr": (60e-6, 12e-6),          # the bank's reference
     "mnrc": (20e-6, 1e-6),          # its cascode
-    "mo": (50e-6, 10e-6),           # each sink: equal to MNR
+    "mo": (60e-6, 12e-6),           # each sink: equal to MNR
     "moc": (20e-6, 1e-6),           # each sink's cascode
     "c_pg_cmim": 2.0e-12,           # XCPG on VPG (36.5 um square cmim)
     "c_nb_cmim": 2.0e-12,           # XCNB on VNB

@@ -5,15 +5,15 @@ XMPO   NPC  VPG VDD VDD sg13_hv_pmos w=24u l=4u    ; half the core's 48u/4u unit
 XMPOC  VNB  VPC NPC VDD sg13_hv_pmos w=20u l=1u    ; half the 40u/1u cascode: same density, same vpc headroom
 * nmos reference, diode through its cascode
 XMNRC  VNB  VNC NR  VSS sg13_hv_nmos w=20u l=1u    ; = moc_k: puts mnr at the outputs' vds
-XMNR   NR   VNB VSS VSS sg13_hv_nmos w=50u l=10u   ; w/l 5, vov ~0.21 V at tt; = mo_k, so the copy is 1:1
+XMNR   NR   VNB VSS VSS sg13_hv_nmos w=60u l=12u   ; w/l 5, vov ~0.21 V at tt; = mo_k, so the copy is 1:1
 * sinks, each its own instance (m= copies would share one mismatch draw)
-XMO1   NO1  VNB VSS VSS sg13_hv_nmos w=50u l=10u   ; 500 um2 for output sigma ~0.34% and less flicker
+XMO1   NO1  VNB VSS VSS sg13_hv_nmos w=60u l=12u   ; 720 um2: output sigma under 0.5% at slow_cold (least vov)
 XMOC1  OUT1 VNC NO1 VSS sg13_hv_nmos w=20u l=1u    ; w/l 20: low vgs leaves mo1 >= 50 mV of vds margin
-XMO2   NO2  VNB VSS VSS sg13_hv_nmos w=50u l=10u   ; = mo1
+XMO2   NO2  VNB VSS VSS sg13_hv_nmos w=60u l=12u   ; = mo1
 XMOC2  OUT2 VNC NO2 VSS sg13_hv_nmos w=20u l=1u    ; = moc1
-XMO3   NO3  VNB VSS VSS sg13_hv_nmos w=50u l=10u   ; = mo1
+XMO3   NO3  VNB VSS VSS sg13_hv_nmos w=60u l=12u   ; = mo1
 XMOC3  OUT3 VNC NO3 VSS sg13_hv_nmos w=20u l=1u    ; = moc1
-XMO4   NO4  VNB VSS VSS sg13_hv_nmos w=50u l=10u   ; = mo1
+XMO4   NO4  VNB VSS VSS sg13_hv_nmos w=60u l=12u   ; = mo1
 XMOC4  OUT4 VNC NO4 VSS sg13_hv_nmos w=20u l=1u    ; = moc1
 * park
 XMEN   VNB  ENB VSS VSS sg13_hv_nmos w=2u l=0.5u   ; ~1 kohm: holds vnb at 7-10 mV against the live copy
@@ -22,7 +22,7 @@ XCPG   VPG  VDD cap_cmim w=36.5u l=36.5u           ; 2.0 pF: vpg rides vdd at 1 
 XCNB   VNB  VSS cap_cmim w=36.5u l=36.5u           ; 2.0 pF: holds vnb to vss against ripple through the copy
 XCPC   VPC  VDD cap_cmim w=16u l=16u               ; 0.39 pF: <= 0.5 pF for the start-up slew budget
 XCNC   VNC  VSS cap_cmim w=16u l=16u               ; 0.39 pF: <= 0.5 pF for the start-up slew budget
-* VNB carries ~9 pF (the 2 pF cmim and five 50u/10u gates of ~1.4 pF each), all charged by the 10 uA copy:
+* VNB carries ~12 pF (the 2 pF cmim and five 60u/12u gates of ~2 pF each), all charged by the 10 uA copy:
 * the bank's share of the start-up time.
 * wire loads, estimates until the block is drawn (metal1/2 over field, 0.05 fF/um plus 0.03 fF/um fringe)
 CWNPC  NPC  VSS 1f  ; xmpo to xmpoc, ~15 um
@@ -31,7 +31,7 @@ CWNO1  NO1  VSS 1f  ; mo1 to moc1, ~10 um
 CWNO2  NO2  VSS 1f  ; mo2 to moc2
 CWNO3  NO3  VSS 1f  ; mo3 to moc3
 CWNO4  NO4  VSS 1f  ; mo4 to moc4
-CWNB   VNB  VSS 22f ; gate rail along the row of five 50u/10u devices, ~280 um
+CWNB   VNB  VSS 26f ; gate rail along the row of five 60u/12u devices, ~330 um
 CWO1   OUT1 VSS 2f  ; moc1 to its pin, ~20 um
 CWO2   OUT2 VSS 2f  ; moc2 to its pin
 CWO3   OUT3 VSS 2f  ; moc3 to its pin
@@ -39,7 +39,7 @@ CWO4   OUT4 VSS 2f  ; moc4 to its pin
 CWPG   VPG  VSS 18f ; ~30 um to xmpo and xcpg, ~200 um from the core
 * VPG's wire load to VSS works against XCPG and costs supply rejection: route VPG over a VDD shield.
 CWPC   VPC  VSS 18f ; ~30 um to xmpoc and xcpc, ~200 um from the core
-CWNC   VNC  VSS 35f ; ~280 um along the cascode row, ~150 um from the cascode bias
+CWNC   VNC  VSS 39f ; ~330 um along the cascode row, ~150 um from the cascode bias
 CWENB  ENB  VSS 17f ; ~10 um to xmen, ~200 um from the core's inverter
 CWDD   VDD  VSS 30f ; 3 um rail across the block, ~250 um
 .ends pudgem_outbank
