@@ -110,8 +110,16 @@ def run_info(runs):
 
 
 def finish(fig, caption):
+    """Caption in one line across the bottom (its font shrunk until it fits), then the PNG."""
     fig.tight_layout(rect=(0, 0.035, 1, 1))
-    fig.text(0.01, 0.01, caption, fontsize=5.5, color="0.3", ha="left", va="bottom")
+    for size in (6, 5.5, 5, 4.5):
+        note = fig.text(0.01, 0.01, caption, fontsize=size, color="0.3", ha="left", va="bottom")
+        fig.canvas.draw()
+        if note.get_window_extent().x1 <= fig.bbox.width - 2:
+            break
+        note.remove()
+    else:
+        raise PlotError(f"the caption does not fit in one line: {caption}")
     buf = io.BytesIO()
     fig.savefig(buf, dpi=DPI, format="png", metadata={"Software": "doc/plot_model.py", "Description": caption})
     return buf.getvalue()
@@ -144,8 +152,8 @@ def draw_temp(plt, model, trans, commit):
     ax2.grid(alpha=0.3)
     for a in (ax, ax2):
         a.tick_params(labelsize=7)
-    png = finish(fig, f"make temp-sweep (sweeps/curves.toml iout_temp) and make model-records "
-                      f"(sweeps/model_records.toml model_point), tt, 5 C steps, core extracted | commit {commit}")
+    png = finish(fig, f"make temp-sweep (curves.toml iout_temp) and make model-records (model_records.toml "
+                      f"model_point), tt, 5 C steps, core extracted | commit {commit}")
     plt.close(fig)
     return png, worst
 
@@ -170,8 +178,8 @@ def draw_mismatch(plt, mm, commit):
         a.legend(fontsize=6)
         a.grid(alpha=0.3)
         a.tick_params(labelsize=7)
-    png = finish(fig, f"make model-records (sweeps/model_records.toml model_mismatch), the model over the "
-                      f"devices' mismatch, 10,000 draws a corner | commit {commit}")
+    png = finish(fig, f"make model-records (model_records.toml model_mismatch): the model over the devices' "
+                      f"mismatch, 10,000 draws a corner | commit {commit}")
     plt.close(fig)
     return png, stats
 
@@ -196,8 +204,12 @@ def main(argv=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    temp_png, worst = draw_temp(plt, model, trans, commit)
-    mm_png, stats = draw_mismatch(plt, mm, commit)
+    try:
+        temp_png, worst = draw_temp(plt, model, trans, commit)
+        mm_png, stats = draw_mismatch(plt, mm, commit)
+    except PlotError as exc:
+        print(f"plot_model: no plot written: {exc}", file=sys.stderr)
+        return 1
     os.makedirs(a.out, exist_ok=True)
     for name, png in (("curve_temp.png", temp_png), ("curve_mismatch.png", mm_png)):
         with open(os.path.join(a.out, name), "wb") as f:

@@ -57,8 +57,8 @@ EN ──►┌────────────────────┐ V
 - **pudgem_casbias** (spice/pudgem_casbias.spice): 2.5 uA branches. VPC comes from an NMOS copy of VNG into a
   diode-connected PMOS of 1/17 the cascode's density; VNC from a cascoded PMOS copy into a diode-connected
   NMOS of 1/22 the output cascode's density.
-- **pudgem_outbank** (spice/pudgem_outbank.spice): a 10 uA PMOS copy into the NMOS reference MNR (50u/10u),
-  which is diode-connected through its cascode. It feeds four MO_k (50u/10u) under MOC_k (20u/1u), each its
+- **pudgem_outbank** (spice/pudgem_outbank.spice): a 10 uA PMOS copy into the NMOS reference MNR (60u/12u),
+  which is diode-connected through its cascode. It feeds four MO_k (60u/12u) under MOC_k (20u/1u), each its
   own instance. Decoupling: 2 pF on VPG and on VNB, 0.39 pF on VPC and on VNC.
 
 Each device's size has its reason beside it in the netlist. Design failures met on the way, with their causes
