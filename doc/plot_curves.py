@@ -277,7 +277,7 @@ def new_figure(plt, ncols=1):
     return fig, axes
 
 
-def finish(fig, path, caption):
+def finish(fig, path, caption, software="doc/plot_curves.py"):
     """Caption in one line across the bottom (its font shrunk until it fits), then the PNG."""
     fig.tight_layout(rect=(0, 0.035, 1, 1))
     for size in (6.5, 6, 5.5, 5):
@@ -289,7 +289,7 @@ def finish(fig, path, caption):
     else:
         raise CurveError(f"{path}: the caption does not fit in one line: {caption}")
     buf = io.BytesIO()
-    fig.savefig(buf, dpi=DPI, format="png", metadata={"Software": "doc/plot_curves.py", "Description": caption})
+    fig.savefig(buf, dpi=DPI, format="png", metadata={"Software": software, "Description": caption})
     return buf.getvalue()
 
 

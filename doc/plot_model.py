@@ -14,12 +14,14 @@ Usage: python3 doc/plot_model.py --runs build/model-records --transistors build/
 """
 import argparse
 import glob
-import io
 import os
 import re
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import plot_curves  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:cyan", "fast_hot": "tab:red",
@@ -110,19 +112,12 @@ def run_info(runs):
 
 
 def finish(fig, caption):
-    """Caption in one line across the bottom (its font shrunk until it fits), then the PNG."""
-    fig.tight_layout(rect=(0, 0.035, 1, 1))
-    for size in (6, 5.5, 5, 4.5):
-        note = fig.text(0.01, 0.01, caption, fontsize=size, color="0.3", ha="left", va="bottom")
-        fig.canvas.draw()
-        if note.get_window_extent().x1 <= fig.bbox.width - 2:
-            break
-        note.remove()
-    else:
-        raise PlotError(f"the caption does not fit in one line: {caption}")
-    buf = io.BytesIO()
-    fig.savefig(buf, dpi=DPI, format="png", metadata={"Software": "doc/plot_model.py", "Description": caption})
-    return buf.getvalue()
+    """Caption in one line across the bottom, then the PNG (plot_curves.finish, which fails on a caption too
+    long for one line)."""
+    try:
+        return plot_curves.finish(fig, "a model plot", caption, software="doc/plot_model.py")
+    except plot_curves.CurveError as exc:
+        raise PlotError(str(exc)) from None
 
 
 def draw_temp(plt, model, trans, commit):

@@ -176,6 +176,15 @@ def _op_lines(devs):
     return "\n".join(lines)
 
 
+# nodes of the mirror block whose voltages the noise and mismatch blocks hold: result name -> node
+MIRROR_NODES = {"vpg": "vpg", "vpc": "vpc", "vnc": "vnc", "vnb": "vnb", "vdn1": "dn1", "vp1": "p1",
+                "vp2": "p2", "vnpc": "npc", "vnr": "nr", "vno": "no"}
+
+
+def _node_lines(nodes):
+    return "\n".join(f"let v_ = v({node})\necho \"RESULT {name} $&v_\"" for name, node in nodes.items())
+
+
 def mirror_deck(header, netlist, vdd, i2, i1, vng, vs, vpg_guess):
     devs = [("mn1", N), ("mn2", N), ("mp1", P), ("mp2", P), ("mpo", P), ("mnr", N), ("mo", N)]
     K = DESIGN["K"]
@@ -223,26 +232,7 @@ echo "RESULT i_mp1 $&i_mp1"
 echo "RESULT i_c $&i_c"
 echo "RESULT i_o $&i_o"
 echo "RESULT vpin0 $&vpin0"
-let v_ = v(vpg)
-echo "RESULT vpg $&v_"
-let v_ = v(vpc)
-echo "RESULT vpc $&v_"
-let v_ = v(vnc)
-echo "RESULT vnc $&v_"
-let v_ = v(vnb)
-echo "RESULT vnb $&v_"
-let v_ = v(dn1)
-echo "RESULT vdn1 $&v_"
-let v_ = v(p1)
-echo "RESULT vp1 $&v_"
-let v_ = v(p2)
-echo "RESULT vp2 $&v_"
-let v_ = v(npc)
-echo "RESULT vnpc $&v_"
-let v_ = v(nr)
-echo "RESULT vnr $&v_"
-let v_ = v(no)
-echo "RESULT vno $&v_"
+{_node_lines(MIRROR_NODES)}
 {_op_lines(devs)}
 dc vpin {DESIGN["v_col"] - 0.3:.3f} {DESIGN["v_col"] + 0.3:.3f} 0.01
 let io = -i(vpin)
@@ -255,8 +245,7 @@ echo "RESULT k_units {K}"
 
 def mirror_block(header, netlist, vdd, point, workdir, tag):
     res = run(mirror_deck(header, netlist, vdd, **point), f"block_mirror_{tag}", workdir)
-    need = ["i_mp1", "i_c", "i_o", "vpin0", "vpg", "vpc", "vnc", "vnb", "k_units", "vdn1", "vp1", "vp2",
-            "vnpc", "vnr", "vno"] + \
+    need = ["i_mp1", "i_c", "i_o", "vpin0", "k_units"] + list(MIRROR_NODES) + \
         [f"{q}_{d}" for d in DEVICES for q in OP_QUANTITIES]
     missing = [k for k in need if k not in res]
     if missing:

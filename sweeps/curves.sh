@@ -34,11 +34,7 @@ cat "$OUT/run.txt"
   for b in psr_ac psr compliance noise_spectrum powerdown; do
     for c in tt slow_cold fast_hot; do echo "$b.$c $b $c"; done
   done
-} | xargs -P 2 -L 1 sh -c 'n=$0 b=$1 c=$2; shift 2; t0=$(date +%s)
-    rc=0; signoff sim -j 1 sweeps/curves.toml "$b" --corner "$c" "$@" --out '"$OUT"'/"$n" \
-      > '"$OUT"'/logs/"$n.log" 2>&1 || rc=$?
-    echo "$n $(( $(date +%s) - t0 )) s, exit $rc" >> '"$OUT"'/logs/times
-    [ $rc -eq 0 ] || echo "$n: signoff sim exited $rc" | tee -a '"$OUT"'/logs/failed'
+} | sh sweeps/run_jobs.sh sweeps/curves.toml "$OUT"
 sort "$OUT/logs/times"
 rc=0
 for f in $NOISE_MODEL; do set -- "$@" --noise-model "$f"; done

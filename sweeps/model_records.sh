@@ -22,14 +22,14 @@ rm -rf "$OUT" && mkdir -p "$OUT/logs"
 {
   for v in 3.0 3.3 3.6; do echo "model_point.vdd$v model_point tt --at temp=$TEMPS --at vdd=$v"; done
   for b in model_noise model_mismatch; do for c in tt slow_cold fast_hot; do echo "$b.$c $b $c"; done; done
-} | xargs -P 2 -L 1 sh -c 'n=$0 b=$1 c=$2; shift 2; t0=$(date +%s)
-    rc=0; signoff sim -j 1 sweeps/model_records.toml "$b" --corner "$c" "$@" --out '"$OUT"'/"$n" \
-      > '"$OUT"'/logs/"$n.log" 2>&1 || rc=$?
-    echo "$n $(( $(date +%s) - t0 )) s, exit $rc" >> '"$OUT"'/logs/times
-    [ $rc -eq 0 ] || echo "$n: signoff sim exited $rc" | tee -a '"$OUT"'/logs/failed'
+} | sh sweeps/run_jobs.sh sweeps/model_records.toml "$OUT"
 sort "$OUT/logs/times"
 [ ! -s "$OUT/logs/failed" ] || { echo "model-records: some runs exited non-zero"; cat "$OUT/logs/failed"; exit 1; }
 for c in tt slow_cold fast_hot; do
   cp "$OUT/model_noise.$c/spec/model_noise/$c/model_noise.csv" "$OUT/model_noise_$c.csv"
 done
-python3 doc/plot_model.py --runs "$OUT" --transistors build/temp-sweep/iout_temp.csv --out doc | tee "$OUT/summary.txt"
+rc=0
+python3 doc/plot_model.py --runs "$OUT" --transistors build/temp-sweep/iout_temp.csv --out doc \
+  > "$OUT/summary.txt" 2>&1 || rc=$?
+cat "$OUT/summary.txt"
+[ $rc -eq 0 ] || { echo "model-records: the plot script exited $rc; no plot was written"; exit 1; }

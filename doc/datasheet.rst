@@ -1,0 +1,185 @@
+Pudgem: constant-gm bias generator, four cascoded 10 uA sinks
+==============================================================
+
+IHP SG13G2, sg13_hv MOS, rppd and cap_cmim only. Reference manual for integrators.
+
+.. contents::
+   :local:
+   :depth: 1
+
+Overview
+--------
+
+Pudgem biases the column amplifiers of an image-sensor readout. A self-biased beta-multiplier core sets a
+current whose gm·R is fixed by design (a 1:4 NMOS pair and an rppd resistor, gm1·RS = 1 in square law), so
+the column amplifiers' own gm, built from the same kind of device, tracks the resistor rather than the
+process. Four cascoded NMOS sinks deliver the current into column-amplifier inputs held near 1.0 V. The
+block runs from the sensor's 3.0-3.6 V analog rail, which it shares with digital logic, over -40 to 125 C,
+and has an enable pin and a disconnecting start-up that shuts itself off once the core runs.
+
+- Four sinks of 10 uA at typical (untrimmed, taken as drawn), each its own instance, matched to one reference.
+- gm·R of a replica NMOS within 10 % over process, supply and temperature.
+- Start-up within 5 us of VDD crossing 3.0 V, from supply steps and ramps, enable, forced rails and upsets
+  from the running state; no stuck state over the DC sweep of the start-up node.
+- Power-down by EN: every rail parked, leakage only.
+- Decoupling on every gate rail to its own supply (2 pF on VPG and VNB, 0.39 pF on VPC and VNC).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - pin
+     - kind
+     - description
+   * - VDD
+     - supply
+     - 3.0-3.6 V analog rail; may carry the digital logic's ripple (rejection below)
+   * - VSS
+     - ground
+     - substrate and every NMOS bulk; the start-up's return SUD is wired to VSS inside the top cell
+   * - EN
+     - input, CMOS 0/VDD
+     - high: enabled; low: power-down. Drive it from a logic output on the same rail; one threshold (an
+       inverter and a buffer inside) acts on every park switch, so a partial level or a glitch cannot leave
+       the start-up disarmed
+   * - OUT1..OUT4
+     - output, current sink
+     - cascoded NMOS sinks; each into a column-amplifier input held near 1.0 V (the load model is 1.0 V
+       behind 1 kohm with 1 pF at the pin)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - supply VDD (fed through up to 1 ohm)
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - output pin voltage for the table below (column amplifier input)
+     - \-
+     - 0.99
+     - \-
+     - V
+   * - EN high / low
+     - VDD - 0.3
+     -
+     - 0.3
+     - V
+
+Electrical characteristics
+--------------------------
+
+DATASHEET_TABLE
+
+Modes
+-----
+
+**Enabled (EN high).** The core runs at 20 uA a branch; the bank copies it at 1:2 into the reference and the
+four sinks. The start-up's pull-downs are off (their residual current is the ``pulldown`` figure above).
+
+**Power-down (EN low).** VPG and VPC are parked at VDD, VNG, VNC and VNB at VSS, the start-up's node VX at
+VSS with the pull-down path opened. The generator draws leakage only (the power-down rows above, from
+``make curves``); the outputs sink leakage only.
+
+**Start-up.** From the zero-current state a pull-down drags VPG (and the cascode rail VPC) low; a 1:10 copy
+of the core current into a small, long diode raises VX and shuts the pull-downs off once the core runs. A
+dead-core detector resets VX whenever VNG collapses, so a core stopped from the running state (a rail
+upset, an EN dip) starts again at once. Every start-up row of the specification and the project's own
+(forced VPC, upsets from the running state) is met at every corner with 10 fixed mismatch seeds in CI; the
+300-seed record is below.
+
+Curves
+------
+
+Each plot names the run that made it in its bottom line.
+
+.. figure:: curve_startup.png
+
+   Start-up after a 1 ns supply step at the three corners, and the restart after a 1 us brown-out.
+   ``make curves``, bench ``startup_step`` with no mismatch draw.
+
+.. figure:: curve_temp.png
+
+   OUT1 against temperature in 5 C steps at 3.0, 3.3 and 3.6 V, tt process: the whole generator on
+   transistors (``make temp-sweep``) beside the Python model (``make model-records``), with the model's
+   error against the model row's 3 % limit.
+
+.. figure:: curve_gmr_temp.png
+
+   gm·R of a replica NMOS against temperature at three supplies, tt process (``make curves``, bench ``gmr``).
+
+.. figure:: curve_psr.png
+
+   Output ripple for 100 mV peak-to-peak on the supply (fed through 1 ohm), in % of DC, 10 kHz to 100 MHz
+   (small-signal), with the transient ``psr`` bench's figure at 1 MHz beside it (``make curves``).
+
+.. figure:: curve_noise.png
+
+   OUT1's current noise, 10 Hz to 10 MHz, from ``.noise`` on transistors and from the Python model
+   (``make curves`` with the model's spectra of ``make model-records``).
+
+.. figure:: curve_compliance.png
+
+   OUT1's current against its pin voltage, OUT2..OUT4 on their loads (``make curves``).
+
+.. figure:: curve_mismatch.png
+
+   10,000 draws of the Python model over the devices' mismatch at each corner: OUT1 - OUT2 and OUT1 about
+   its mean (``make model-records``).
+
+.. figure:: startup_seeds.png
+
+   t_settle of the start-up rows over 300 mismatch seeds at each corner (``make startup-seeds``).
+
+.. figure:: pudgem_core_layout.png
+
+   The core's layout (layout/pudgem_core.py; ``make layout-png``).
+
+RECORDS
+
+The Python model
+----------------
+
+model/pudgem_model.py holds the equations; model/blocks.py the block simulations that give them their
+numbers at a corner; benches/model.py compares the model with the whole generator on transistors (the
+``model`` row). The core's current solves the constant-gm law with the NMOS unit's simulated
+characteristic (its diode curve, the body effect of MN2's lifted source, MN2's drain at VPG) and RS with
+its temperature and voltage coefficients; the copy and the bank add their mirror errors and the sinks'
+output resistance at the pin's voltage; the noise of each device is referred to OUTk through the core's
+loop gain and the bank's pole. Design intent (K = 4, the 1:2 copy, the 1:1 bank, every size) is fixed in
+the model, so a device drawn at another size shows as a model error (the planted fault
+tests/faults/outbank_copy_width.patch is caught that way).
+
+Integration notes
+-----------------
+
+- Return VSS to the substrate next to the block; every NMOS bulk is VSS.
+- Route VPG and VPC to the bank over a VDD shield: a wire load from VPG to VSS works against the VPG-to-VDD
+  decoupling and costs supply rejection (the extra 18 fF that the project's estimate puts there moves the
+  1 MHz ripple at tt from 0.57 % to 0.72 %).
+- Keep the OUTk pins at or above the compliance voltage in the table; the sinks are cascoded and hold their
+  current down to it.
+- The currents are untrimmed: plan the column amplifiers for the spread in the table (about -24 % to +47 %
+  of typical over the corners, gm·R within 10 %).
+
+Known limitations
+-----------------
+
+LIMITATIONS
