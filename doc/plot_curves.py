@@ -272,6 +272,16 @@ def load_noise(runs, model_path):
 
 # ---- drawing ----
 
+def dress(ax, xlabel, ylabel, title, which="major", **legend):
+    """Labels, title, grid, ticks and legend in the plots' common sizes."""
+    ax.set_xlabel(xlabel, fontsize=8)
+    ax.set_ylabel(ylabel, fontsize=8)
+    ax.set_title(title, fontsize=9)
+    ax.grid(alpha=0.3, which=which)
+    ax.tick_params(labelsize=8)
+    ax.legend(**legend)
+
+
 def new_figure(plt, ncols=1):
     fig, axes = plt.subplots(1, ncols, figsize=SIZE_IN, dpi=DPI, sharey=ncols > 1)
     return fig, axes
@@ -341,14 +351,10 @@ def draw_gmr(plt, data, info, path):
     for y in (-10, 10):
         ax.axhline(y, **LIMIT, label="gmr row limit +-10 %" if y == 10 else None)
     ax.axhline(0, color="0.5", linewidth=0.6)
-    ax.set_xlabel("temperature (C)", fontsize=8)
-    ax.set_ylabel("gm*R of the replica NMOS: deviation from tt, 3.3 V, 27 C (%)", fontsize=8)
-    ax.set_title("gm*R over temperature and supply, tt process (no mismatch draw)", fontsize=9)
     ax.set_xlim(-45, 130)
     ax.set_ylim(-12, 12)
-    ax.grid(alpha=0.3)
-    ax.tick_params(labelsize=8)
-    ax.legend(fontsize=7, loc="lower left")
+    dress(ax, "temperature (C)", "gm*R of the replica NMOS: deviation from tt, 3.3 V, 27 C (%)",
+          "gm*R over temperature and supply, tt process (no mismatch draw)", fontsize=7, loc="lower left")
     nets = netlists([p[2] for v in GMR_VDDS for p in data[v]])
     temps = [p[0] for p in data[GMR_VDDS[0]]]
     more = f", --at temp={temps[0]:g}..{temps[-1]:g} ({len(temps)} points) x vdd=3.0,3.3,3.6"
@@ -369,12 +375,9 @@ def draw_psr(plt, data, info, path):
     ax.axvline(1e6, color="0.5", linewidth=0.6, linestyle=":")
     ax.set_xlim(1e4, 1e8)
     ax.set_ylim(0.01, 5)
-    ax.set_xlabel("supply ripple frequency (Hz)", fontsize=8)
-    ax.set_ylabel("OUT1 ripple, % of DC, for 100 mVpp at the source", fontsize=8)
-    ax.set_title("Supply rejection: source behind 1 ohm to OUT1's sink current", fontsize=9)
-    ax.grid(alpha=0.3, which="both")
-    ax.tick_params(labelsize=8)
-    ax.legend(fontsize=6.5, loc="lower center", ncol=2)
+    dress(ax, "supply ripple frequency (Hz)", "OUT1 ripple, % of DC, for 100 mVpp at the source",
+          "Supply rejection: source behind 1 ohm to OUT1's sink current", which="both", fontsize=6.5,
+          loc="lower center", ncol=2)
     nets = netlists([data[c]["hdr"] for c in CORNERS] + [data[c]["tran_hdr"] for c in CORNERS])
     png = finish(fig, path, caption(info, "psr_ac and psr", "tt slow_cold fast_hot", nets))
     plt.close(fig)
@@ -390,12 +393,8 @@ def draw_compliance(plt, data, info, path):
     ax.axvline(1.0, color="0.3", linestyle="--", linewidth=1.0, label="1.0 V: the column loads' level")
     ax.set_xlim(0, max(data[c]["hdr"]["vdd"] for c in CORNERS))
     ax.set_ylim(0, 18)
-    ax.set_xlabel("OUT1 pin voltage (V), driven; OUT2..OUT4 on their loads", fontsize=8)
-    ax.set_ylabel("OUT1 sink current (uA)", fontsize=8)
-    ax.set_title("Output compliance: DC sweep of OUT1 from 0 V to the supply", fontsize=9)
-    ax.grid(alpha=0.3)
-    ax.tick_params(labelsize=8)
-    ax.legend(fontsize=6.5, loc="lower right")
+    dress(ax, "OUT1 pin voltage (V), driven; OUT2..OUT4 on their loads", "OUT1 sink current (uA)",
+          "Output compliance: DC sweep of OUT1 from 0 V to the supply", fontsize=6.5, loc="lower right")
     nets = netlists([data[c]["hdr"] for c in CORNERS])
     png = finish(fig, path, caption(info, "compliance", "tt slow_cold fast_hot", nets))
     plt.close(fig)
@@ -417,14 +416,11 @@ def draw_noise(plt, data, model, info, path):
             label="noise row (stretch): 3 pA/rtHz at 10 kHz")
     ax.axvline(1e4, color="0.5", linewidth=0.6, linestyle=":")
     ax.set_xlim(10, 1e7)
-    ax.set_xlabel("frequency (Hz)", fontsize=8)
-    ax.set_ylabel("OUT1 current noise (pA/rtHz)", fontsize=8)
-    ax.set_title("Output current noise of OUT1, from .noise", fontsize=9)
-    ax.grid(alpha=0.3, which="both")
-    ax.tick_params(labelsize=8)
-    ax.legend(fontsize=6.5, loc="upper right")
+    title = "Output current noise of OUT1: .noise" + (" (solid), the Python model (dashed)" if model else "")
+    dress(ax, "frequency (Hz)", "OUT1 current noise (pA/rtHz)", title, which="both", fontsize=6.5,
+          loc="upper right")
     nets = netlists([data[c]["hdr"] for c in CORNERS])
-    more = f" | model: {', '.join(os.path.basename(m[0]) for m in model)}" if model else ""
+    more = " | model: make model-records" if model else ""
     png = finish(fig, path, caption(info, "noise_spectrum", "tt slow_cold fast_hot", nets) + more)
     plt.close(fig)
     return png
