@@ -76,7 +76,7 @@ model-records: layout
 	sh sweeps/model_records.sh
 
 # The 300-seed start-up record: the start-up rows with 300 mismatch seeds at each locked corner, the
-# histogram of t_settle and the count of runs stuck (hours; JOBS runs at a time): doc/notes/startup-seeds.md.
+# histogram of t_settle and the count of runs stuck (hours; JOBS runs at a time): doc/records/startup_seeds.md.
 startup-seeds: layout
 	sh sweeps/startup_seeds.sh
 

@@ -8,6 +8,9 @@ the transistors' table of `make temp-sweep`:
   curve_mismatch.png  10,000 draws of the model over mismatch at each locked corner: OUT1 - OUT2 over their
                       mean, and OUT1 about its mean
 
+  --table FILE        the temperature record as a small CSV: temperature, supply, OUT1 on transistors and
+                      from the model, the model's error (`make model-records` writes doc/records/temp_sweep.csv)
+
 Every point of one set must have its partner in the other, every run file must be readable; otherwise
 nothing is written and the exit status is 1. Prints the plots' key numbers.
 Usage: python3 doc/plot_model.py --runs build/model-records --transistors build/temp-sweep/iout_temp.csv
@@ -184,6 +187,7 @@ def main(argv=None):
     ap.add_argument("--runs", default="build/model-records")
     ap.add_argument("--transistors", default="build/temp-sweep/iout_temp.csv")
     ap.add_argument("--out", default="doc")
+    ap.add_argument("--table", default=None)
     a = ap.parse_args(argv)
     try:
         commit = run_info(a.runs)
@@ -209,6 +213,15 @@ def main(argv=None):
     for name, png in (("curve_temp.png", temp_png), ("curve_mismatch.png", mm_png)):
         with open(os.path.join(a.out, name), "wb") as f:
             f.write(png)
+    if a.table:
+        with open(a.table, "w") as f:
+            f.write(f"# written by doc/plot_model.py from make temp-sweep (transistors: the iout deck, whole "
+                    f"generator, core extracted, tt, no mismatch) and make model-records (model_point), "
+                    f"commit {commit}\n")
+            f.write("temp_c,vdd_v,iout1_transistors_ua,iout1_model_ua,model_error_pct\n")
+            for t, v in sorted(trans, key=lambda k: (k[1], k[0])):
+                f.write(f"{t:g},{v:.1f},{trans[(t, v)]:.4f},{model[(t, v)]:.4f},"
+                        f"{100 * (model[(t, v)] / trans[(t, v)] - 1):+.3f}\n")
     print(f"runs: commit {commit}")
     for v, (e, t) in worst.items():
         print(f"temperature {v:.1f} V: worst model error {e:+.3f}% at {t:g} C over {sum(1 for k in trans if k[1] == v)} points")

@@ -29,7 +29,9 @@ for c in tt slow_cold fast_hot; do
   cp "$OUT/model_noise.$c/spec/model_noise/$c/model_noise.csv" "$OUT/model_noise_$c.csv"
 done
 rc=0
+mkdir -p doc/records
 python3 doc/plot_model.py --runs "$OUT" --transistors build/temp-sweep/iout_temp.csv --out doc \
+  --table doc/records/temp_sweep.csv \
   > "$OUT/summary.txt" 2>&1 || rc=$?
 cat "$OUT/summary.txt"
 [ $rc -eq 0 ] || { echo "model-records: the plot script exited $rc; no plot was written"; exit 1; }

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """The 300-seed start-up record (`make startup-seeds`, sweeps/startup_seeds.sh): reads every sample's
-post.log under OUT/BENCH.CORNER/spec/BENCH/CORNER_sample_N/ and writes OUT/table.md and
-OUT/startup_seeds.png (a histogram of t_settle for each transient start-up row, the three corners
-overlaid).
+post.log under OUT/BENCH.CORNER/spec/BENCH/CORNER_sample_N/ and writes the table (--table, default
+OUT/table.md) and the histogram of t_settle for each transient start-up row, the three corners overlaid
+(--png, default OUT/startup_seeds.png). `make startup-seeds` writes them to doc/records/startup_seeds.md
+and doc/startup_seeds.png.
 
 Each sample is one of:
   settled   post.log gives t_settle_us (transient rows) or op_count = 1 (startup_dc)
@@ -10,7 +11,7 @@ Each sample is one of:
   failed    any other run without a figure (an aborted transient, an unsettled output, a missing log)
 A sample folder that is missing counts as failed: the table gives the count of samples found beside the
 count asked for. Exit status 1 when any sample is stuck or failed, or a run folder is missing.
-Usage: python3 sweeps/startup_hist.py OUT BENCH ... [--samples 300]
+Usage: python3 sweeps/startup_hist.py OUT BENCH ... [--samples 300] [--table FILE] [--png FILE]
 """
 import argparse
 import glob
@@ -70,6 +71,8 @@ def main(argv=None):
     ap.add_argument("out")
     ap.add_argument("benches", nargs="+")
     ap.add_argument("--samples", type=int, default=300)
+    ap.add_argument("--table", default=None)
+    ap.add_argument("--png", default=None)
     a = ap.parse_args(argv)
     try:
         commit = open(os.path.join(a.out, "logs", "commit")).read().strip()
@@ -95,11 +98,12 @@ def main(argv=None):
             why = "; ".join(sorted({f"seed {s}: {w}" for s, w in r["stuck"] + r["failed"]})[:3])
             rows.append(f"| {bench} | {c} | {r['found']} of {r['asked']} | {len(r['settled'])} | "
                         f"{len(r['stuck'])} | {len(r['failed'])} | {spread} | {why or '-'} |")
-    table = [f"Runs of commit {commit}, from {started} to {ended} (sweeps/startup_seeds.sh, "
-             f"table by sweeps/startup_hist.py).", "",
+    table = [f"<!-- written by sweeps/startup_hist.py from the runs of make startup-seeds -->", "",
+             f"Runs of commit {commit}, from {started} to {ended} (`make startup-seeds`: sweeps/startup_seeds.sh, "
+             f"{a.samples} seeds a corner, the core extracted from its layout).", "",
              "| row | corner | samples found | settled | stuck | failed | t_settle median / 99th pct / "
              "worst, us | why |", "|---|---|---|---|---|---|---|---|"] + rows
-    with open(os.path.join(a.out, "table.md"), "w") as f:
+    with open(a.table or os.path.join(a.out, "table.md"), "w") as f:
         f.write("\n".join(table) + "\n")
     print("\n".join(table))
     if hist:
@@ -126,7 +130,7 @@ def main(argv=None):
                  f"commit {commit}", fontsize=5.5, color="0.3")
         buf = io.BytesIO()
         fig.savefig(buf, format="png", dpi=100, metadata={"Software": "sweeps/startup_hist.py"})
-        with open(os.path.join(a.out, "startup_seeds.png"), "wb") as f:
+        with open(a.png or os.path.join(a.out, "startup_seeds.png"), "wb") as f:
             f.write(buf.getvalue())
     return 1 if bad else 0
 

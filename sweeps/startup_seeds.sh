@@ -3,8 +3,8 @@
 # forced rails, DC sweep of the start-up node) with 300 fixed mismatch seeds (1 to 300) at each of the
 # three locked corners, through signoff/pudgem.toml (the core extracted from its layout). Outside CI: it
 # takes hours. JOBS runs at a time (default 4), one core each.
-# Logs: build/startup-seeds/logs/; table and histogram: build/startup-seeds/table.md and
-# build/startup-seeds/startup_seeds.png (sweeps/startup_hist.py), recorded in doc/notes/startup-seeds.md.
+# Logs: build/startup-seeds/logs/; table and histogram (sweeps/startup_hist.py): doc/records/startup_seeds.md
+# and doc/startup_seeds.png.
 set -e
 OUT=build/startup-seeds
 JOBS=${JOBS:-4}
@@ -18,4 +18,6 @@ for b in $BENCHES; do for c in $CORNERS; do echo "$b $c"; done; done |
   xargs -P "$JOBS" -L 1 sh -c 'signoff sim -j 1 signoff/pudgem.toml "$0" --corner "$1" --samples '"$SAMPLES"' \
       --out '"$OUT"'/"$0.$1" > '"$OUT"'/logs/"$0.$1.log" 2>&1 || echo "$0 at $1: signoff sim exited $?"'
 date -u +%Y-%m-%dT%H:%MZ > "$OUT/logs/ended"
-python3 sweeps/startup_hist.py "$OUT" $BENCHES
+mkdir -p doc/records
+python3 sweeps/startup_hist.py "$OUT" $BENCHES --samples "$SAMPLES" --table doc/records/startup_seeds.md \
+  --png doc/startup_seeds.png
