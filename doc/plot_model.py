@@ -193,6 +193,7 @@ def main(argv=None):
         commit = run_info(a.runs)
         model = load_model_points(a.runs)
         trans = load_transistors(a.transistors)
+        trans_note = read(a.transistors).splitlines()[0].lstrip("# ")
         if set(model) != set(trans):
             only = sorted(set(model) ^ set(trans))[:4]
             raise PlotError(f"the model's and the transistors' points differ (e.g. {only})")
@@ -215,9 +216,8 @@ def main(argv=None):
             f.write(png)
     if a.table:
         with open(a.table, "w") as f:
-            f.write(f"# written by doc/plot_model.py from make temp-sweep (transistors: the iout deck, whole "
-                    f"generator, core extracted, tt, no mismatch) and make model-records (model_point), "
-                    f"commit {commit}\n")
+            f.write(f"# written by doc/plot_model.py: the model from make model-records (model_point), commit "
+                    f"{commit}; the transistors from {trans_note}\n")
             f.write("temp_c,vdd_v,iout1_transistors_ua,iout1_model_ua,model_error_pct\n")
             for t, v in sorted(trans, key=lambda k: (k[1], k[0])):
                 f.write(f"{t:g},{v:.1f},{trans[(t, v)]:.4f},{model[(t, v)]:.4f},"
