@@ -81,7 +81,7 @@ def point_dir(runs, name, bench, point):
 
 
 def header(folder):
-    """Corner of one run from its deck's header: HV MOS library, temperature, supply, core extracted or not."""
+    """Corner of one run from its deck's header: HV MOS library, temperature, supply, and the blocks extracted."""
     deck = os.path.join(folder, "run.sp")
     if not os.path.isfile(deck):
         deck = os.path.join(folder, "header.spice")  # a command bench's header
@@ -91,7 +91,8 @@ def header(folder):
     vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", head, re.M)
     if not (mos and temp and vdd):
         raise CurveError(f"{deck}: no HV MOS library, .temp or .param vdd in its header")
-    extracted = "pudgem_core, extracted by" in text(os.path.join(folder, "cells.spice"))
+    extracted = tuple(sorted(re.findall(r"^\* pudgem_(\w+), extracted by", text(os.path.join(folder, "cells.spice")),
+                                        re.M)))
     return {"mos": mos.group(1), "process": mos.group(1).replace("mos_", ""), "temp": float(temp.group(1)),
             "vdd": float(vdd.group(1)), "extracted": extracted}
 
@@ -127,12 +128,14 @@ def label(corner, hdr):
 
 
 def netlists(hdrs):
+    """Which blocks the runs simulated from their layouts; every run must say the same."""
     kinds = {h["extracted"] for h in hdrs}
-    if kinds == {True}:
-        return "core extracted"
-    if kinds == {False}:
-        return "core schematic"
-    raise CurveError("the runs mix the extracted and the schematic core")
+    if len(kinds) != 1:
+        raise CurveError(f"the runs mix netlists: extracted blocks {sorted(kinds)}")
+    blocks = kinds.pop()
+    if not blocks:
+        return "all schematic"
+    return ("core" if blocks == ("core",) else ", ".join(blocks)) + " extracted"
 
 
 def loglog_at(x, y, x0):

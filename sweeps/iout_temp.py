@@ -37,8 +37,9 @@ def point(folder):
     if mos.group(1) != "mos_tt":
         raise SweepError(f"{deck}: MOS library {mos.group(1)}, not mos_tt (tt process, no mismatch)")
     with open(cells) as f:
-        if "pudgem_core, extracted by" not in f.read():
-            raise SweepError(f"{cells}: the core is not the extracted one")
+        extracted = tuple(sorted(re.findall(r"^\* (pudgem_\w+), extracted by", f.read(), re.M)))
+    if "pudgem_core" not in extracted:
+        raise SweepError(f"{cells}: the core is not the extracted one")
     with open(log) as f:
         found = re.findall(r"^outputs: (\S+) (\S+) (\S+) (\S+) uA\s*$", f.read(), re.M)
     if len(found) != 1:
@@ -49,7 +50,7 @@ def point(folder):
         raise SweepError(f"{log}: unreadable outputs line {found[0]}") from None
     if not all(1.0 < i < 100.0 for i in currents):
         raise SweepError(f"{log}: outputs {currents} uA: not a running generator")
-    return float(temp.group(1)), float(vdd.group(1)), currents
+    return float(temp.group(1)), float(vdd.group(1)), currents, extracted
 
 
 def main(argv=None):
@@ -76,15 +77,19 @@ def main(argv=None):
             if temps != expected:
                 raise SweepError(f"{run}: temperatures {sorted(temps)}, expected {sorted(expected)}")
             rows.extend(pts)
+        kinds = {p[3] for p in rows}
+        if len(kinds) != 1:
+            raise SweepError(f"the points mix netlists: extracted blocks {sorted(kinds)}")
     except (SweepError, OSError) as exc:
         print(f"iout_temp: no table: {exc}", file=sys.stderr)
         return 1
     rows.sort(key=lambda p: (p[1], p[0]))
     with open(a.out, "w") as f:
         f.write(f"# written by sweeps/iout_temp.py from `{a.command}` on commit {a.commit}; tt process, no "
-                f"mismatch draw, the core extracted; settled mean over 18-20 us of the iout deck's power-up\n")
+                f"mismatch draw, extracted from their layouts: {', '.join(rows[0][3])}; settled mean over 18-20 us "
+                f"of the iout deck's power-up\n")
         f.write("temp_c,vdd_v,iout1_ua,iout2_ua,iout3_ua,iout4_ua\n")
-        for temp, vdd, cur in rows:
+        for temp, vdd, cur, _ in rows:
             f.write(f"{temp:g},{vdd:.2f}," + ",".join(f"{i:.4f}" for i in cur) + "\n")
     return 0
 
