@@ -60,8 +60,9 @@ def main():
     except (blocks.BlockError, model.ModelError, NetlistError, OSError, subprocess.TimeoutExpired) as exc:
         print(f"model: no figure: {exc}")
         return 1
-    print(f"corner: vdd {p.vdd:g} V, {p.temp_c:g} C; RS {model.rs(p, p.noise['vs']) / 1e3:.4f} kohm, "
-          f"core I1 {p.m_p * i2 * 1e6:.4f} uA, I2 {i2 * 1e6:.4f} uA")
+    print(f"corner: vdd {p.vdd:g} V, {p.temp_c:g} C; RS {model.rs(p, p.noise['vs']) / 1e3:.4f} kohm "
+          f"(RS0 {p.rs0 / 1e3:.4f} kohm at {p.t0_c:g} C, tc1 {p.tc1 * 1e6:.1f} ppm/K, tc2 {p.tc2 * 1e9:.1f} ppb/K2, "
+          f"vc {p.vc * 1e6:.1f} ppm/V), core I1 {p.m_p * i2 * 1e6:.4f} uA, I2 {i2 * 1e6:.4f} uA")
     errs = []
     for name, pm, pt in zip(OUTS, predicted, measured):
         err = 100 * (pm / pt - 1)
