@@ -13,14 +13,6 @@ XMNEN VNC ENB VSS VSS sg13_hv_nmos w=1u l=0.5u  ; park: enb high puts vnc at vss
 * Each diode's size is the middle of a saturation window, not a ratio: a smaller xmpv pushes mp2c out of
 * saturation at fast_hot, a larger one starves mp1/mp2; xmnd's l=4.5u balances mo_k (slow_cold) against mnrc
 * (fast_hot). mp1c -> vng -> xmnv -> vpc is a positive loop, so the core's start-up also drags vpc low (R5, R8).
-* wire loads, estimates until the block is drawn (metal1/2 over field, 0.05 fF/um plus 0.03 fF/um fringe)
-CWNV  nv  VSS 1f    ; xmnv to xmnve, ~10 um
-CWNCA nca VSS 1f    ; xmpcp to xmpcc, ~10 um
-CWPC  VPC VSS 15f   ; ~40 um in the block, ~150 um to the core's cascodes
-CWNG  VNG VSS 13f   ; ~15 um to xmnv, ~150 um from mn1
-CWPG  VPG VSS 13f   ; ~15 um to xmpcp, ~150 um from the core's mirror
-CWNC  VNC VSS 3f    ; ~30 um in the block; the run to the bank is outbank's
-CWEN  EN  VSS 14f   ; ~20 um to the switches, ~150 um from the core's enable buffer (eni)
-CWENB ENB VSS 13f   ; ~10 um to xmnen, ~150 um from the core's inverter
-CWDD  VDD VSS 5f    ; 2 um rail, ~60 um
+* No wire loads here: the block is drawn (layout/pudgem_casbias.py) and simulated extracted; its runs to the
+* core and the bank are the level above's.
 .ends pudgem_casbias
