@@ -4,4 +4,13 @@
 xcore    VDD VSS EN ENB ENI VPG VPC VNG VSS  pudgem_core
 xcasbias VDD VSS ENI ENB VPG VPC VNG VNC     pudgem_casbias
 xoutbank VDD VSS ENB VPG VPC VNC OUT1 OUT2 OUT3 OUT4 pudgem_outbank
+* routes between the blocks: estimates until the top level is drawn (metal2/3, 0.05 fF/um over field plus
+* 0.03 fF/um fringe); the blocks' own wiring comes from their extracted layouts. VPG and VPC run over a VDD
+* shield, so their routes load VDD, the rail their cmim decouples them to (a VSS load on VPG costs ripple).
+CRPG  VPG VDD 28f ; ~150 um core to cascode bias, ~200 um core to bank
+CRPC  VPC VDD 28f ; ~150 um cascode bias to core, ~200 um to bank
+CRNG  VNG VSS 12f ; ~150 um core to cascode bias
+CRNC  VNC VSS 12f ; ~150 um cascode bias to bank
+CREI  ENI VSS 12f ; ~150 um core's enable buffer to the cascode bias's switches
+CREB  ENB VSS 28f ; ~150 um core's inverter to the cascode bias, ~200 um to the bank
 .ends pudgem
