@@ -1,7 +1,8 @@
 # Pudgem, constant-gm bias generator on IHP SG13G2.
 #   make run    power the generator up at the typical corner: the four output currents and the start-up time
-#   make layout the core's layout from its klayout.db script: build/gds/pudgem_core.gds
-#   make layout-png   the committed picture of it, doc/pudgem_core_layout.png
+#   make layout the drawn blocks' layouts from their klayout.db scripts: build/gds/pudgem_core.gds and
+#               build/gds/pudgem_outbank.gds
+#   make layout-png   the committed pictures of them, doc/pudgem_core_layout.png, doc/pudgem_outbank_layout.png
 #   make test   unit tests of the measurement scripts, then the layout, then signoff run on each configuration
 #               in signoff/, then the pending list. Fails on SIGNOFF FAIL or ERROR (signoff's own exit code).
 # Needs: ngspice, KLayout, the IHP SG13G2 kit under $PDK_ROOT, signoff, python3 with numpy and pytest
@@ -28,12 +29,14 @@ unit:
 	git diff --exit-code -- tests/cases || (echo "tests/cases differ from their generator's output"; exit 1)
 	$(PYTHON) -m pytest -q tests
 
-# the script takes seconds: always rerun, so that a patched copy never keeps a stale GDS
+# each script takes seconds: always rerun, so that a patched copy never keeps a stale GDS
 layout:
 	$(KLAYOUT) -zz -r layout/pudgem_core.py
+	$(KLAYOUT) -zz -r layout/pudgem_outbank.py
 
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/plot_layout.py
+	$(KLAYOUT) -zz -rd cell=pudgem_outbank -r layout/plot_layout.py
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Writes the results table of README.md from a whole `signoff run signoff/pudgem.toml`.
 
-Reads the rows (signoff/pudgem.limits.toml, the project's rows in signoff/pudgem.toml and the core's own row
-in signoff/pudgem_core.toml) and the runs' figures (build/signoff/pudgem/spec/values.csv and
-build/signoff/pudgem_core/spec/values.csv, which signoff leaves for datasheets), and replaces the part of
+Reads the rows (signoff/pudgem.limits.toml, the project's rows in signoff/pudgem.toml, the core's own row
+in signoff/pudgem_core.toml and the output bank's in signoff/pudgem_outbank.toml) and the runs' figures
+(build/signoff/NAME/spec/values.csv of each, which signoff leaves for datasheets), and replaces the part of
 README.md between the markers `<!-- results:begin -->` and `<!-- results:end -->` with one line a row: the
 worst figure at each corner (over mismatch seeds and supply/temperature points), judged against the row's
 limit, and the netlists it ran on. Usage: python3 doc/results_table.py "RUN DESCRIPTION" (the description
@@ -21,8 +21,9 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 # configuration, the runs' values, what each row of it simulates
 CONFIGS = [
     (["signoff/pudgem.limits.toml", "signoff/pudgem.toml"], "build/signoff/pudgem/spec/values.csv",
-     "core extracted; casbias, outbank schematic"),
+     "core, outbank extracted; casbias schematic"),
     (["signoff/pudgem_core.toml"], "build/signoff/pudgem_core/spec/values.csv", "core extracted, alone"),
+    (["signoff/pudgem_outbank.toml"], "build/signoff/pudgem_outbank/spec/values.csv", "outbank extracted, alone"),
 ]
 
 

@@ -24,22 +24,6 @@ XCPC   VPC  VDD cap_cmim w=16u l=16u               ; 0.39 pF: <= 0.5 pF for the 
 XCNC   VNC  VSS cap_cmim w=16u l=16u               ; 0.39 pF: <= 0.5 pF for the start-up slew budget
 * VNB carries ~12 pF (the 2 pF cmim and five 60u/12u gates of ~2 pF each), all charged by the 10 uA copy:
 * the bank's share of the start-up time.
-* wire loads, estimates until the block is drawn (metal1/2 over field, 0.05 fF/um plus 0.03 fF/um fringe)
-CWNPC  NPC  VSS 1f  ; xmpo to xmpoc, ~15 um
-CWNR   NR   VSS 1f  ; xmnrc to xmnr, ~10 um
-CWNO1  NO1  VSS 1f  ; mo1 to moc1, ~10 um
-CWNO2  NO2  VSS 1f  ; mo2 to moc2
-CWNO3  NO3  VSS 1f  ; mo3 to moc3
-CWNO4  NO4  VSS 1f  ; mo4 to moc4
-CWNB   VNB  VSS 26f ; gate rail along the row of five 60u/12u devices, ~330 um
-CWO1   OUT1 VSS 2f  ; moc1 to its pin, ~20 um
-CWO2   OUT2 VSS 2f  ; moc2 to its pin
-CWO3   OUT3 VSS 2f  ; moc3 to its pin
-CWO4   OUT4 VSS 2f  ; moc4 to its pin
-CWPG   VPG  VSS 18f ; ~30 um to xmpo and xcpg, ~200 um from the core
-* VPG's wire load to VSS works against XCPG and costs supply rejection: route VPG over a VDD shield.
-CWPC   VPC  VSS 18f ; ~30 um to xmpoc and xcpc, ~200 um from the core
-CWNC   VNC  VSS 39f ; ~330 um along the cascode row, ~150 um from the cascode bias
-CWENB  ENB  VSS 17f ; ~10 um to xmen, ~200 um from the core's inverter
-CWDD   VDD  VSS 30f ; 3 um rail across the block, ~250 um
+* wiring: the block's own comes from its extracted layout (layout/pudgem_outbank.py); the runs
+* between blocks belong to the level above
 .ends pudgem_outbank

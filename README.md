@@ -9,10 +9,11 @@ the PMOS gate rail (and the cascode rail) down from the zero-current state, and 
 All devices are sg13_hv MOS, rppd and cap_cmim. EN high runs; EN low parks every rail and leaves leakage only.
 
 The whole generator is on transistors (hand-written SPICE), with a bench for every row of the specification
-and signoff in CI. The core and its start-up are drawn (layout/pudgem_core.py, a klayout.db script with the
-kit's PCells; doc/pudgem_core_layout.png), signed off alone in signoff/pudgem_core.toml (DRC, LVS, its own
-row), and every row of signoff/pudgem.toml simulates that layout extracted; the cascode bias and the output
-bank are still schematics, with estimated wire loads. The Python model and the datasheet are not written;
+and signoff in CI. The core with its start-up and the output bank are drawn (layout/pudgem_core.py and
+layout/pudgem_outbank.py, klayout.db scripts with the kit's PCells; doc/pudgem_core_layout.png,
+doc/pudgem_outbank_layout.png), each signed off alone (signoff/pudgem_core.toml, signoff/pudgem_outbank.toml:
+DRC, LVS, its own row), and every row of signoff/pudgem.toml simulates those layouts extracted; the cascode
+bias is still a schematic, with estimated wire loads. The Python model and the datasheet are not written;
 they, and every figure not met, are listed in signoff/pending.
 
 ## Pins (top cell `pudgem`, spice/pudgem.spice)
@@ -135,11 +136,11 @@ uses and calls `make test`.
 | path | what |
 |---|---|
 | spice/ | the three leaf cells and the level above, hand-written SPICE |
-| benches/ | one plain ngspice deck a row; `gmr.py`, `headroom.py` (command benches); `core_startup.sp` (the core alone, for signoff/pudgem_core.toml); `colamp_load.sp` (column-amplifier load model); `en_driver.sp` (the logic output that drives EN); `dut.inc` (the generator, 1 ohm of supply resistance, the loads); `startup.inc` (that, and the control block the start-up decks share) |
+| benches/ | one plain ngspice deck a row; `gmr.py`, `headroom.py` (command benches); `core_startup.sp` (the core alone, for signoff/pudgem_core.toml); `outbank_alone.sp` (the output bank alone, for signoff/pudgem_outbank.toml); `colamp_load.sp` (column-amplifier load model); `en_driver.sp` (the logic output that drives EN); `dut.inc` (the generator, 1 ohm of supply resistance, the loads); `startup.inc` (that, and the control block the start-up decks share) |
 | benches/curves/ | the datasheet curves' decks, run by `make curves`: `psr_ac.sp` (supply rejection, 10 kHz-100 MHz), `compliance.sp` (OUT1's current against its pin voltage), `noise_spectrum.sp` (OUT1's noise, 10 Hz-10 MHz) |
 | benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`), devices found by their nets (`netlist.py`) |
 | tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice, the curve scripts' refusals of missing or unreadable runs |
-| layout/ | pudgem_core.py (the core's layout, `make layout`), plot_layout.py (its picture, `make layout-png`) |
-| signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows), pudgem_core.toml (the drawn core: DRC, LVS, its own row, the layout fault), pending |
-| doc/ | design_review.rst (design-review table), notes/ (design failures), attempts/ (recorded attempts at a missed row), results_table.py (writes the table above), pudgem_core_layout.png, plot_curves.py (writes the curve_*.png plots from `make curves`' runs) |
+| layout/ | rows.py (rows, channels and tracks, shared by the block scripts), pudgem_core.py and pudgem_outbank.py (the drawn blocks, `make layout`), plot_layout.py (their pictures, `make layout-png`) |
+| signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows), pudgem_core.toml (the drawn core: DRC, LVS, its own row, the layout fault), pudgem_outbank.toml (the drawn output bank: DRC, LVS, its own row), pending |
+| doc/ | design_review.rst (design-review table), notes/ (design failures), attempts/ (recorded attempts at a missed row), results_table.py (writes the table above), pudgem_core_layout.png, pudgem_outbank_layout.png, plot_curves.py (writes the curve_*.png plots from `make curves`' runs) |
 | sweeps/ | runs outside CI and `make test`: `make crossings` (doc/notes/crossings.md), `make mismatch-corners` (doc/notes/mismatch-corners.md), `make curves` and `make temp-sweep` (curves.toml, curves.sh, temp_sweep.sh, iout_temp.py; doc/notes/curves.md), the noise attempts' configuration and per-device breakdown (doc/attempts/noise.md) |
