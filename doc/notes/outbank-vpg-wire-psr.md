@@ -12,3 +12,9 @@ reaches the copies' Vsg.
 
 Fix: none in the circuit yet; the row still holds with margin. When the blocks are drawn, VPG runs over a
 VDD shield (or between VDD lines), so its wire load goes to VDD, where it helps.
+
+Drawn bank (`signoff run signoff/pudgem_outbank.toml`, 2026-12-25): VPG's own track in the bank runs under
+XCPG's VDD plate: of its 28 fF of extracted wiring, 16 fF go to VDD, 7 fF to VSS and 3 fF to VPC. With the
+bank extracted, psr at slow_cold is 0.83% (`signoff sim -j 1 signoff/pudgem.toml psr --corner slow_cold`,
+same day), but the run between the core and the bank (about 200 um, 16 fF by the estimate's rule) is in no
+netlist until the top cell carries it; it still wants the VDD shield.
