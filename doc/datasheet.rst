@@ -182,4 +182,10 @@ Integration notes
 Known limitations
 -----------------
 
-LIMITATIONS
+- Output current noise misses the stretch limit of 3 pA/rtHz at 10 kHz at every corner (figures in the
+  table). The beta multiplier's positive loop (T about 0.6) multiplies its own devices' noise by about
+  1/(1 - T)^2 in power; three recorded attempts (doc/attempts/noise.md) show the trade against start-up time.
+- The currents are untrimmed; trim pins and a 1.2 V sg13_lv variant are later work.
+- The top level is not drawn: the routes between the three drawn blocks are estimates in spice/pudgem.spice
+  (28 fF on VPG and VPC over a VDD shield, 12-28 fF on the others); an integrator's routing should stay
+  within them.

@@ -2,7 +2,8 @@
 """Writes the results table of README.md from a whole `signoff run signoff/pudgem.toml`.
 
 Reads the rows (signoff/pudgem.limits.toml, the project's rows in signoff/pudgem.toml, the core's own row
-in signoff/pudgem_core.toml and the output bank's in signoff/pudgem_outbank.toml) and the runs' figures
+in signoff/pudgem_core.toml, the cascode bias's in signoff/pudgem_casbias.toml and the output bank's in
+signoff/pudgem_outbank.toml) and the runs' figures
 (build/signoff/NAME/spec/values.csv of each, which signoff leaves for datasheets), and replaces the part of
 README.md between the markers `<!-- results:begin -->` and `<!-- results:end -->` with one line a row: the
 worst figure at each corner (over mismatch seeds and supply/temperature points), judged against the row's
@@ -21,8 +22,9 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 # configuration, the runs' values, what each row of it simulates
 CONFIGS = [
     (["signoff/pudgem.limits.toml", "signoff/pudgem.toml"], "build/signoff/pudgem/spec/values.csv",
-     "core, outbank extracted; casbias schematic"),
+     "core, casbias, outbank extracted"),
     (["signoff/pudgem_core.toml"], "build/signoff/pudgem_core/spec/values.csv", "core extracted, alone"),
+    (["signoff/pudgem_casbias.toml"], "build/signoff/pudgem_casbias/spec/values.csv", "casbias extracted, alone"),
     (["signoff/pudgem_outbank.toml"], "build/signoff/pudgem_outbank/spec/values.csv", "outbank extracted, alone"),
 ]
 
