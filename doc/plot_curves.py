@@ -135,6 +135,8 @@ def netlists(hdrs):
     blocks = kinds.pop()
     if not blocks:
         return "all schematic"
+    if blocks == ("casbias", "core", "outbank"):
+        return "every block extracted"
     return ("core" if blocks == ("core",) else ", ".join(blocks)) + " extracted"
 
 
@@ -308,7 +310,8 @@ def finish(fig, path, caption, software="doc/plot_curves.py"):
 
 def caption(info, bench, corners, nets, more=""):
     commit = info["commit"].replace(" with uncommitted changes", "+uncommitted")
-    return (f"doc/plot_curves.py | make curves, commit {commit}, {info['date'][:10]} | {CONFIG} {bench}, "
+    corners = "3 corners" if corners == "tt slow_cold fast_hot" else corners
+    return (f"plot_curves.py: make curves, commit {commit}, {info['date'][:10]} | {CONFIG} {bench}, "
             f"{corners}{more} | {nets}")
 
 

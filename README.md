@@ -9,12 +9,15 @@ the PMOS gate rail (and the cascode rail) down from the zero-current state, and 
 All devices are sg13_hv MOS, rppd and cap_cmim. EN high runs; EN low parks every rail and leaves leakage only.
 
 The whole generator is on transistors (hand-written SPICE), with a bench for every row of the specification
-and signoff in CI. The core and its start-up are drawn (layout/pudgem_core.py, a klayout.db script with the
-kit's PCells; doc/pudgem_core_layout.png), signed off alone in signoff/pudgem_core.toml (DRC, LVS, its own
-row), and every row of signoff/pudgem.toml simulates that layout extracted. The cascode bias is drawn,
-signed off alone and simulated the same way (layout/pudgem_casbias.py, doc/pudgem_casbias_layout.png,
-signoff/pudgem_casbias.toml); the output bank is still a schematic, with estimated wire loads. The Python model and the datasheet are not written;
-they, and every figure not met, are listed in signoff/pending.
+and signoff in CI. All three blocks are drawn by short klayout.db scripts with the kit's PCells
+(layout/pudgem_core.py, pudgem_casbias.py, pudgem_outbank.py; their pictures are doc/pudgem_*_layout.png),
+each signed off alone (signoff/pudgem_core.toml, pudgem_casbias.toml, pudgem_outbank.toml: DRC, LVS and a
+row of its own), and every row of signoff/pudgem.toml simulates the three layouts extracted; the routes
+between the blocks are estimates in the top cell. A Python model of the errors and noise
+(model/pudgem_model.py) takes its numbers from block simulations at each corner and is held to the
+transistors by the model row. **The datasheet is [doc/datasheet.rst](doc/datasheet.rst)**: pins, the
+electrical table over the corners, the modes, the curves and the records too long for CI. What is not met
+is listed in signoff/pending.
 
 ## Pins (top cell `pudgem`, spice/pudgem.spice)
 
@@ -57,10 +60,14 @@ EN ──►┌────────────────────┐ V
   switch, here and in the cascode bias, acts at that one threshold, on VPG, VPC, VNG and VX.
 - **pudgem_casbias** (spice/pudgem_casbias.spice): 2.5 uA branches. VPC comes from an NMOS copy of VNG into a
   diode-connected PMOS of 1/17 the cascode's density; VNC from a cascoded PMOS copy into a diode-connected
-  NMOS of 1/22 the output cascode's density.
+  NMOS of 1/22 the output cascode's density. Drawn with each copy between dummies of its own size.
 - **pudgem_outbank** (spice/pudgem_outbank.spice): a 10 uA PMOS copy into the NMOS reference MNR (60u/12u),
   which is diode-connected through its cascode. It feeds four MO_k (60u/12u) under MOC_k (20u/1u), each its
-  own instance. Decoupling: 2 pF on VPG and on VNB, 0.39 pF on VPC and on VNC.
+  own instance. Decoupling: 2 pF on VPG and on VNB, 0.39 pF on VPC and on VNC. Drawn with the reference and
+  the sinks in halves in a two-row common centroid, the copy in the core's finger widths, the cmim plates
+  over the devices they decouple.
+- **pudgem** (spice/pudgem.spice): the three blocks wired, with estimates of the routes between them (VPG
+  and VPC over a VDD shield) until the top level is drawn.
 
 Each device's size has its reason beside it in the netlist. Design failures met on the way, with their causes
 and fixes, are in doc/notes/. doc/design_review.rst is the project's table of design-review findings, each with
@@ -112,17 +119,25 @@ attempts are in doc/attempts/noise.md.
 
 ## Set-up
 
-Needs: ngspice (45), KLayout (0.30), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and python3 with numpy and pytest
-(and matplotlib for `make curves`; `python3 -m pip install -r requirements.txt`).
+Needs: ngspice (45), KLayout (0.30), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and python3 with numpy,
+pytest and matplotlib (`python3 -m pip install -r requirements.txt`).
 
     make run     # power the generator up at tt: the four settled output currents, start-up time, supply current
-    make test    # unit tests of the measurement scripts, then `signoff run` on each configuration in signoff/,
-                 # then the pending list
-    make crossings         # outside CI: each block's shortest bench at the crossings of sweeps/crossings.toml
-    make mismatch-corners  # outside CI: mismatch at slow_cold and fast_hot (30 seeds), gm*R over 10 seeds
-    make curves            # outside CI: the datasheet's transistor curves, doc/curve_*.png (doc/notes/curves.md);
-                           # NOISE_MODEL=FILE draws the model's noise spectrum beside the transistors'
-    make temp-sweep        # outside CI: OUT1..OUT4 from -40 to 125 C at 3.0/3.3/3.6 V, build/temp-sweep/iout_temp.csv
+    make test    # unit tests of the measurement scripts and the model, the layouts, then `signoff run` on each
+                 # configuration in signoff/, then the pending list
+    make layout  # the three blocks' GDS from their scripts (build/gds/); make layout-png their pictures
+
+Records too long for CI (make targets; each writes what it ran beside its result):
+
+    make crossings         # each block's shortest bench at the crossings of sweeps/crossings.toml
+    make mismatch-corners  # mismatch at slow_cold and fast_hot (30 seeds), gm*R over 10 seeds
+    make datasheet-plots   # the datasheet's curves, in order: make temp-sweep (OUT1..4 over -40..125 C in 5 C
+                           # steps at 3.0/3.3/3.6 V on transistors), make model-records (the model over the
+                           # same points, its noise spectra and 10,000 mismatch draws), make curves (start-up,
+                           # gm*R, supply rejection, compliance, noise, power-down); doc/curve_*.png,
+                           # doc/records/temp_sweep.csv
+    make startup-seeds     # the start-up rows with 300 mismatch seeds at each corner (hours):
+                           # doc/records/startup_seeds.md, doc/startup_seeds.png
 
 `signoff` is the project's sign-off tool, and the project needs it. It runs every bench at the corners,
 supplies, temperatures and mismatch seeds that the locked table (signoff/pudgem.limits.toml, a copy of the
@@ -136,11 +151,12 @@ uses and calls `make test`.
 | path | what |
 |---|---|
 | spice/ | the three leaf cells and the level above, hand-written SPICE |
-| benches/ | one plain ngspice deck a row; `gmr.py`, `headroom.py` (command benches); `core_startup.sp` (the core alone, for signoff/pudgem_core.toml); `casbias_alone.sp` (the cascode bias alone, for signoff/pudgem_casbias.toml); `colamp_load.sp` (column-amplifier load model); `en_driver.sp` (the logic output that drives EN); `dut.inc` (the generator, 1 ohm of supply resistance, the loads); `startup.inc` (that, and the control block the start-up decks share) |
-| benches/curves/ | the datasheet curves' decks, run by `make curves`: `psr_ac.sp` (supply rejection, 10 kHz-100 MHz), `compliance.sp` (OUT1's current against its pin voltage), `noise_spectrum.sp` (OUT1's noise, 10 Hz-10 MHz) |
+| benches/ | one plain ngspice deck a row; `gmr.py`, `headroom.py`, `model.py` (command benches); `core_startup.sp`, `casbias_alone.sp`, `outbank_alone.sp` (each drawn block alone, for its own configuration); `colamp_load.sp` (column-amplifier load model); `en_driver.sp` (the logic output that drives EN); `dut.inc` (the generator, 1 ohm of supply resistance, the loads); `startup.inc` (that, and the control block the start-up decks share) |
+| benches/curves/ | the datasheet curves' decks, run by `make curves`: `psr_ac.sp` (supply rejection, 10 kHz-100 MHz), `compliance.sp` (OUT1's current against its pin voltage), `noise_spectrum.sp` (OUT1's noise, 10 Hz-10 MHz), `powerdown.sp` (supply current and output leakage with EN low) |
 | benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`), devices found by their nets (`netlist.py`) |
-| tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice, the curve scripts' refusals of missing or unreadable runs |
-| layout/ | rows.py (rows, channels and tracks, shared by the block scripts), pudgem_core.py and pudgem_casbias.py (the drawn blocks' layouts, `make layout`), plot_layout.py (their pictures, `make layout-png`) |
-| signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows), pudgem_core.toml (the drawn core: DRC, LVS, its own row, the layout fault), pudgem_casbias.toml (the drawn cascode bias: DRC, LVS, its own row), pending |
-| doc/ | design_review.rst (design-review table), notes/ (design failures), attempts/ (recorded attempts at a missed row), results_table.py (writes the table above), pudgem_core_layout.png, pudgem_casbias_layout.png, plot_curves.py (writes the curve_*.png plots from `make curves`' runs) |
-| sweeps/ | runs outside CI and `make test`: `make crossings` (doc/notes/crossings.md), `make mismatch-corners` (doc/notes/mismatch-corners.md), `make curves` and `make temp-sweep` (curves.toml, curves.sh, temp_sweep.sh, iout_temp.py; doc/notes/curves.md), the noise attempts' configuration and per-device breakdown (doc/attempts/noise.md) |
+| model/ | `pudgem_model.py` (the equations), `blocks.py` (the block simulations that give them their numbers at a corner), `records.py` (the model's records: a point, the noise spectrum, mismatch draws) |
+| tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice, the model's known answers and refusals, the curve scripts' refusals of missing or unreadable runs; tests/faults/ (the planted faults' patches) |
+| layout/ | rows.py (rows, channels and tracks, shared by the block scripts), pudgem_core.py, pudgem_casbias.py, pudgem_outbank.py (the drawn blocks, `make layout`), plot_layout.py (their pictures, `make layout-png`) |
+| signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows, two circuit faults), pudgem_core.toml, pudgem_casbias.toml, pudgem_outbank.toml (each drawn block: DRC, LVS, its own row; the core's the layout fault), pending |
+| doc/ | datasheet.rst, design_review.rst (design-review table), notes/ (design failures and records), attempts/ (recorded attempts at a missed row), records/ (the record targets' tables), results_table.py (writes the table above), plot_curves.py and plot_model.py (the curve_*.png plots), the layout pictures |
+| sweeps/ | runs outside CI and `make test`: the record targets' configurations and scripts (crossings, mismatch corners, curves, temp-sweep, model records, start-up seeds), the noise attempts' configuration and per-device breakdown (doc/attempts/noise.md) |
