@@ -14,7 +14,7 @@ signoff validate sweeps/model_records.toml
 [ -s build/temp-sweep/iout_temp.csv ] || { echo "model-records: run make temp-sweep first"; exit 1; }
 rm -rf "$OUT" && mkdir -p "$OUT/logs"
 {
-  echo "commit $(git rev-parse --short HEAD)$([ -z "$(git status --porcelain -- . ':!doc/curve_*.png')" ] || echo ' with uncommitted changes')"
+  echo "commit $(git rev-parse --short HEAD)$([ -z "$(git status --porcelain -- . ':!doc/curve_*.png' ':!doc/records')" ] || echo ' with uncommitted changes')"
   echo "date $(date -u +%Y-%m-%dT%H:%MZ)"
   echo "$(signoff --version)"
   echo "command make model-records (sh sweeps/model_records.sh)"

@@ -8,8 +8,8 @@ OUT=build/temp-sweep
 TEMPS=$(seq -s, -40 5 125)
 signoff validate sweeps/curves.toml
 rm -rf "$OUT" && mkdir -p "$OUT/logs"
-# the sources' commit; the plots that make curves rewrites are not counted as changes
-COMMIT="$(git rev-parse --short HEAD)$([ -z "$(git status --porcelain -- . ':!doc/curve_*.png')" ] || echo ' with uncommitted changes')"
+# the sources' commit; the plots and record tables that the record targets rewrite are not counted as changes
+COMMIT="$(git rev-parse --short HEAD)$([ -z "$(git status --porcelain -- . ':!doc/curve_*.png' ':!doc/records')" ] || echo ' with uncommitted changes')"
 printf '%s\n' 3.0 3.3 3.6 |
   xargs -P 2 -L 1 sh -c 't0=$(date +%s); rc=0
     signoff sim -j 1 sweeps/curves.toml iout_temp --corner tt --at temp='"$TEMPS"' --at vdd="$0" \
