@@ -123,7 +123,16 @@ def finish(fig, caption):
         raise PlotError(str(exc)) from None
 
 
-def draw_temp(plt, model, trans, commit):
+def extracted(note):
+    """The blocks the transistors' runs simulated from their layouts, as the table's first line names them."""
+    m = re.search(r"extracted from their layouts: ([\w, ]+?);", note)
+    if not m:
+        raise PlotError("the transistors' table does not say which blocks ran extracted")
+    blocks = sorted(b.strip().replace("pudgem_", "") for b in m.group(1).split(","))
+    return "every block extracted" if blocks == ["casbias", "core", "outbank"] else ", ".join(blocks) + " extracted"
+
+
+def draw_temp(plt, model, trans, commit, nets):
     fig, (ax, ax2) = plt.subplots(2, 1, figsize=SIZE_IN, dpi=DPI, sharex=True,
                                   gridspec_kw={"height_ratios": [2, 1]})
     worst = {}
@@ -151,7 +160,7 @@ def draw_temp(plt, model, trans, commit):
     for a in (ax, ax2):
         a.tick_params(labelsize=7)
     png = finish(fig, f"make temp-sweep (curves.toml iout_temp) and make model-records (model_records.toml "
-                      f"model_point), tt, 5 C steps, core extracted | commit {commit}")
+                      f"model_point), tt, 5 C steps, {nets} | commit {commit}")
     plt.close(fig)
     return png, worst
 
@@ -205,7 +214,7 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     try:
-        temp_png, worst = draw_temp(plt, model, trans, commit)
+        temp_png, worst = draw_temp(plt, model, trans, commit, extracted(trans_note))
         mm_png, stats = draw_mismatch(plt, mm, commit)
     except PlotError as exc:
         print(f"plot_model: no plot written: {exc}", file=sys.stderr)
