@@ -86,7 +86,189 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-DATASHEET_TABLE
+Conditions: VDD 3.0-3.6 V, -40 to 125 C, each output into its column load (1.0 V behind 1 kohm). "min" and
+"max" are the extremes over the three locked corners (tt: tt process, 3.3 V, 27 C; slow_cold: ss, 3.0 V,
+-40 C, resistors and capacitors wcs; fast_hot: ff, 3.6 V, 125 C, bcs) and, where a row says so, their
+supply and temperature points and mismatch seeds; "typ" is tt. Every figure is untrimmed, as drawn.
+
+The source column names the run:
+
+- **T**: the ``make test`` run of commit d3bb35f on 2026-12-25 (signoff 1.6c, ngspice-45): ``signoff run``
+  on every configuration, each row at its corners, start-up rows over 10 fixed mismatch seeds. All three
+  blocks are simulated from their extracted layouts (capacitance). Verdict SIGNOFF PASS on all four
+  configurations.
+- **C**: ``make curves`` on commit cd2303f (same design sources as d3bb35f), no mismatch draw, every block
+  extracted.
+- **M**: ``make model-records`` on commit cd2303f: the Python model (block simulations at the corner, then
+  its equations); marked "model".
+- **S**: ``make startup-seeds`` on commit d28b113, 300 mismatch seeds a corner; the core extracted, the
+  cascode bias and the bank still schematics with estimated wire loads (see Records).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 8 8 8 8 12
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - source
+   * - output current, each of OUT1..OUT4
+     - settled; min slow_cold, max fast_hot, over 10 seeds
+     - 7.54
+     - 9.94
+     - 14.71
+     - uA
+     - T (``i_final_ua`` of startup_step; typ: ``iout``, -0.56 % from 10 uA)
+   * - gm·R of a replica NMOS, deviation from tt, 3.3 V, 27 C
+     - every corner at 3.0/3.3/3.6 V and -40/27/125 C
+     - -3.91
+     -
+     - +2.98
+     - %
+     - T (row ``gmr``, limit +-10)
+   * - line regulation, 3.0 V to 3.6 V
+     - each corner
+     -
+     - 0.61
+     - 0.70
+     - %
+     - T (row ``linereg``, limit 1)
+   * - supply rejection: output ripple for 100 mVpp at 1 MHz through 1 ohm
+     - each corner
+     -
+     - 0.61
+     - 0.76
+     - % of DC
+     - T (row ``psr``, limit 2)
+   * - supply rejection, worst over 10 kHz to 100 MHz
+     - small signal, each corner
+     -
+     - 0.61
+     - 0.76
+     - % of DC
+     - C (peak near 1 MHz)
+   * - own supply current, outputs excluded
+     - tt
+     -
+     - 57.6
+     -
+     - uA
+     - T (row ``iq``, limit 70)
+   * - start-up time, worst of every start-up row
+     - supply steps, 10 and 100 us ramps, EN, forced rails, upsets; 10 seeds a corner
+     -
+     - 1.31
+     - 1.57
+     - us
+     - T (limit 5; typ: worst at tt)
+   * - start-up time over 300 seeds a corner
+     - the specification's start-up rows
+     -
+     -
+     - STARTUP_SEEDS_MAX
+     - us
+     - S (runs stuck: STARTUP_SEEDS_STUCK)
+   * - start-up pull-down current once running
+     - -40 and 125 C, 3.0 and 3.6 V at every corner
+     -
+     -
+     - 0.122
+     - nA
+     - T (row ``pulldown``, limit 50)
+   * - least saturation margin of a stacked device
+     - every corner
+     - 0.089
+     - 0.109
+     -
+     - V
+     - T (row ``headroom``, at least 0.05)
+   * - output compliance: lowest pin voltage with the current within 1 % of its value at 1.0 V
+     - each corner
+     - 0.20
+     - 0.24
+     - 0.31
+     - V
+     - C
+   * - output resistance
+     - pin at 0.9-1.1 V, each corner
+     - 343
+     - 348
+     -
+     - Mohm
+     - C
+   * - output current noise at 10 kHz
+     - each corner
+     - 3.49
+     - 4.21
+     - 5.44
+     - pA/rtHz
+     - T (row ``noise``, stretch 3: **missed**); model 3.50 / 4.23 / 5.48 (M)
+   * - output-to-output mismatch, sigma of (I1 - I2)/mean
+     - tt, 30 seeds
+     -
+     - 0.31
+     -
+     - %
+     - T (row ``mismatch``, stretch 0.5)
+   * - output-to-output mismatch, sigma, model
+     - 10,000 draws a corner
+     - 0.23
+     - 0.31
+     - 0.37
+     - %
+     - M (model)
+   * - OUT1 sigma about its mean, model
+     - 10,000 draws a corner
+     - 0.71
+     - 0.88
+     - 1.04
+     - %
+     - M (model)
+   * - core loop gain (peak, 1 Hz-1 GHz)
+     - each corner
+     - 0.598
+     - 0.603
+     - 0.615
+     -
+     - T (row ``loop_gain``, limit 0.8)
+   * - model against transistors, worst output
+     - each corner
+     -
+     - 0.23
+     - 0.43
+     - %
+     - T (row ``model``, limit 3)
+   * - model against transistors over temperature
+     - tt, -40 to 125 C in 5 C steps, 3.0/3.3/3.6 V
+     - -0.32
+     -
+     - +0.44
+     - %
+     - C and M (doc/records/temp_sweep.csv)
+   * - power-down supply current
+     - EN low, each corner
+     -
+     - 0.03
+     - 2.2
+     - nA
+     - C (max at fast_hot)
+   * - power-down output leakage, each output
+     - EN low, each corner
+     -
+     - <0.001
+     - 0.11
+     - nA
+     - C
+   * - area, the three drawn blocks
+     - core 10,634; cascode bias 1,329; bank 13,675 um2
+     -
+     - 25,638
+     -
+     - um2
+     - ``make layout`` (routes between the blocks not drawn)
 
 Modes
 -----
@@ -152,7 +334,22 @@ Each plot names the run that made it in its bottom line.
 
    The core's layout (layout/pudgem_core.py; ``make layout-png``).
 
-RECORDS
+Records
+-------
+
+Two sweeps too long for CI are make targets; each writes a small table that names its run.
+
+**Output current over temperature** (``make temp-sweep``, then ``make model-records``; table
+doc/records/temp_sweep.csv, plot ``curve_temp.png``). The whole generator on transistors at tt process,
+-40 to 125 C in 5 C steps at 3.0, 3.3 and 3.6 V (102 points, every block extracted, no mismatch draw),
+beside the Python model at the same points. At 3.3 V OUT1 rises from 8.65 uA at -40 C to 12.63 uA at 125 C
+(+46 %): the constant-gm law sets gm·R, not the current, and the current follows 1/(mu·RS^2). The supply
+moves it by under 0.5 % at any temperature. The model stays within -0.32 % to +0.44 % of the transistors
+at every point.
+
+**Start-up over 300 mismatch seeds** (``make startup-seeds``; table doc/records/startup_seeds.md, plot
+``startup_seeds.png``).
+STARTUP_SEEDS_TEXT
 
 The Python model
 ----------------

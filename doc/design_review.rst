@@ -6,13 +6,10 @@ of the plan (P1), the review of the landed netlists (R11-R14) and the repairs th
 benches (A2-A5). Each row gives the finding, its severity, the fix (or the reason for none) and the test or
 run that covers it, with the figure it gave.
 
-Unless a row says otherwise, figures come from the CI run of 2026-12-25 (``bash .ci/run`` from a clean
-clone with an empty HOME) on commit e807ca7 (signoff 1.6c, ngspice-45): ``signoff run
-signoff/pudgem.toml`` (verdict SIGNOFF OPEN, the model row pending) and ``signoff run
-signoff/pudgem_core.toml`` (SIGNOFF PASS); the ``make test`` run on commit 0b7452e, with the same design
-sources, gave the same figures. In that
-run the core is simulated from its layout, extracted with capacitance; the cascode bias and the output bank
-are schematics with estimated wire loads. Start-up figures are the worst over 10 mismatch seeds; "tt /
+Unless a row says otherwise, figures come from the ``make test`` run of 2026-12-25 on commit d3bb35f
+(signoff 1.6c, ngspice-45): ``signoff run`` on signoff/pudgem.toml, pudgem_core.toml, pudgem_casbias.toml
+and pudgem_outbank.toml, each SIGNOFF PASS. In that run all three blocks are simulated from their layouts,
+extracted with capacitance, and the routes between them are estimates in the top cell. Start-up figures are the worst over 10 mismatch seeds; "tt /
 slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run met the row.
 
 .. list-table::
@@ -30,20 +27,23 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - high
      - diodes at 1/17 (VPC) and 1/22 (VNC) of the biased device's current density
      - project row ``headroom``: \|Vds\| - \|Vdsat\| of every stacked device (found by its nets, so it holds
-       on the extracted core), at every corner: least 0.109 / 0.089 / 0.094 V (at least 0.05)
+       on the extracted blocks), at every corner: least 0.109 / 0.089 / 0.093 V (at least 0.05); the
+       cascode bias's own row ``casbias_alone``: 0.110 / 0.089 / 0.092 V
      - yes
    * - R2
      - MN2's drain is VPG, so its DIBL and CLM reach the core current; line regulation and the model's K
      - medium
-     - MN1/MN2 at L = 8 um; the model carries MN2's in-circuit Vds (the model is not written)
+     - MN1/MN2 at L = 8 um; the model carries MN2's in-circuit Vds (its drain pull, from the NMOS unit
+       held at MN2's drain voltage in the model's devices block) and its body effect
      - row ``linereg``: 0.61 / 0.70 / 0.47 % (limit 1; the plan's 0.5 % budget is exceeded at tt and
-       slow_cold)
-     - yes for line regulation; the model's part stands in signoff/pending
+       slow_cold); row ``model``: 0.23 / 0.43 / 0.39 % (limit 3)
+     - yes
    * - R3
      - overdrives grow ~1.6x at fast_hot while Vth falls: headroom sized at tt fails there
      - high
      - output overdrive ~0.2 V at tt; stacks sized at slow_cold and fast_hot
-     - rows ``headroom`` (above) and ``gmr`` at every corner: gm·R -3.22 / -3.85 / +2.90 % worst (limit 10)
+     - rows ``headroom`` (above), ``gmr`` at every corner: gm·R -3.27 / -3.91 / +2.98 % worst (limit 10),
+       and ``model`` at fast_hot: 0.39 %
      - yes
    * - R4
      - the noise bench could not measure current noise, and its .op could leave the core off
@@ -51,22 +51,22 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - a noiseless CCVS reads the load source's current; the .op output current must match the transient's
        within 1 % or no figure is printed
      - bench ``noise``; known answers in tests/test_noise_path.py (a resistor's 4kT/R, the kit's rppd makes
-       thermal noise), 37 pytest cases pass in the same run
+       thermal noise), 64 pytest cases pass in the same run
      - yes (method); the row itself is missed, see R10
    * - R5
      - the start-up budget counted small-signal C/gm only, not the slews of decoupled rails; VPC starting
        at VDD blocks the cascodes
      - high
      - cmim sized by duty (2 pF on VPG and VNB, 0.39 pF on VPC and VNC); MPDC also drags VPC low
-     - the start-up rows at slow_cold: step 1.11, ramp10 0, ramp100 0, enable 1.13, forced 1.21 us (limit 5)
+     - the start-up rows at slow_cold: step 1.57, ramp10 0, ramp100 0, enable 1.54, forced 1.53 us (limit 5)
      - yes
    * - R6
      - VX starts high after EN, a forced hold or a 1 ns step, so MPD has little overdrive left
      - high
      - a sink that mirrors the pull-down's own current and a hold capacitor on VX (the plan's EN-gated sink
        pumped VX up: doc/notes/core-vx-sink-pumping.md, core-early-release.md)
-     - rows ``startup_enable``, ``startup_forced``, ``startup_step``: 1.12 / 1.13 / 1.15, 1.12 / 1.21 / 1.11,
-       1.07 / 1.11 / 1.07 us
+     - rows ``startup_enable``, ``startup_forced``, ``startup_step``: 1.23 / 1.54 / 1.25, 1.23 / 1.53 / 1.19,
+       1.13 / 1.57 / 1.14 us
      - yes
    * - R7
      - the shut-off margin is smallest at ff, -40 C, 3.6 V, not at fast_hot
@@ -88,7 +88,7 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - medium
      - reference instant from the stimulus, final value checked against the deck's held run
      - benches/measure/settle.py with known-answer waveforms in tests/cases/ (touch-only supply, moving
-       ramp, wrong state, stuck at zero, brown-out, worst output and start in either order); 37 pytest cases
+       ramp, wrong state, stuck at zero, brown-out, worst output and start in either order); 64 pytest cases
        pass
      - yes
    * - R10
@@ -97,15 +97,15 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - core at 20 uA a branch and a 2:1 copy (iq 57.6 uA at tt, limit 70); three further attempts in
        doc/attempts/noise.md, none kept: the best (source degeneration of both mirrors, a longer core
        pair) gave 2.43 / 1.99 / 3.14 pA/rtHz at the cost of 3.35 us of start-up at slow_cold
-     - bench ``noise`` (stretch): 4.25 / 3.52 / 5.48 pA/rtHz (limit 3)
+     - bench ``noise`` (stretch): 4.21 / 3.49 / 5.44 pA/rtHz (limit 3)
      - no: missed, in signoff/pending
    * - P1
      - the start-up could shut itself off while the cascode rail still holds the core at zero current
      - high
      - MSP has its own series cascode on VPC, so VX rises only when the core can conduct; since R11's fix
        the dead-core detector holds VX low too
-     - project row ``startup_forced_vpc`` (VPG low, VPC at VDD, VNG at VSS, then released): 0.92 / 1.01 /
-       0.87 us (limit 5)
+     - project row ``startup_forced_vpc`` (VPG low, VPC at VDD, VNG at VSS, then released): 1.04 / 1.12 /
+       0.98 us (limit 5)
      - yes
    * - R11
      - after the core collapses from the running state, VX keeps its charge (~2 V on ~1.1 pF) and the
@@ -114,7 +114,7 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - a dead-core detector resets VX whenever VNG falls below about half MN1's overdrive; the release
        still waits for VNG (doc/notes/core-vx-memory.md)
      - project row ``startup_upset`` (VPG, VNG, VPC forced alone and together for 50 ns, 300 ns and 1 us
-       from the running state): 1.21 / 1.29 / 1.26 us; ``startup_forced`` also forces from the running
+       from the running state): 1.31 / 1.39 / 1.35 us; ``startup_forced`` also forces from the running
        state (above). Before the fix, on the schematic core of commit 55c5502 (``signoff sim`` of the same
        benches): upset 3.24 / 8.18 / 2.28 us, forced 3.00 / 8.00 / 2.05 us
      - yes
@@ -125,7 +125,7 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - EN -> ENB -> ENI: every PMOS park switch takes ENI, every NMOS one ENB, at one threshold; R11's
        detector also covers it (doc/notes/core-partial-enable.md)
      - row ``startup_enable`` with EN dips from the running state to 1.8 V, 2.0 V and 0 V for 1, 20 and
-       200 ns: 1.12 / 1.13 / 1.15 us. Before the fix (commit 55c5502, schematic): 2.51 / 5.50 / 1.87 us
+       200 ns: 1.23 / 1.54 / 1.25 us. Before the fix (commit 55c5502, schematic): 2.51 / 5.50 / 1.87 us
      - yes
    * - R13
      - the forced-rail rows held the rails from t = 0, so they never showed a dead core with VX charged
@@ -138,7 +138,8 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - medium
      - the top cell returns SUD to VSS by a wire; the pull-down bench wires the three leaf cells with its
        own 0 V probe
-     - row ``pulldown`` on the bench's own wiring (R7); spice/pudgem.spice holds instances only
+     - row ``pulldown`` on the bench's own wiring (R7); spice/pudgem.spice holds the three instances and
+       the estimated capacitance of the routes between them, no source
      - yes
    * - A2
      - benches fed VDD and EN from ideal sources with ideal edges
@@ -150,11 +151,11 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
    * - A3
      - schematic blocks simulated without wire loads
      - medium
-     - estimated wire capacitance on every net of the cascode bias and the output bank and on the rails
-       between blocks, each commented as an estimate; the core's come from its extraction
-     - every row of the run above; psr at slow_cold reads 1.02 % (limit 2) where the schematic core without
-       wire loads gave 0.73 %; VPG's load to VSS alone moved tt from 0.57 to 0.72 %
-       (doc/notes/outbank-vpg-wire-psr.md)
+     - all three blocks are drawn, and every row simulates their extracted layouts; the routes between the
+       blocks are estimates in the top cell, VPG and VPC over a VDD shield (a load from VPG to VSS costs
+       supply rejection: doc/notes/outbank-vpg-wire-psr.md)
+     - every row of the run above; psr 0.61 / 0.76 / 0.45 % (limit 2). With the schematic bias and bank
+       and their estimated loads to VSS (CI run of commit e807ca7) it read 0.81 / 1.02 / 0.59 %
      - yes
    * - A4
      - the self-biased loop's stability was not shown
@@ -169,7 +170,7 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - medium
      - the probes force VPG and VPC through 25 kohm, which follows the start-up latch's S-shaped curve
        without folds (doc/notes/bench-transient-op.md)
-     - row ``startup_dc``: no transient fallback in the 30 runs; at slow_cold a few points a seed, at the
-       fold that the dead-core detector adds, are reached by gmin stepping rather than from the preceding
-       point
+     - row ``startup_dc``: no transient fallback in the 30 runs; some points, at the fold that the
+       dead-core detector adds, are reached by gmin stepping rather than from the preceding point (in the
+       run above 41 at tt, 82 at slow_cold and 27 at fast_hot, over 10 seeds of about 2,650 points each)
      - yes (no fallback); the gmin-stepped points stand as described

@@ -29,9 +29,9 @@ is listed in signoff/pending.
 | OUT1..OUT4 | output | cascoded NMOS sinks; each drives a column-amplifier load held near 1.0 V |
 
 The current follows the constant-gm law (gm·R fixed, so I ∝ 1/(µ·Cox·R²)). It is untrimmed and is taken as
-drawn. In the run named below, OUT1 settled from 9.79 to 9.96 uA over the tt seeds, from 7.50 to 7.65 uA over
-the slow_cold seeds and from 14.40 to 14.61 uA over the fast_hot seeds (`i_final_ua` of startup_step). `make
-run` prints 9.91 uA for all four outputs at tt with no mismatch draw (the core extracted).
+drawn. In the run named below, OUT1 settled from 9.82 to 10.04 uA over the tt seeds, from 7.54 to 7.72 uA over
+the slow_cold seeds and from 14.43 to 14.71 uA over the fast_hot seeds (`i_final_ua` of startup_step); with
+no mismatch draw it is 9.94 uA at tt (the iout row, -0.56 %).
 
 ## Block diagram
 
@@ -76,46 +76,50 @@ the test or run that shows it closed.
 ## Results
 
 <!-- results:begin -->
-Figures of the CI run of 2026-12-25 (`bash .ci/run` from a clean clone with an empty HOME, 5 min 19 s) on commit e807ca7 (signoff 1.6c, ngspice-45): `signoff run signoff/pudgem.toml`, verdict SIGNOFF OPEN (the model row pending), and `signoff run signoff/pudgem_core.toml`, verdict SIGNOFF PASS (DRC zero errors, LVS match, core area 10634 um2); the `make test` run on commit 0b7452e, whose design sources are the same, gave the same figures; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
+Figures of the `make test` run of 2026-12-25 on commit d3bb35f (signoff 1.6c, ngspice-45; `signoff run` on the four configurations, each SIGNOFF PASS); later commits change documents and record scripts only; every block simulated from its extracted layout; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
 
 | row | limit | tt | slow_cold | fast_hot | netlists | status |
 |---|---|---|---|---|---|---|
-| iout: Settled current of each output at typical, deviation of the worst output from 10 uA | -2 to 2 % | -0.8684 | - | - | core extracted; casbias, outbank schematic | met |
-| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 1.074 | 1.113 | 1.067 | core extracted; casbias, outbank schematic | met |
-| startup_ramp10: Start-up on a 10 us supply ramp | <= 5 us | 0 | 0 | 0 | core extracted; casbias, outbank schematic | met |
-| startup_ramp100: Start-up on a 100 us supply ramp | <= 5 us | 0 | 0 | 0 | core extracted; casbias, outbank schematic | met |
-| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.124 | 1.13 | 1.152 | core extracted; casbias, outbank schematic | met |
-| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 1.122 | 1.209 | 1.107 | core extracted; casbias, outbank schematic | met |
-| startup_dc: Operating points found by a DC sweep of the start-up node: only the intended one | = 1 | 1 | 1 | 1 | core extracted; casbias, outbank schematic | met |
-| pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.1214 | 0.1224 | 0.1183 | core extracted; casbias, outbank schematic | met |
-| gmr: gm*R of a replica NMOS, deviation from its value at tt, 3.3 V, 27 C | -10 to 10 % | -3.219 | -3.849 | 2.904 | core extracted; casbias, outbank schematic | met |
-| linereg: Output current change from VDD 3.0 V to 3.6 V | <= 1 % | 0.6126 | 0.6969 | 0.4693 | core extracted; casbias, outbank schematic | met |
-| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 0.8099 | 1.015 | 0.585 | core extracted; casbias, outbank schematic | met |
-| iq: Own supply current at the VDD pin, outputs excluded | <= 70 uA | 57.62 | - | - | core extracted; casbias, outbank schematic | met |
-| model: Python model against transistors: output current error | <= 3 % | - | - | - | core extracted; casbias, outbank schematic | not measured (pending) |
-| noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 4.249 * | 3.521 * | 5.48 * | core extracted; casbias, outbank schematic | missed (stretch) |
-| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.437 | - | - | core extracted; casbias, outbank schematic | met (stretch) |
-| headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.1088 | 0.08905 | 0.09372 | core extracted; casbias, outbank schematic | met |
-| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 0.9214 | 1.013 | 0.8686 | core extracted; casbias, outbank schematic | met |
-| startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 1.213 | 1.29 | 1.258 | core extracted; casbias, outbank schematic | met |
-| loop_gain: Core loop gain, broken at VNG: peak magnitude over 1 Hz to 1 GHz | <= 0.8 | 0.6032 | 0.5983 | 0.6153 | core extracted; casbias, outbank schematic | met |
-| core_startup: The core alone: its branch current within 1% of final after a 1 ns supply step | <= 5 us | 0.6663 | 0.6423 | 0.6929 | core extracted, alone | met |
+| iout: Settled current of each output at typical, deviation of the worst output from 10 uA | -2 to 2 % | -0.5616 | - | - | core, casbias, outbank extracted | met |
+| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 1.133 | 1.572 | 1.144 | core, casbias, outbank extracted | met |
+| startup_ramp10: Start-up on a 10 us supply ramp | <= 5 us | 0 | 0 | 0 | core, casbias, outbank extracted | met |
+| startup_ramp100: Start-up on a 100 us supply ramp | <= 5 us | 0 | 0 | 0 | core, casbias, outbank extracted | met |
+| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.227 | 1.544 | 1.25 | core, casbias, outbank extracted | met |
+| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 1.227 | 1.533 | 1.194 | core, casbias, outbank extracted | met |
+| startup_dc: Operating points found by a DC sweep of the start-up node: only the intended one | = 1 | 1 | 1 | 1 | core, casbias, outbank extracted | met |
+| pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.1214 | 0.1224 | 0.1183 | core, casbias, outbank extracted | met |
+| gmr: gm*R of a replica NMOS, deviation from its value at tt, 3.3 V, 27 C | -10 to 10 % | -3.266 | -3.909 | 2.979 | core, casbias, outbank extracted | met |
+| linereg: Output current change from VDD 3.0 V to 3.6 V | <= 1 % | 0.6131 | 0.6976 | 0.4697 | core, casbias, outbank extracted | met |
+| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 0.6105 | 0.7598 | 0.4456 | core, casbias, outbank extracted | met |
+| iq: Own supply current at the VDD pin, outputs excluded | <= 70 uA | 57.65 | - | - | core, casbias, outbank extracted | met |
+| model: Python model against transistors: output current error | <= 3 % | 0.2256 | 0.4318 | 0.3949 | core, casbias, outbank extracted | met |
+| noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 4.213 * | 3.493 * | 5.435 * | core, casbias, outbank extracted | missed (stretch) |
+| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.3065 | - | - | core, casbias, outbank extracted | met (stretch) |
+| headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.1087 | 0.08912 | 0.09308 | core, casbias, outbank extracted | met |
+| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 1.039 | 1.12 | 0.9797 | core, casbias, outbank extracted | met |
+| startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 1.312 | 1.391 | 1.353 | core, casbias, outbank extracted | met |
+| loop_gain: Core loop gain, broken at VNG: peak magnitude over 1 Hz to 1 GHz | <= 0.8 | 0.6032 | 0.5983 | 0.6153 | core, casbias, outbank extracted | met |
+| core_startup: The core alone: its branch current within 1% of final after a 1 ns supply step | <= 5 us | 0.6651 | 0.6358 | 0.6939 | core extracted, alone | met |
+| casbias_alone: The cascode bias alone, on stand-ins of the core's mirror and the bank's stacks: least Vds - Vdsat of a device that VPC or VNC biases or sits under (design review R1, R3). VPC and VNC each have a window, not a level: too near their rail starves the cascodes that the core's and the bank's diodes run through, too far from it the mirrors and sinks below them; 50 mV is the margin the whole generator's headroom row holds. | >= 0.05 V | 0.1103 | 0.08868 | 0.09184 | casbias extracted, alone | met |
+| outbank_copy: The bank alone, fed as the core feeds it (MP2 under MP2C as drawn; the cascode bias's levels at each corner): worst output's deviation from half the reference current. Limit: half the iout row's 2%, the other half left to the core's own law | -1 to 1 % | 0.0097 | 0.008292 | 0.01094 | outbank extracted, alone | met |
 <!-- results:end -->
 
-The model row has no bench: the model is not written. iout, iq and mismatch are rows at tt alone, as the
-locked table sets them; every other row is run at all three corners: `tt` (tt, 3.3 V, 27 C), `slow_cold`
-(ss, 3.0 V, -40 C, res/cap wcs) and `fast_hot` (ff, 3.6 V, 125 C, res/cap bcs). The start-up rows run 10
-fixed mismatch seeds at each corner. The pull-down row runs at -40 and 125 C and at 3.0 and 3.6 V at each
-corner, and the gm·R row at every combination of 3.0/3.3/3.6 V and -40/27/125 C. The benches feed VDD
-through 1 ohm and drive EN from a logic output (benches/en_driver.sp), tied high where an integrator ties it;
-startup_forced and startup_enable also start from the running state (a rail force, EN dips), and the project
-row startup_upset forces each rail from it (design review R11-R13). psr at slow_cold lies above its 1%
-budget, inside its 2% limit: VPG's wire load to VSS (doc/notes/outbank-vpg-wire-psr.md).
+iout, iq and mismatch are rows at tt alone, as the locked table sets them; every other row is run at all three
+corners: `tt` (tt, 3.3 V, 27 C), `slow_cold` (ss, 3.0 V, -40 C, res/cap wcs) and `fast_hot` (ff, 3.6 V,
+125 C, res/cap bcs). The start-up rows run 10 fixed mismatch seeds at each corner. The pull-down row runs at
+-40 and 125 C and at 3.0 and 3.6 V at each corner, and the gm·R row at every combination of 3.0/3.3/3.6 V
+and -40/27/125 C. The benches feed VDD through 1 ohm and drive EN from a logic output (benches/en_driver.sp),
+tied high where an integrator ties it; startup_forced and startup_enable also start from the running state
+(a rail force, EN dips), and the project row startup_upset forces each rail from it (design review
+R11-R13). The model row runs the Python model's block simulations and the whole generator at each corner
+(benches/model.py). Planted faults, each caught in that run: XMSN drawn ten times too short (pulldown row),
+the bank's PMOS copy drawn at its cascode's width (model row) and a slip in RS's layout table (LVS).
 
-Outside CI (same design sources): `make crossings` ran each block's shortest bench at nine crossings of
-process, supply, temperature and passives, and `make mismatch-corners` the mismatch bench at slow_cold and
-fast_hot; their records are doc/notes/crossings.md and doc/notes/mismatch-corners.md. The noise row's three
-attempts are in doc/attempts/noise.md.
+The datasheet (doc/datasheet.rst) carries the records too long for CI: the current over temperature on
+transistors beside the model, the start-up rows over 300 seeds, the model's noise spectrum and mismatch.
+Earlier records, on earlier design sources: `make crossings` (nine crossings of process, supply,
+temperature and passives; doc/notes/crossings.md) and `make mismatch-corners` (doc/notes/mismatch-corners.md,
+before the sinks grew to 60u/12u). The noise row's three attempts are in doc/attempts/noise.md.
 
 ## Set-up
 
