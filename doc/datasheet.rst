@@ -332,7 +332,19 @@ Each plot names the run that made it in its bottom line.
 
 .. figure:: pudgem_core_layout.png
 
-   The core's layout (layout/pudgem_core.py; ``make layout-png``).
+   The core's layout (layout/pudgem_core.py; ``make layout-png``): the MN1/MN2 row in common centroid
+   (dummy, two MN2 units, MN1, two MN2 units, dummy), RS between dummy strips, the PMOS mirror in a b b a
+   order with its cascodes beside.
+
+.. figure:: pudgem_outbank_layout.png
+
+   The output bank's layout (layout/pudgem_outbank.py): the reference and the four sinks in halves in a
+   two-row common centroid with dummies, the cascodes mirrored above them, the copy beside its cascode;
+   the cmim plates (outlines) over and beside the devices they decouple.
+
+.. figure:: pudgem_casbias_layout.png
+
+   The cascode bias's layout (layout/pudgem_casbias.py): each copy between dummies of its own size.
 
 Records
 -------
@@ -343,8 +355,8 @@ Two sweeps too long for CI are make targets; each writes a small table that name
 doc/records/temp_sweep.csv, plot ``curve_temp.png``). The whole generator on transistors at tt process,
 -40 to 125 C in 5 C steps at 3.0, 3.3 and 3.6 V (102 points, every block extracted, no mismatch draw),
 beside the Python model at the same points. At 3.3 V OUT1 rises from 8.65 uA at -40 C to 12.63 uA at 125 C
-(+46 %): the constant-gm law sets gm·R, not the current, and the current follows 1/(mu·RS^2). The supply
-moves it by under 0.5 % at any temperature. The model stays within -0.32 % to +0.44 % of the transistors
+(+46 %): the constant-gm law sets gm·R, not the current, and the current follows 1/(mu·RS^2). From 3.0 V to
+3.6 V it moves by 0.71 % at -40 C and by 0.47 % at 125 C. The model stays within -0.32 % to +0.44 % of the transistors
 at every point.
 
 **Start-up over 300 mismatch seeds** (``make startup-seeds``; table doc/records/startup_seeds.md, plot
@@ -368,12 +380,12 @@ Integration notes
 -----------------
 
 - Return VSS to the substrate next to the block; every NMOS bulk is VSS.
-- Route VPG and VPC to the bank over a VDD shield: a wire load from VPG to VSS works against the VPG-to-VDD
-  decoupling and costs supply rejection (the extra 18 fF that the project's estimate puts there moves the
-  1 MHz ripple at tt from 0.57 % to 0.72 %).
+- Route VPG and VPC between the blocks over a VDD shield, as the top cell's route estimates assume: a wire
+  load from VPG to VSS works against the VPG-to-VDD decoupling and costs supply rejection (in an earlier
+  state of the design, 18 fF from VPG to VSS moved the 1 MHz ripple at tt from 0.57 % to 0.72 %).
 - Keep the OUTk pins at or above the compliance voltage in the table; the sinks are cascoded and hold their
   current down to it.
-- The currents are untrimmed: plan the column amplifiers for the spread in the table (about -24 % to +47 %
+- The currents are untrimmed: plan the column amplifiers for the spread in the table (about -24 % to +48 %
   of typical over the corners, gm·R within 10 %).
 
 Known limitations
