@@ -308,6 +308,13 @@ def finish(fig, path, caption, software="doc/plot_curves.py"):
     return buf.getvalue()
 
 
+def done(plt, fig, path, cap):
+    """The finished PNG of a figure, which is then closed."""
+    png = finish(fig, path, cap)
+    plt.close(fig)
+    return png
+
+
 def caption(info, bench, corners, nets, more=""):
     commit = info["commit"].replace(" with uncommitted changes", "+uncommitted")
     corners = "3 corners" if corners == "tt slow_cold fast_hot" else corners
@@ -343,9 +350,7 @@ def draw_startup(plt, data, info, path):
     axes[0].legend(fontsize=6.5, loc="upper right", title="corner: start-up time, power-on / restart",
                    title_fontsize=6.5)
     nets = netlists([data[c]["hdr"] for c in CORNERS])
-    png = finish(fig, path, caption(info, "startup_step", "tt slow_cold fast_hot", nets, ", --samples 0"))
-    plt.close(fig)
-    return png
+    return done(plt, fig, path, caption(info, "startup_step", "tt slow_cold fast_hot", nets, ", --samples 0"))
 
 
 def draw_gmr(plt, data, info, path):
@@ -364,9 +369,7 @@ def draw_gmr(plt, data, info, path):
     nets = netlists([p[2] for v in GMR_VDDS for p in data[v]])
     temps = [p[0] for p in data[GMR_VDDS[0]]]
     more = f", --at temp={temps[0]:g}..{temps[-1]:g} ({len(temps)} points) x vdd=3.0,3.3,3.6"
-    png = finish(fig, path, caption(info, "gmr", "tt", nets, more))
-    plt.close(fig)
-    return png
+    return done(plt, fig, path, caption(info, "gmr", "tt", nets, more))
 
 
 def draw_psr(plt, data, info, path):
@@ -385,9 +388,7 @@ def draw_psr(plt, data, info, path):
           "Supply rejection: source behind 1 ohm to OUT1's sink current", which="both", fontsize=6.5,
           loc="lower center", ncol=2)
     nets = netlists([data[c]["hdr"] for c in CORNERS] + [data[c]["tran_hdr"] for c in CORNERS])
-    png = finish(fig, path, caption(info, "psr_ac and psr", "tt slow_cold fast_hot", nets))
-    plt.close(fig)
-    return png
+    return done(plt, fig, path, caption(info, "psr_ac and psr", "tt slow_cold fast_hot", nets))
 
 
 def draw_compliance(plt, data, info, path):
@@ -402,9 +403,7 @@ def draw_compliance(plt, data, info, path):
     dress(ax, "OUT1 pin voltage (V), driven; OUT2..OUT4 on their loads", "OUT1 sink current (uA)",
           "Output compliance: DC sweep of OUT1 from 0 V to the supply", fontsize=6.5, loc="lower right")
     nets = netlists([data[c]["hdr"] for c in CORNERS])
-    png = finish(fig, path, caption(info, "compliance", "tt slow_cold fast_hot", nets))
-    plt.close(fig)
-    return png
+    return done(plt, fig, path, caption(info, "compliance", "tt slow_cold fast_hot", nets))
 
 
 def draw_noise(plt, data, model, info, path):
@@ -427,9 +426,7 @@ def draw_noise(plt, data, model, info, path):
           loc="upper right")
     nets = netlists([data[c]["hdr"] for c in CORNERS])
     more = " | model: make model-records" if model else ""
-    png = finish(fig, path, caption(info, "noise_spectrum", "tt slow_cold fast_hot", nets) + more)
-    plt.close(fig)
-    return png
+    return done(plt, fig, path, caption(info, "noise_spectrum", "tt slow_cold fast_hot", nets) + more)
 
 
 def summary(info, st, gm, ps, co, no, model):
