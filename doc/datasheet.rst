@@ -168,9 +168,9 @@ The source column names the run:
      - the specification's start-up rows
      -
      -
-     - STARTUP_SEEDS_MAX
+     - 1.52
      - us
-     - S (runs stuck: STARTUP_SEEDS_STUCK)
+     - S (5,400 runs; none stuck, none failed)
    * - start-up pull-down current once running
      - -40 and 125 C, 3.0 and 3.6 V at every corner
      -
@@ -361,7 +361,16 @@ at every point.
 
 **Start-up over 300 mismatch seeds** (``make startup-seeds``; table doc/records/startup_seeds.md, plot
 ``startup_seeds.png``).
-STARTUP_SEEDS_TEXT
+The specification's six start-up rows (supply step with a brown-out, 10 us and 100 us ramps, EN rising
+with the supply up and EN dips, forced rails, the DC sweep of the start-up node) with mismatch seeds 1 to
+300 at each of the three corners: 5,400 runs on commit d28b113, where the core was simulated from its
+extracted layout and the cascode bias and the bank were schematics with estimated wire loads (they were
+drawn afterwards; the CI rows on the drawn blocks are the table's T figures). **No run stuck and none
+failed**: every transient run settled to its held value, and every DC sweep found one operating point.
+The worst start-up is 1.52 us (startup_step at slow_cold, seed 188; limit 5 us); the medians are 1.12 us
+at tt, 1.50 us at slow_cold and 1.13 us at fast_hot for the supply step, and both ramps settle before the
+supply crosses 3.0 V in all 900 runs each. OUT1 settled between 7.38 uA (slow_cold) and 14.85 uA
+(fast_hot) over the seeds.
 
 The Python model
 ----------------

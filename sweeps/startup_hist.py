@@ -36,14 +36,15 @@ def sample(folder):
     except OSError:
         return "failed", "no post.log"
     t = re.findall(r"^t_settle_us = (\S+)\s*$", text, re.M)
+    i = re.findall(r"^i_final_ua = (\S+)\s*$", text, re.M)
     n = re.findall(r"^op_count = (\S+)\s*$", text, re.M)
     if "stuck near zero" in text:
         return "stuck", "an output stuck near zero"
-    if len(t) == 1:
+    if len(t) == 1 and len(i) == 1:
         try:
-            return "settled", float(t[0])
+            return "settled", (float(t[0]), float(i[0]))
         except ValueError:
-            return "failed", f"unreadable t_settle_us {t[0]!r}"
+            return "failed", f"unreadable t_settle_us {t[0]!r} or i_final_ua {i[0]!r}"
     if len(n) == 1:
         try:
             count = int(float(n[0]))
@@ -86,23 +87,36 @@ def main(argv=None):
     for bench in a.benches:
         for c in CORNERS:
             r = collect(a.out, bench, c, a.samples)
-            t = [v for _, v in r["settled"] if v is not None]
+            tv = [(s_, v) for s_, v in r["settled"] if v is not None]
+            t = [v[0] for _, v in tv]
             bad += len(r["stuck"]) + len(r["failed"])
             if t:
                 hist[(bench, c)] = np.array(t)
                 k = int(np.argmax(t))
-                spread = (f"{np.median(t):.3f} | {np.percentile(t, 99):.3f} | {max(t):.3f} "
-                          f"(seed {[s for s, v in r['settled'] if v == t[k]][0]})")
+                i = [v[1] for _, v in tv]
+                spread = (f"{np.median(t):.3f} / {np.percentile(t, 99):.3f} / {max(t):.3f}"
+                          + (f" (seed {tv[k][0]})" if max(t) > 0 else "") + f" | {min(i):.3f} to {max(i):.3f}")
             else:
-                spread = "- | - | -"
+                spread = "- | -"
             why = "; ".join(sorted({f"seed {s}: {w}" for s, w in r["stuck"] + r["failed"]})[:3])
             rows.append(f"| {bench} | {c} | {r['found']} of {r['asked']} | {len(r['settled'])} | "
                         f"{len(r['stuck'])} | {len(r['failed'])} | {spread} | {why or '-'} |")
+    cells = glob.glob(os.path.join(a.out, "*", "spec", "*", "*_sample_1", "cells.spice"))
+    if not cells:
+        print("startup_hist: no run's cells.spice to say which blocks were extracted")
+        return 1
+    with open(cells[0]) as f:
+        text = f.read()
+    drawn = re.findall(r"^\* (pudgem_\w+), extracted by", text, re.M)
+    schem = [c for c in re.findall(r"^\* (pudgem_\w+)\s*$", text, re.M) if c not in drawn]
+    nets = (f"extracted from their layouts: {', '.join(drawn) or 'none'}; schematic: {', '.join(schem) or 'none'}")
     table = [f"<!-- written by sweeps/startup_hist.py from the runs of make startup-seeds -->", "",
              f"Runs of commit {commit}, from {started} to {ended} (`make startup-seeds`: sweeps/startup_seeds.sh, "
-             f"{a.samples} seeds a corner, the core extracted from its layout).", "",
+             f"{a.samples} seeds a corner; {nets}).", "",
+             "t_settle is 0 where every output is already within 1 % of its final value when the supply crosses "
+             "3.0 V (the ramps); startup_dc counts operating points and has no t_settle.", "",
              "| row | corner | samples found | settled | stuck | failed | t_settle median / 99th pct / "
-             "worst, us | why |", "|---|---|---|---|---|---|---|---|"] + rows
+             "worst, us | OUT1 settled, uA | why |", "|---|---|---|---|---|---|---|---|---|"] + rows
     with open(a.table or os.path.join(a.out, "table.md"), "w") as f:
         f.write("\n".join(table) + "\n")
     print("\n".join(table))
@@ -117,17 +131,24 @@ def main(argv=None):
         for ax in axes.flat[len(benches):]:
             ax.axis("off")
         for ax, b in zip(axes.flat, benches):
+            vals = [hist[(b, c)] for c in CORNERS if (b, c) in hist]
+            ax.set_title(b, fontsize=8)
+            if all(np.all(v == 0) for v in vals):   # a ramp: settled before VDD crossed 3.0 V in every run
+                ax.axis("off")
+                ax.text(0.5, 0.5, f"t_settle = 0 in all {sum(len(v) for v in vals)} runs:\nevery output settled "
+                        "before VDD\ncrossed 3.0 V", ha="center", va="center", fontsize=7, transform=ax.transAxes)
+                continue
             for c in CORNERS:
                 if (b, c) in hist:
                     ax.hist(hist[(b, c)], bins=30, histtype="step", color=COLOURS[c],
                             label=f"{c} ({len(hist[(b, c)])})")
-            ax.set_title(b, fontsize=8)
             ax.tick_params(labelsize=6)
             ax.set_xlabel("t_settle (us)", fontsize=6)
             ax.legend(fontsize=5)
         fig.tight_layout(rect=(0, 0.04, 1, 1))
-        fig.text(0.01, 0.01, f"make startup-seeds: {a.samples} mismatch seeds a corner, core extracted | "
-                 f"commit {commit}", fontsize=5.5, color="0.3")
+        fig.text(0.01, 0.01, f"make startup-seeds: {a.samples} mismatch seeds a corner, "
+                 f"{', '.join(d.replace('pudgem_', '') for d in drawn)} extracted | commit {commit}",
+                 fontsize=5.5, color="0.3")
         buf = io.BytesIO()
         fig.savefig(buf, format="png", dpi=100, metadata={"Software": "sweeps/startup_hist.py"})
         with open(a.png or os.path.join(a.out, "startup_seeds.png"), "wb") as f:
