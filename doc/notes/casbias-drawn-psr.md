@@ -20,3 +20,7 @@ each) put on the top cell's nets, gave psr 0.895% at slow_cold, startup_step 1.5
 
 Fix: none in the block. The 0.83% is optimistic by about 0.07 points until the between-block wiring is
 carried by the top cell, estimated or drawn; there VPG runs over a VDD shield, as that note asks.
+
+Outcome: the top cell (spice/pudgem.spice) now carries the routes between the blocks as estimates, VPG and
+VPC over a VDD shield (28 fF each to VDD) and VNG, VNC, ENI, ENB to VSS. In the make test run of commit
+d3bb35f, with all three blocks extracted, psr reads 0.61 / 0.76 / 0.45 % at tt / slow_cold / fast_hot.

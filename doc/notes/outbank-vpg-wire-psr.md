@@ -18,3 +18,7 @@ XCPG's VDD plate: of its 28 fF of extracted wiring, 16 fF go to VDD, 7 fF to VSS
 bank extracted, psr at slow_cold is 0.83% (`signoff sim -j 1 signoff/pudgem.toml psr --corner slow_cold`,
 same day), but the run between the core and the bank (about 200 um, 16 fF by the estimate's rule) is in no
 netlist until the top cell carries it; it still wants the VDD shield.
+
+Outcome: the top cell now carries the core-to-bank and core-to-bias runs of VPG and VPC as 28 fF each to
+VDD (a VDD shield), and psr reads 0.61 / 0.76 / 0.45 % at tt / slow_cold / fast_hot in the make test run of
+commit d3bb35f (all three blocks extracted).
