@@ -9,7 +9,8 @@ run that covers it, with the figure it gave.
 Unless a row says otherwise, figures come from the ``make test`` run of 2026-12-25 on commit d3bb35f
 (signoff 1.6c, ngspice-45): ``signoff run`` on signoff/pudgem.toml, pudgem_core.toml, pudgem_casbias.toml
 and pudgem_outbank.toml, each SIGNOFF PASS. In that run all three blocks are simulated from their layouts,
-extracted with capacitance, and the routes between them are estimates in the top cell. Start-up figures are the worst over 10 mismatch seeds; "tt /
+extracted with capacitance, and the routes between them are estimates in the top cell. The CI run on commit
+851a3b3 (``bash .ci/run`` from a clean clone with an empty HOME) gave the same figures. Start-up figures are the worst over 10 mismatch seeds; "tt /
 slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run met the row.
 
 .. list-table::

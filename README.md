@@ -76,7 +76,7 @@ the test or run that shows it closed.
 ## Results
 
 <!-- results:begin -->
-Figures of the `make test` run of 2026-12-25 on commit d3bb35f (signoff 1.6c, ngspice-45; `signoff run` on the four configurations, each SIGNOFF PASS); later commits change documents and record scripts only; every block simulated from its extracted layout; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
+Figures of the `make test` run of 2026-12-25 on commit d3bb35f (signoff 1.6c, ngspice-45; `signoff run` on the four configurations, each SIGNOFF PASS); later commits change documents and record scripts only, and the CI run on commit 851a3b3 (`bash .ci/run` from a clean clone with an empty HOME, 9 min) gave the same table; every block simulated from its extracted layout; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
 
 | row | limit | tt | slow_cold | fast_hot | netlists | status |
 |---|---|---|---|---|---|---|
