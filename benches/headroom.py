@@ -4,8 +4,9 @@
 The devices are found by their nets in $SIGNOFF_NETLIST, so the same rule holds for a schematic and an
 extracted cell: the copies and mirrors on a bias rail (gate on VPG, VNG or VNB), and the cascodes (gate on
 VPC or VNC), leaving out diodes, switches and the start-up's sense devices. The whole generator powers up;
-at 20 us each device's vds and vdss come from the PSP model's operating-point outputs.
-Figure sat_margin_v: the least margin. A block in which a group is missing stops the bench with no figure.
+at 20 us each device's vds and vdss come from the PSP model's operating-point outputs. This is done at trim
+codes 0, 7 and 15 (design review R17: the bank's stacks move with the code).
+Figure sat_margin_v: the least margin over the devices and the three codes. A block in which a group is missing stops the bench with no figure.
 """
 import os
 import re
@@ -16,6 +17,8 @@ from measure.netlist import NetlistError, generator_deck, mos, run_ngspice, sign
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 N, P = "sg13_hv_nmos", "sg13_hv_pmos"
+CODES = (0, 7, 15)   # trim codes (R17): a part trimmed at 27 C keeps its code over temperature, and the bank's
+                     # stacks move with the code while VNC stays where code 7 puts it
 
 
 def stacked(text):
@@ -24,6 +27,11 @@ def stacked(text):
     _, cas = subckt(text, "pudgem_casbias")
     _, bank = subckt(text, "pudgem_outbank")
     casc = [m for m in mos(core, P, g="vpc") if m[1] in ("vng", "vpg")]
+    # the bank's copy: the fixed part and each trim segment, the VPG-gated device whose drain is its cascode's
+    # source; a segment drawn as units in series counts its top unit (the lower units are the source end of
+    # one long channel, in triode by design)
+    bank_casc = {n for m in mos(bank, P, g="vpc") for n in (m[1], m[3])}
+    bank_copy = [m for m in mos(bank, P, g="vpg") if m[1] in bank_casc or m[3] in bank_casc]
     groups = {
         "core: MN2 units (VNG to VPG)": ("xcore", N, mos(core, N, d="vpg", g="vng")),
         "core: PMOS cascodes (VPC)": ("xcore", P, casc),
@@ -32,8 +40,8 @@ def stacked(text):
         "casbias: NMOS copy of VNG": ("xcasbias", N, [m for m in mos(cas, N, g="vng") if m[1] != "vng"]),
         "casbias: PMOS copy of VPG": ("xcasbias", P, mos(cas, P, g="vpg", s="vdd")),
         "casbias: PMOS copy cascode": ("xcasbias", P, mos(cas, P, d="vnc", g="vpc")),
-        "outbank: PMOS copy": ("xoutbank", P, mos(bank, P, g="vpg", s="vdd")),
-        "outbank: PMOS copy cascode": ("xoutbank", P, mos(bank, P, g="vpc")),
+        "outbank: PMOS copy and trim segments (the device under each cascode)": ("xoutbank", P, bank_copy),
+        "outbank: PMOS copy and segment cascodes": ("xoutbank", P, mos(bank, P, g="vpc")),
         "outbank: reference and sinks (VNB)": ("xoutbank", N, [m for m in mos(bank, N, g="vnb") if m[1] != "vnb"]),
         "outbank: NMOS cascodes (VNC)": ("xoutbank", N, mos(bank, N, g="vnc")),
     }
@@ -46,11 +54,12 @@ def stacked(text):
     return out
 
 
-def deck(header, netlist, devices):
+def deck(header, netlist, devices, code):
     lines = "\n".join(
         f"let m = abs(@n.{path}.n{model}[vds]) - abs(@n.{path}.n{model}[vdss])\n"
         f"echo \"RESULT {path} $&m\"" for path, model in devices)
-    return generator_deck("headroom: whole generator power-up", header, netlist, ROOT) + f""".control
+    return generator_deck(f"headroom: whole generator power-up at trim code {code}", header, netlist, ROOT,
+                          code) + f""".control
 tran 5n 20u 0 50n
 {lines}
 .endc
@@ -59,22 +68,25 @@ tran 5n 20u 0 50n
 
 
 def main():
+    margins = {}
     try:
         header, netlist, workdir = signoff_paths()
         with open(netlist) as f:
             devices = stacked(f.read())
-        log = run_ngspice(deck(header, netlist, devices), "headroom", workdir)
+        for code in CODES:
+            log = run_ngspice(deck(header, netlist, devices, code), f"headroom_code{code}", workdir)
+            found = dict(re.findall(r"^RESULT (\S+) (\S+)", log, re.M))
+            missing = [p for p, _ in devices if p not in found]
+            if missing:
+                raise NetlistError(f"code {code}: no margin printed for {', '.join(missing)}")
+            margins.update({(p, code): float(v) for p, v in found.items()})
     except (NetlistError, OSError) as exc:
         print(f"headroom: no figure: {exc}")
         return 1
-    found = dict(re.findall(r"^RESULT (\S+) (\S+)", log, re.M))
-    missing = [p for p, _ in devices if p not in found]
-    if missing:
-        print(f"headroom: no figure: no margin printed for {', '.join(missing)}")
-        return 1
-    margins = {p: float(v) for p, v in found.items()}
-    for p, v in sorted(margins.items(), key=lambda kv: kv[1]):
-        print(f"margin {p} {v:.4f} V")
+    for (p, code), v in sorted(margins.items(), key=lambda kv: kv[1]):
+        print(f"margin {p} code {code} {v:.4f} V")
+    for code in CODES:
+        print(f"least margin at code {code}: {min(v for (_, c), v in margins.items() if c == code):.4f} V")
     print(f"sat_margin_v = {min(margins.values()):.6g}")
     return 0
 

@@ -5,6 +5,7 @@ Pudgem output bank alone: the four outputs against half the reference current
 * sources at the cascode bias's levels; EN high (ENB at VSS); the four outputs into the column loads. Each
 * corner sets i_ref, vpc_drop (VDD - VPC) and vnc_level (signoff/pudgem_outbank.toml).
 .include benches/colamp_load.sp
+.include benches/en_driver.sp
 vdd vdd 0 {vdd}
 vpc vpc 0 {vdd - vpc_drop}
 vnc vnc 0 {vnc_level}
@@ -12,7 +13,8 @@ venb enb 0 0
 iref vpg 0 {i_ref}                          ; the core's branch current, drawn out of VPG
 xmp  p2  vpg vdd vdd sg13_hv_pmos w=48u l=4u ng=4 ; the core's MP2
 xmpc vpg vpc p2  vdd sg13_hv_pmos w=40u l=1u ng=4 ; the core's MP2C: the diode runs through it
-xdut vdd 0 enb vpg vpc vnc out1 out2 out3 out4 pudgem_outbank
+xdut vdd 0 enb vpg vpc vnc out1 out2 out3 out4 trim0 trim1 trim2 trim3 pudgem_outbank
+.include benches/trim_pins.inc
 xl1 out1 colamp_load
 xl2 out2 colamp_load
 xl3 out3 colamp_load

@@ -6,7 +6,8 @@ rsup src vdd 1 ; source resistance of the supply
 * the leaf cells wired here, so that a 0 V probe can stand between the core's sud and vss
 xcore    vdd 0 en enb eni vpg vpc vng sud pudgem_core
 xcasbias vdd 0 eni enb vpg vpc vng vnc pudgem_casbias
-xoutbank vdd 0 enb vpg vpc vnc out1 out2 out3 out4 pudgem_outbank
+xoutbank vdd 0 enb vpg vpc vnc out1 out2 out3 out4 trim0 trim1 trim2 trim3 pudgem_outbank
+.include benches/trim_pins.inc
 vprobe_sud sud 0 0
 xl1 out1 colamp_load
 xl2 out2 colamp_load

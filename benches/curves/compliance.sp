@@ -8,7 +8,8 @@ Pudgem output compliance: OUT1's sink current against its pin voltage, 0 V to th
 .include benches/en_driver.sp
 vsup src 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd})
 rsup src vdd 1 ; source resistance of the supply
-xdut vdd 0 en out1 out2 out3 out4 pudgem
+xdut vdd 0 en trim0 trim1 trim2 trim3 out1 out2 out3 out4 pudgem
+.include benches/trim_pins.inc
 vout1 out1 0 dc 1.0 ; OUT1's pin, driven: its sink current is -i(vout1)
 xl2 out2 colamp_load
 xl3 out3 colamp_load

@@ -92,9 +92,24 @@ def run_ngspice(deck_text, name, workdir, timeout=900):
     return log
 
 
-def generator_deck(title, header, netlist, root):
+def trim_drivers(code):
+    """The four trim pins held at `code` (0..15, TRIM3 the most significant), each by a logic output on the
+    generator's rail, as benches/trim_pins.inc holds them at 7 (the driver inverts: an input at VSS drives
+    its pin high)."""
+    if not 0 <= code <= 15:
+        raise NetlistError(f"trim code {code} is outside 0..15")
+    lines = [f"* trim pins at code {code}"]
+    for k in range(4):
+        inp = "0" if (code >> k) & 1 else "vltr"
+        lines.append(f"xtrim{k} {inp} trim{k} vltr en_driver")
+    lines.append("eltrim vltr 0 vdd 0 1")
+    return "\n".join(lines) + "\n"
+
+
+def generator_deck(title, header, netlist, root, code=7):
     """The head of a command bench's deck: the run's header and cells, the whole generator powered up through
-    1 ohm with EN tied high through a logic output, and the four column loads (as benches/dut.inc)."""
+    1 ohm with EN tied high and the trim pins at `code` (7, the untrimmed current, unless given) through logic
+    outputs, and the four column loads (as benches/dut.inc)."""
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -103,8 +118,8 @@ def generator_deck(title, header, netlist, root):
 .include {root}/benches/en_driver.sp
 vsup src 0 pwl(0 0 0.2u 0 0.201u {{vdd}})
 rsup src vdd 1 ; source resistance of the supply
-xdut vdd 0 en out1 out2 out3 out4 pudgem
-xl1 out1 colamp_load
+xdut vdd 0 en trim0 trim1 trim2 trim3 out1 out2 out3 out4 pudgem
+{trim_drivers(code)}xl1 out1 colamp_load
 xl2 out2 colamp_load
 xl3 out3 colamp_load
 xl4 out4 colamp_load
