@@ -24,16 +24,18 @@ XMSC3  DS3  VPC NS3 VDD sg13_hv_pmos w=4.85u l=1u      ; 8/33 of the 20u/1u casc
 XMSC2  DS2  VPC NS2 VDD sg13_hv_pmos w=2.42u l=1u      ; 4/33
 XMSC1  DS1  VPC NS1 VDD sg13_hv_pmos w=1.21u l=1u      ; 2/33
 XMSC0  DS0  VPC NS0 VDD sg13_hv_pmos w=0.61u l=1u      ; 1/33
-* steering: bit k high sends segment k into MNR (VNB), low dumps it to VSS. The dumped segment's cascode
-* drain falls to VSS; its copy stays put under the cascode, so its current hardly moves.
-XMT3   DS3  T3  VNB VSS sg13_hv_nmos w=1u l=0.5u       ; steer: ~2 kohm on at vgs 2 V, ~5 mV at 2.4 uA
-XMD3   DS3  T3B VSS VSS sg13_hv_nmos w=1u l=0.5u       ; dump
-XMT2   DS2  T2  VNB VSS sg13_hv_nmos w=1u l=0.5u       ; steer
-XMD2   DS2  T2B VSS VSS sg13_hv_nmos w=1u l=0.5u       ; dump
-XMT1   DS1  T1  VNB VSS sg13_hv_nmos w=1u l=0.5u       ; steer
-XMD1   DS1  T1B VSS VSS sg13_hv_nmos w=1u l=0.5u       ; dump
-XMT0   DS0  T0  VNB VSS sg13_hv_nmos w=1u l=0.5u       ; steer
-XMD0   DS0  T0B VSS VSS sg13_hv_nmos w=1u l=0.5u       ; dump
+* steering: bit k high sends segment k into MNR (VNB), low dumps it to VSS. Each pair is a PMOS differential
+* pair whose common source is the segment's cascode drain DSk: current can only leave DSk, so a pin between the
+* levels splits the segment between VNB and VSS and never opens a path from VNB to VSS (an NMOS pass pair
+* did: both half on, it drained VNB through DSk; doc/notes/outbank-trim-steering.md). DSk sits ~1.3 V either way.
+XMT3   VNB  T3B DS3 VDD sg13_hv_pmos w=2u l=0.5u       ; steer: on when TRIM3 is high (T3B low)
+XMD3   VSS  T3  DS3 VDD sg13_hv_pmos w=2u l=0.5u       ; dump: on when TRIM3 is low (T3 low)
+XMT2   VNB  T2B DS2 VDD sg13_hv_pmos w=2u l=0.5u       ; steer
+XMD2   VSS  T2  DS2 VDD sg13_hv_pmos w=2u l=0.5u       ; dump
+XMT1   VNB  T1B DS1 VDD sg13_hv_pmos w=2u l=0.5u       ; steer
+XMD1   VSS  T1  DS1 VDD sg13_hv_pmos w=2u l=0.5u       ; dump
+XMT0   VNB  T0B DS0 VDD sg13_hv_pmos w=2u l=0.5u       ; steer
+XMD0   VSS  T0  DS0 VDD sg13_hv_pmos w=2u l=0.5u       ; dump
 * each pin through two inverters: TK B from the pin's one threshold, TK from TK B, so a segment's two switches
 * never see different thresholds; a pin between the levels only splits that segment's current
 XIA3P  T3B  TRIM3 VDD VDD sg13_hv_pmos w=2u l=0.5u     ; input inverter, as EN's
