@@ -2,9 +2,9 @@
 """gm*R of a replica NMOS: a signoff command bench (cell pudgem_core).
 
 Pudgem's core sets gm1 * RS = 2 * (1 - 1/sqrt(4)) = 1 by its 1:4 pair (square law). The figure checks how
-well that holds: the whole generator powers up on transistors at the run's point (corner, vdd, temp), its
-settled OUT1 current is scaled to MN1's current (the bank copies the core at 1:2, so I_MN1 = 2 * I_OUT1),
-and that current biases
+well that holds: the whole generator powers up on transistors at the run's point (corner, vdd, temp), MN1's
+own drain current is read at the end (the core's current, whatever the trim code: design review R18), and
+that current biases
 
   - a replica NMOS of MN1's size, diode-connected like MN1: gm from the model's operating point;
   - a bench copy of RS (the same rppd strips, wired as in the core from MN2's source to VSS): R = V / I at
@@ -13,8 +13,12 @@ and that current biases
 The same is done at tt, 3.3 V, 27 C in this command (a reference header made from the run's own header by
 setting the typical sections, temperature and supply), and the figure is
   dev_pct = 100 * (gmR / gmR_ref - 1).
+The trim pins are at code 7 (the untrimmed current) unless --codes names others; with several codes, each is
+judged against its own reference at tt, 3.3 V, 27 C, and dev_pct is the one farthest from 0 (the trim
+scales the delivered current, so gm*R moves with the code by design; at any fixed code the core holds it).
 Any failed simulation, unreadable result or missing device exits non-zero and prints no figure.
 """
+import argparse
 import os
 import re
 import subprocess
@@ -24,7 +28,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure.netlist import NetlistError, generator_deck, run_ngspice, signoff_paths, subckt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-COPY_RATIO = 2.0  # I_MN1 / I_OUT1: the output bank's PMOS copy runs at half the core's branch current
 
 
 class BenchError(Exception):
@@ -60,6 +63,7 @@ def core_devices(netlist):
            and {d[2][0], d[2][2]} == {"vng", "vss"}]
     if len(mn1) != 1:
         raise BenchError(f"pudgem_core has {len(mn1)} NMOS diodes from VNG to VSS, not one (MN1)")
+    mn1_name = mn1[0][0]
     strips = [d for d in devs if d[1] == "x" and d[3] == "rppd" and d[2][0] != d[2][1]]
     chain, reach, grew = [], {"ns"}, True
     while grew:
@@ -71,7 +75,7 @@ def core_devices(netlist):
                 grew = True
     if not chain or "vss" not in {n for d in chain for n in d[2][:2]}:
         raise BenchError("pudgem_core has no rppd path from ns to VSS (RS)")
-    return (mn1[0][2], mn1[0][4]), [(d[2], d[4]) for d in chain]
+    return (mn1[0][2], mn1[0][4], mn1_name), [(d[2], d[4]) for d in chain]
 
 
 def param_text(params):
@@ -94,13 +98,17 @@ def run(deck_text, name, workdir):
     return {k: float(v) for k, v in found.items()}
 
 
-def circuit_deck(header, netlist):
-    return generator_deck("gmr: whole generator power-up", header, netlist, ROOT) + f""".control
+def circuit_deck(header, netlist, mn1_name, code):
+    dev = f"@n.xdut.xcore.{mn1_name}.nsg13_hv_nmos[ids]"
+    return generator_deck(f"gmr: whole generator power-up at trim code {code}", header, netlist, ROOT, code) + \
+        f""".control
 save i(v.xl1.vcol)
 tran 5n 20u 0 50n
 meas tran iout1 avg i(v.xl1.vcol) from=18u to=20u
 let i_a = -iout1
 echo "RESULT iout1 $&i_a"
+let i_c = {dev}
+echo "RESULT imn1 $&i_c"
 .endc
 .end
 """
@@ -126,34 +134,45 @@ echo "RESULT r $&r"
 """
 
 
-def gm_r(tag, header_text, netlist_path, mn1, rs, workdir):
+def gm_r(tag, header_text, netlist_path, mn1, rs, workdir, code):
     header = os.path.join(workdir, f"header_{tag}.spice")
     with open(header, "w") as f:
         f.write(header_text)
-    i_out1 = run(circuit_deck(header, netlist_path), f"circuit_{tag}", workdir).get("iout1")
+    circ = run(circuit_deck(header, netlist_path, mn1[2], code), f"circuit_{tag}", workdir)
+    i_out1, i_mn1 = circ.get("iout1"), circ.get("imn1")
     if i_out1 is None or not i_out1 > 1e-7:
         raise BenchError(f"{tag}: OUT1 did not settle to a current ({i_out1})")
-    res = run(replica_deck(header, mn1, rs, COPY_RATIO * i_out1), f"replica_{tag}", workdir)
+    if i_mn1 is None or not i_mn1 > 1e-7:
+        raise BenchError(f"{tag}: MN1's current is missing or not a running core's ({i_mn1})")
+    res = run(replica_deck(header, mn1, rs, i_mn1), f"replica_{tag}", workdir)
     if "gm" not in res or "r" not in res:
         raise BenchError(f"{tag}: replica results missing")
-    print(f"{tag}: OUT1 {i_out1 * 1e6:.4f} uA, gm {res['gm'] * 1e6:.3f} uS, R {res['r'] / 1e3:.4f} kohm, "
-          f"gm*R {res['gm'] * res['r']:.4f}")
+    print(f"{tag}: code {code}, OUT1 {i_out1 * 1e6:.4f} uA, MN1 {i_mn1 * 1e6:.4f} uA, gm {res['gm'] * 1e6:.3f} uS, "
+          f"R {res['r'] / 1e3:.4f} kohm, gm*R {res['gm'] * res['r']:.4f}")
     return res["gm"] * res["r"]
 
 
-def main():
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="gm*R of a replica NMOS against its value at tt, 3.3 V, 27 C")
+    ap.add_argument("--codes", default="7", help="trim codes, comma-separated (default 7, the untrimmed current)")
+    a = ap.parse_args(argv)
+    devs = {}
     try:
+        codes = [int(c) for c in a.codes.split(",")]
         header_path, netlist_path, workdir = signoff_paths()
         with open(header_path) as f:
             header_text = f.read()
         with open(netlist_path) as f:
             mn1, rs = core_devices(f.read())
-        point = gm_r("point", header_text, netlist_path, mn1, rs, workdir)
-        ref = gm_r("ref", reference_header(header_text), netlist_path, mn1, rs, workdir)
-    except (BenchError, NetlistError, OSError, subprocess.TimeoutExpired) as exc:
+        for code in codes:
+            point = gm_r(f"point_code{code}", header_text, netlist_path, mn1, rs, workdir, code)
+            ref = gm_r(f"ref_code{code}", reference_header(header_text), netlist_path, mn1, rs, workdir, code)
+            devs[code] = 100 * (point / ref - 1)
+            print(f"code {code}: gm*R {100 * (point / ref - 1):+.4f} % against its own reference")
+    except (BenchError, NetlistError, OSError, ValueError, subprocess.TimeoutExpired) as exc:
         print(f"gmr: no figure: {exc}")
         return 1
-    print(f"dev_pct = {100 * (point / ref - 1):.4f}")
+    print(f"dev_pct = {max(devs.values(), key=abs):.4f}")
     return 0
 
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """gm*R at tt, 3.3 V, 27 C over mismatch seeds, from the gm*R command bench's own logs.
 
-Each run of benches/gmr.py prints "ref: OUT1 .. uA, gm .. uS, R .. kohm, gm*R X" for tt, 3.3 V, 27 C with
+Each run of benches/gmr.py prints "ref_code7: code 7, OUT1 .. uA, MN1 .. uA, gm .. uS, R .. kohm, gm*R X" for tt,
+3.3 V, 27 C with
 the run's seed. This reads that line from every sampled run folder under DIR (the seed from the run's
 header) and from the run without mismatch (folder tt_temp_27_vdd_3.3), and prints each seed's gm*R, its
 deviation from the unmatched value, and their mean, sigma, least and greatest. A folder without the line
@@ -12,7 +13,7 @@ import re
 import statistics
 import sys
 
-REF = re.compile(r"^ref: OUT1 (\S+) uA, gm (\S+) uS, R (\S+) kohm, gm\*R (\S+)", re.M)
+REF = re.compile(r"^ref_code7: code 7, OUT1 (\S+) uA, MN1 (\S+) uA, gm (\S+) uS, R (\S+) kohm, gm\*R (\S+)", re.M)
 
 
 def read(folder):
@@ -25,7 +26,7 @@ def read(folder):
         return None, None, None
     seed = re.search(r"seed=(\d+)", head)
     mism = "_mismatch" in head
-    return (float(m.group(4)) if m else None), (int(seed.group(1)) if seed and mism else None), m
+    return (float(m.group(5)) if m else None), (int(seed.group(1)) if seed and mism else None), m
 
 
 def main(root):

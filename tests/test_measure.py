@@ -226,3 +226,110 @@ def test_settle_refuses_a_cut_short_run():
 def test_ripple_refuses_a_cut_short_run():
     code, out = run("ripple.py", "--start-us", "20", "--t-end-us", "40", "--data", case("psr_known.dat"))
     assert code != 0 and "cut short" in out
+
+
+# --- trim ------------------------------------------------------------------------------------------------
+
+def walk_answers():
+    """Range and steps of tests/cases/trim_walk_known.dat, from the generator's own formula."""
+    sys.path.insert(0, CASES)
+    import make_cases  # noqa: E402
+    vals = np.array([[make_cases.walk_current(c, k) for c in range(16)] for k in range(4)])
+    lo = max(100 * (v[0] / v[7] - 1) for v in vals)
+    hi = min(100 * (v[15] / v[7] - 1) for v in vals)
+    ratios = np.concatenate([np.diff(v) / ((v[15] - v[0]) / 15) for v in vals])
+    return lo, hi, ratios
+
+
+def test_trim_walk_known_range_and_steps():
+    code, out = run("trim.py", "walk", "--file", case("trim_walk_known.dat"), "--t0-us", "20", "--hold-us", "5",
+                    "--t-end-us", "100")
+    assert code == 0, out
+    lo, hi, ratios = walk_answers()
+    # each synthetic code has settled to within exp(-8) of a step (tau 0.5 us, window 4-5 us after its edge)
+    assert figure(out, "range_lo_pct") == pytest.approx(lo, abs=1e-3)
+    assert figure(out, "range_hi_pct") == pytest.approx(hi, abs=1e-3)
+    # output 3's step 7 -> 8 is 0.4 of a design step: the worst step, below 0.5 of its own mean step
+    worst = ratios[np.argmax(np.abs(ratios - 1))]
+    assert figure(out, "step_lsb_worst") == pytest.approx(worst, abs=2e-4)
+    assert worst < 0.5
+    assert figure(out, "step_min_lsb") == pytest.approx(ratios.min(), abs=2e-4)
+    assert figure(out, "step_max_lsb") == pytest.approx(ratios.max(), abs=2e-4)
+
+
+def test_trim_walk_refuses_a_run_off_its_schedule():
+    code, out = run("trim.py", "walk", "--file", case("trim_walk_skew.dat"), "--t0-us", "20", "--hold-us", "5",
+                    "--t-end-us", "100")
+    assert code == 1 and "code 9" in out and "=" not in out.replace("no figure", "")
+
+
+def test_trim_walk_refuses_a_cut_short_run():
+    code, out = run("trim.py", "walk", "--file", case("trim_walk_known.dat"), "--t0-us", "20", "--hold-us", "5",
+                    "--t-end-us", "120")
+    assert code == 1 and "before" in out
+
+
+def test_trim_dc_known_core_and_monotonic():
+    files = ",".join(case(f"trim_dc_{k}.dat") for k in range(4))
+    code, out = run("trim.py", "dc", "--files", files, "--t-end-us", "102")
+    assert code == 0, out
+    assert figure(out, "dv_core_mv") == pytest.approx(0.8, abs=1e-6)
+    # pin 1's dip is 1 % of its rise; a smooth rise gives none (the power-up kick is before the plateau)
+    assert figure(out, "nonmono_pct") == pytest.approx(1.0, abs=0.02)
+
+
+def test_trim_dc_refuses_a_pin_that_never_rises(tmp_path):
+    d = read(case("trim_dc_0.dat"), ["time", "pin", "vpg", "vng", "iout1"])
+    path = tmp_path / "flat.dat"
+    with open(path, "w") as f:
+        f.write("time pin vpg vng iout1\n")
+        for row in zip(d["time"], 0 * d["pin"], d["vpg"], d["vng"], d["iout1"]):
+            f.write(" ".join(f"{v:.9e}" for v in row) + "\n")
+    code, out = run("trim.py", "dc", "--files", str(path), "--t-end-us", "102")
+    assert code == 1 and "never rises" in out
+
+
+def test_trim_dc_smooth_rise_is_monotonic():
+    # pin 3 alone: a smooth rise, no dip
+    code, out = run("trim.py", "dc", "--files", case("trim_dc_3.dat"), "--t-end-us", "102")
+    assert code == 0 and figure(out, "nonmono_pct") < 0.01
+
+
+def test_trim_dc_a_falling_pin_is_its_whole_fall(tmp_path):
+    # pin 3's run with OUT1 falling where it should rise: the excursion is the whole fall, over 100 %
+    d = read(case("trim_dc_3.dat"), ["time", "pin", "vpg", "vng", "iout1"])
+    path = tmp_path / "backwards.dat"
+    with open(path, "w") as f:
+        f.write("time pin vpg vng iout1\n")
+        for row in zip(d["time"], d["pin"], d["vpg"], d["vng"], 2 * d["iout1"][0] - d["iout1"]):
+            f.write(" ".join(f"{v:.9e}" for v in row) + "\n")
+    code, out = run("trim.py", "dc", "--files", str(path), "--t-end-us", "102")
+    assert code == 0 and figure(out, "nonmono_pct") > 100
+
+
+def held_case(*names):
+    return ",".join(case(n) for n in names)
+
+
+def test_settle_each_change_against_its_own_held_state():
+    code, out = run("settle.py", "--level", "0.5", "--stim", case("trim_change_known.dat"), "--held",
+                    held_case("held_code0.dat", "held_code15.dat", "held_code7.dat"), "--t-end-us", "80")
+    assert code == 0, out
+    rows = starts(out)
+    assert len(rows) == 3
+    # iout3 leaves 7.9 uA at the change (40 us) for 12.4 uA with 2 tau; the reference is mid-edge (40.0005 us)
+    answer = 2 * TAU * 1e6 * math.log(4.5 / 0.124) - 0.5e-3
+    assert rows[1][1] == pytest.approx(answer, abs=2e-3) and rows[1][2] == "iout3"
+    assert figure(out, "t_settle_us") == pytest.approx(answer, abs=2e-3)
+
+
+def test_settle_refuses_a_change_that_misses_its_held_state():
+    code, out = run("settle.py", "--level", "0.5", "--stim", case("trim_change_known.dat"), "--held",
+                    held_case("held_code0.dat", "held_code7.dat", "held_code7.dat"), "--t-end-us", "80")
+    assert code == 1 and "segment 2" in out and "wrong operating point" in out
+
+
+def test_settle_refuses_a_held_count_unlike_the_segments():
+    code, out = run("settle.py", "--level", "0.5", "--stim", case("trim_change_known.dat"), "--held",
+                    held_case("held_code0.dat", "held_code15.dat"), "--t-end-us", "80")
+    assert code == 1 and "2 held runs for 3 segments" in out

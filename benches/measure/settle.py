@@ -5,7 +5,9 @@ Input, both written by the deck with `wrdata` (wr_singlescale, wr_vecnames):
   stim.dat  time, stim (the stimulus, scaled so that `--level` is its reference instant: the supply over
             min(3.0 V, vdd) reaching 1, EN over vdd reaching 0.5, a release control reaching 0.5), and the
             four sink currents iout1..iout4 in amperes;
-  held.dat  time, iout1..iout4 from the same deck with the supply held up: the steady values.
+  held.dat  time, iout1..iout4 from the same deck with the supply held up: the steady values. Where the
+            segments end in different states (a trim code change), `--held` names one such run a segment, in
+            order, each the deck with that segment's state held from the start.
 
 Each upward crossing of the level by the stimulus (a touch counts) opens a segment; it closes at the end of
 the stimulus's plateau (its last sample at the segment's top value) before it next falls below the level,
@@ -67,6 +69,8 @@ def settle(t, stim, outs, held, level, band=0.01, final_s=2e-6, tail_s=10e-6, ze
     segs = segments(t, stim, level)
     if not segs:
         raise MeasureError(f"the stimulus never reaches its reference level {level:g}")
+    if isinstance(held, list) and len(held) != len(segs):
+        raise MeasureError(f"{len(held)} held runs for {len(segs)} segments: one is needed for each")
     worst = 0.0
     finals = {}
     starts = []
@@ -86,7 +90,7 @@ def settle(t, stim, outs, held, level, band=0.01, final_s=2e-6, tail_s=10e-6, ze
             if abs(final) < zero_a:
                 raise MeasureError(f"segment {k}: {name} is stuck near zero ({final * 1e6:.4f} uA)")
             finals[name] = final
-            ref = held[name]
+            ref = (held[k - 1] if isinstance(held, list) else held)[name]
             if abs(final - ref) > band * abs(ref):
                 raise MeasureError(f"segment {k}: {name} settles to {final * 1e6:.4f} uA, not to the held "
                                    f"supply's {ref * 1e6:.4f} uA: a wrong operating point")
@@ -130,7 +134,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--level", type=float, required=True, help="stimulus level of the reference instant")
     ap.add_argument("--stim", default=None, help="stimulus run (default $SIGNOFF_DIR/stim.dat)")
-    ap.add_argument("--held", default=None, help="held-supply run (default $SIGNOFF_DIR/held.dat)")
+    ap.add_argument("--held", default=None, help="held-supply run (default $SIGNOFF_DIR/held.dat; a relative name is in $SIGNOFF_DIR); "
+                    "several, comma-separated, give each segment its own steady state, in order")
     ap.add_argument("--band", type=float, default=0.01)
     ap.add_argument("--final-us", type=float, default=2.0)
     ap.add_argument("--tail-us", type=float, default=10.0)
@@ -140,7 +145,10 @@ def main(argv=None):
     stim_path = a.stim or os.path.join(run_dir(), "stim.dat")
     held_path = a.held or os.path.join(run_dir(), "held.dat")
     try:
-        held = held_values(held_path, a.final_us * 1e-6)
+        paths = [p if os.path.isabs(p) else os.path.join(run_dir(), p) for p in held_path.split(",")]
+        held = [held_values(p, a.final_us * 1e-6) for p in paths]
+        if len(held) == 1:
+            held = held[0]
         d = read(stim_path, ["time", "stim"] + OUTS)
         require_end(stim_path, d["time"], a.t_end_us * 1e-6)
         t_s, finals, starts = settle(d["time"], d["stim"], d, held, a.level, a.band, a.final_us * 1e-6,

@@ -203,9 +203,99 @@ def opcount_cases():
     sweep("op_one_vpc.dat", y, -1e-5 * (y - 1.15), 2 * y, y, 3.3 - 2 * y)
 
 
+# --- trim (benches/measure/trim.py, and settle.py with one held run a segment) --------------------------
+
+WALK_T0, WALK_HOLD = 20e-6, 5e-6     # as benches/trim_walk.sp: code n held from t0 + n hold
+WALK_STEP = 1 / 33                   # design step, a share of code 7's current
+
+
+def walk_current(code, k):
+    """Output k's (0..3) steady current at a code: I7 (1 + (code - 7) s), I7 = 10 uA (1 + k/100); step 7 -> 8
+    is 0.4 of a design step on output 2 (k = 2), so its codes 8..15 sit 0.6 s lower (a DNL of -0.6)."""
+    i7 = I0 * (1 + k / 100)
+    low = 0.6 if (k == 2 and code >= 8) else 0.0
+    return i7 * (1 + ((code - 7) - low) * WALK_STEP)
+
+
+def trim_walk(name="trim_walk_known.dat", skew=False):
+    """A walk as benches/trim_walk.sp writes it: power-up at code 0 to 20 us, then each code 5 us with a 1 ns
+    edge; each output settles with tau toward its code's value. With skew, the code column reads one code late
+    in code 9's hold (a run off its schedule). Answers computed in the test from walk_current."""
+    edges = WALK_T0 + WALK_HOLD * np.arange(1, 16)
+    t = np.unique(np.concatenate([np.linspace(0, 100e-6, 5001), edges + 1e-9]))
+    code = np.clip(np.floor((t - WALK_T0) / WALK_HOLD), 0, 15)
+    code = np.where(t < WALK_T0, 0, code)
+    outs = {}
+    for k, n in enumerate(OUTS):
+        y = np.full_like(t, walk_current(0, k))
+        for c in range(1, 16):
+            t0 = WALK_T0 + c * WALK_HOLD
+            d = walk_current(c, k) - walk_current(c - 1, k)
+            y = y + np.where(t >= t0, d * (1 - np.exp(-(t - t0) / TAU)), 0.0)
+        outs[n] = y
+    if skew:
+        code = np.where((t >= WALK_T0 + 9 * WALK_HOLD) & (t < WALK_T0 + 10 * WALK_HOLD), 8, code)
+    write(name, {"time": t, "code": code, **outs})
+
+
+def trim_dc(k):
+    """Pin k's run as benches/trim_dc.sp writes it (VDD 3.3 V): the pin kicked to 40 mV for 0.1 us at 0.2 us
+    (the supply step), at 0 V to 20 us, then rising at 50 mV/us to 3.3 V at 86 us, held to 102 us. VPG sits at
+    2.3 V with a bump of 0.2 (k + 1) mV while the pin is between 1.0 and 2.0 V; VNG at 1.0 V with a bump of
+    0.1 mV; OUT1 rises by 0.3 uA x 2^k (k < 3) through a smooth step centred at 1.65 V, with a dip of
+    1 % of that rise at 1.0-1.1 V on pin 1 (k = 1). Answers: dv_core_mv = 0.8 (pin 3), nonmono_pct = 1.0."""
+    t = np.union1d(np.linspace(0, 102e-6, 2041), [20e-6, 86e-6])
+    pin = np.clip((t - 20e-6) / 1e-6 * 0.05, 0, 3.3)
+    pin = np.where((t >= 0.2e-6) & (t < 0.3e-6), 0.04, pin)
+    mid = (pin > 1.0) & (pin < 2.0)
+    vpg = 2.3 + np.where(mid, 0.2e-3 * (k + 1), 0.0)
+    vng = 1.0 + np.where(mid, 0.1e-3, 0.0)
+    rise = 0.3e-6 * 2 ** k if k < 3 else 2.4e-6
+    i1 = I0 + rise / (1 + np.exp(-(pin - 1.65) / 0.02))
+    if k == 1:
+        i1 = i1 - np.where((pin >= 1.0) & (pin <= 1.1), 0.01 * rise, 0.0)
+    write(f"trim_dc_{k}.dat", {"time": t, "pin": pin, "vpg": vpg, "vng": vng, "iout1": i1})
+
+
+def trim_change():
+    """Three code changes as benches/trim_change.sp makes them: the reference control rises at 20, 40 and 60 us
+    (1 ns edges) and dips 1 ns before each next change. Outputs start at 10 uA (code 7), then settle with tau
+    toward 7.9, 12.4 and 10 uA; iout3 with 2 tau after the second change. Held runs: held_code0.dat 7.9 uA,
+    held_code15.dat 12.4 uA, held_code7.dat 10 uA. Answer: the second change, where iout3 comes within 1 % of
+    12.4 uA from 4.5 uA away: 2 tau ln(4.5 / 0.124) after 40 us, less the half-edge to the reference 40.0005 us."""
+    t = np.unique(np.concatenate([np.linspace(0, 80e-6, 4001), [20.001e-6, 40.001e-6, 60.001e-6,
+                                                               39.999e-6, 59.999e-6]]))
+    stim = np.zeros_like(t)
+    for a in (20e-6, 40e-6, 60e-6):
+        stim = np.where(t >= a, np.clip((t - a) / 1e-9, 0, 1), stim)
+    stim = np.where(((t > 39.999e-6) & (t < 40e-6)) | ((t > 59.999e-6) & (t < 60e-6)), 0.0, stim)
+    levels = [(20e-6, 7.9e-6), (40e-6, 12.4e-6), (60e-6, 10e-6)]
+    outs = {}
+    for n in OUTS:
+        y = np.full_like(t, I0)
+        prev = I0
+        for j, (a, lv) in enumerate(levels):
+            sc = 2.0 if (n == "iout3" and j == 1) else 1.0
+            y = np.where(t >= a, lv + (prev - lv) * np.exp(-np.clip(t - a, 0, None) / (sc * TAU)), y)
+            prev = lv
+        outs[n] = y
+    write("trim_change_known.dat", {"time": t, "stim": stim, **outs})
+    held("held_code0.dat", 7.9e-6)
+    held("held_code15.dat", 12.4e-6)
+    held("held_code7.dat", 10e-6)
+
+
+def trim_cases():
+    trim_walk()
+    trim_walk("trim_walk_skew.dat", skew=True)
+    for k in range(4):
+        trim_dc(k)
+    trim_change()
+
+
 if __name__ == "__main__":
     for f in (supply_step, supply_step_first, touch_only, touch_late, moving_ramp, wrong_state, stuck,
               never_settles, brown_out, brown_out_first, releases_cases, missing_column, empty, psr, psr_first,
-              opcount_cases):
+              opcount_cases, trim_cases):
         f()
     held("held_10u.dat")
