@@ -51,7 +51,7 @@ clean:
 	rm -rf build
 
 # ---- longer sweeps, outside `make test` and CI; their results are recorded in doc/notes/ ----
-.PHONY: crossings mismatch-corners curves temp-sweep model-records startup-seeds datasheet-plots
+.PHONY: crossings mismatch-corners curves temp-sweep model-records startup-seeds datasheet-plots trim-accuracy
 
 # Crossings the locked corners leave out (sweeps/crossings.toml): doc/notes/crossings.md.
 crossings:
@@ -84,6 +84,11 @@ model-records: layout
 # histogram of t_settle and the count of runs stuck (hours; JOBS runs at a time): doc/records/startup_seeds.md.
 startup-seeds: layout
 	sh sweeps/startup_seeds.sh
+
+# The trimmed current at test: the trim walk at 27 C, 3.3 V over the kit's process and resistor corners, each
+# part's code chosen as a tester would: doc/records/trim_accuracy.md.
+trim-accuracy: layout
+	sh sweeps/trim_accuracy.sh
 
 # Every datasheet plot, in the order they need each other.
 datasheet-plots:
