@@ -13,7 +13,7 @@ rows, channels, tracks and spines).
   row 4      per bit its inverters' PMOS and its steering pair XMTk/XMDk (PMOS, common source DSk), then
              the segments' cascodes XMSC0..XMSC3 and the copy's cascode XMPOC: no switch in the matched row
   row 5      the matched copy row: the fixed part XMPO (two 9.455u/4u fingers) and the nine unit fingers
-             (2.91u/4u) of the segments, a unit dummy at each end, mirrored about XMS2:
+             (2.80u/4u) of the segments, a unit dummy at each end, mirrored about XMS2:
                d 0D 0C F 3A | 1B 2 1A | 3B F 0A 0B d      (F: a finger of XMPO; kX: unit X of segment k;
                                                            |: a tap column, one each side of the middle)
              Every part but XMS2 has one unit (or one XMPO finger) at the same distance each side, so the
@@ -60,11 +60,11 @@ def dummy(w, l):
 
 
 FINGER = 9.455          # XMPO's fingers: 18.91u in two
-UNIT = 2.91             # the segments' unit finger, 2.909u in the netlist: the kit's PCell draws on a 5 nm grid
+UNIT = 2.80             # the segments' unit finger, as the netlist has it
 
 
 def unit(strips, gate="VPG"):
-    """One unit finger of a segment (2.91u/4u), centred on the copy row's 9.455u fingers."""
+    """One unit finger of a segment (2.80u/4u), centred on the copy row's 9.455u fingers."""
     return centred(mos(PM, UNIT, 4, 1, strips, gate), FINGER)
 
 

@@ -7,18 +7,20 @@
 * 41/33 x 10 uA = 12.4 uA from VDD at any code, and no switch touches VPG or VPC.
 XMPO   NPC  VPG VDD VDD sg13_hv_pmos w=18.91u l=4u ng=2 ; 26/33 of the 24u/4u copy, 9.45u fingers near the core's 12u
 XMPOC  VNB  VPC NPC VDD sg13_hv_pmos w=15.76u l=1u ng=2 ; 26/33 of the 20u/1u cascode: same density, same vsd as mp2
-* segments: one unit finger, 2.909u/4u, is 4/33 of the copy (segment 2); segment 3 is two units in parallel,
-* segment 1 two in series, segment 0 four in series, so every segment is made of the same finger. 2.9u
-* fingers carry ~2% more than their share against the fixed part's 9.45u (narrow-width effect): +0.5% at code 7.
-XMS3A  NS3  VPG VDD VDD sg13_hv_pmos w=2.909u l=4u     ; segment 3, 8/33: unit
-XMS3B  NS3  VPG VDD VDD sg13_hv_pmos w=2.909u l=4u     ; segment 3: unit, its own mismatch draw
-XMS2   NS2  VPG VDD VDD sg13_hv_pmos w=2.909u l=4u     ; segment 2, 4/33: one unit
-XMS1A  NS1  VPG NS1M VDD sg13_hv_pmos w=2.909u l=4u    ; segment 1, 2/33: two units in series (8u long)
-XMS1B  NS1M VPG VDD VDD sg13_hv_pmos w=2.909u l=4u     ; segment 1: the unit at VDD
-XMS0A  NS0  VPG NS0C VDD sg13_hv_pmos w=2.909u l=4u    ; segment 0, 1/33: four units in series (16u long)
-XMS0B  NS0C VPG NS0B VDD sg13_hv_pmos w=2.909u l=4u    ; segment 0: unit
-XMS0C  NS0B VPG NS0A VDD sg13_hv_pmos w=2.909u l=4u    ; segment 0: unit
-XMS0D  NS0A VPG VDD VDD sg13_hv_pmos w=2.909u l=4u     ; segment 0: the unit at VDD
+* segments: one unit finger carries 4/33 of the copy (segment 2); segment 3 is two units in parallel, segment 1
+* two in series, segment 0 four in series, so every segment is made of the same finger. By width alone the unit
+* would be 2.909u (4/33 of 24u), but a finger that narrow carries ~3.5 % more than its share against the
+* fixed part's 9.45u fingers (narrow-width effect), which put code 7 0.75 % high; 2.80u brings code 7 back to
+* the untrimmed 1:2 copy (the bank alone: -0.04 / +0.13 / -0.22 % at tt / slow_cold / fast_hot).
+XMS3A  NS3  VPG VDD VDD sg13_hv_pmos w=2.80u l=4u      ; segment 3, 8/33: unit
+XMS3B  NS3  VPG VDD VDD sg13_hv_pmos w=2.80u l=4u      ; segment 3: unit, its own mismatch draw
+XMS2   NS2  VPG VDD VDD sg13_hv_pmos w=2.80u l=4u      ; segment 2, 4/33: one unit
+XMS1A  NS1  VPG NS1M VDD sg13_hv_pmos w=2.80u l=4u     ; segment 1, 2/33: two units in series (8u long)
+XMS1B  NS1M VPG VDD VDD sg13_hv_pmos w=2.80u l=4u      ; segment 1: the unit at VDD
+XMS0A  NS0  VPG NS0C VDD sg13_hv_pmos w=2.80u l=4u     ; segment 0, 1/33: four units in series (16u long)
+XMS0B  NS0C VPG NS0B VDD sg13_hv_pmos w=2.80u l=4u     ; segment 0: unit
+XMS0C  NS0B VPG NS0A VDD sg13_hv_pmos w=2.80u l=4u     ; segment 0: unit
+XMS0D  NS0A VPG VDD VDD sg13_hv_pmos w=2.80u l=4u      ; segment 0: the unit at VDD
 * each segment under its own cascode on VPC, at the fixed part's density (20u/1u per 10 uA)
 XMSC3  DS3  VPC NS3 VDD sg13_hv_pmos w=4.85u l=1u      ; 8/33 of the 20u/1u cascode
 XMSC2  DS2  VPC NS2 VDD sg13_hv_pmos w=2.42u l=1u      ; 4/33
