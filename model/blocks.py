@@ -1,13 +1,22 @@
 """Block simulations that give the model (model/pudgem_model.py) its device-level numbers at one corner.
 
 Each block is a small ngspice deck on the run's header (the kit's corner sections, temperature, supply):
-  devices   the NMOS unit (MN1's size) as a diode, as a diode with its source lifted, and at a fixed drain;
-            RS's four rppd strips against current and against temperature.
-  mirror    the core's PMOS mirror, the bank's copy, reference and one sink at the design's sizes, with the
-            cascode bias from the pudgem_casbias cell of the run's netlist (VPC and VNC set where the
-            circuit sets them), at the core current that the law gives; the sink's drain is swept about the
-            pin's voltage. The same deck gives every device's operating-point noise (sid, fknee),
-            transconductances and gate capacitances.
+  devices   the NMOS unit (MN1's size) as a diode, as a diode with its source lifted by the operating
+            point's VS (the body effect is curved: a slope taken at another lift misses MN2's Vgs by up to
+            0.6 mV, 0.5 % of the current at fast_hot), and at a fixed drain; RS's four rppd strips against
+            current and against temperature.
+  mirror    the core's PMOS mirror, the bank's copy, reference and one sink at the design's sizes (finger
+            counts as drawn), with the cascode bias from the pudgem_casbias cell of the run's netlist (VPC
+            and VNC set where the circuit sets them), at the core current that the law gives. The copy is
+            its fixed part and the four trim segments, each unit its own instance and the series stacks as
+            drawn, each segment under its own cascode on VPC and its steering pair (PMOS, common source on
+            the cascode's drain, the steer switch on and the dump off, gates at the rails): a segment whose
+            bit is set at the block's code (7 unless given) is steered into VNB, the others into a buffer
+            that holds VNB's voltage. So the block reads the fixed part's and every segment's current, as it
+            reaches VNB, at the block's VPG and VPC. A current added into VNB is then swept over the
+            codes' range, for the sink's error against the reference current, and the sink's drain over the
+            pin's voltage, for its output resistance. The same deck gives the devices' transconductances and
+            gate capacitances.
   mismatch  (records only) many copies of each device at its operating point under the kit's mismatch
             sections: each device's relative current sigma.
 Design sizes come from pudgem_model.DESIGN, never from the netlist, so that the model holds the circuit to
@@ -19,14 +28,23 @@ import subprocess
 
 import numpy as np
 
+import pudgem_model as model
 from pudgem_model import DESIGN, ModelError, Params, core_current, source_voltage, vgs_n
 
 N, P = "sg13_hv_nmos", "sg13_hv_pmos"
 T0_C = 27.0
-VSB_LIFT = 0.15          # source lift for the body effect: about VS at the operating point
+VSB_LIFT = 0.15          # first source lift for the body effect; then the law's VS (extract)
+LIFT_TOL = 0.002         # V: the lift and the law's VS agree this closely
 DEVICES = ("mn1", "mn2", "mp1", "mp2", "mpo", "mnr", "mo")
-MODELS = {"mn1": N, "mn2": N, "mp1": P, "mp2": P, "mpo": P, "mnr": N, "mo": N}
-SIZES = {"mn1": "mn_unit", "mn2": "mn_unit", "mp1": "mp", "mp2": "mp", "mpo": "mpo", "mnr": "mnr", "mo": "mo"}
+MODELS = {"mn1": N, "mn2": N, "mp1": P, "mp2": P, "mpo": P, "mnr": N, "mo": N, "seg": P}
+SIZES = {"mn1": "mn_unit", "mn2": "mn_unit", "mp1": "mp", "mp2": "mp", "mpo": "mpo", "mnr": "mnr", "mo": "mo",
+         "seg": "seg_unit"}
+# the mismatch block's devices: those of the noise block and the trim segments' unit finger (at segment 2's
+# point, the one unit alone under its cascode)
+MISMATCH_DEVICES = DEVICES + ("seg",)
+# the sink table's reference currents, as fractions of the untrimmed copy: codes 0..15 span 26/33..41/33,
+# with room for a mismatch draw of the copy
+REF_SPAN = (0.75, 1.28, 54)
 OP_QUANTITIES = ("gm", "gmb", "cgg", "ids", "vgs", "vds", "vsb")
 NOISE_F = (10, 10e6, 10)  # .noise: from, to, points a decade
 
@@ -35,9 +53,12 @@ class BlockError(Exception):
     """A block simulation failed or gave no result."""
 
 
+def _wl(w, l, ng=1):
+    return f"w={w * 1e6:g}u l={l * 1e6:g}u" + (f" ng={ng}" if ng > 1 else "")
+
+
 def _size(key):
-    w, l = DESIGN[key]
-    return f"w={w * 1e6:g}u l={l * 1e6:g}u"
+    return _wl(*DESIGN[key])
 
 
 def run(deck, name, workdir, timeout=600):
@@ -99,7 +120,7 @@ def header_values(header):
 
 # ---- devices block --------------------------------------------------------------------------------------
 
-def devices_deck(header, vdd):
+def devices_deck(header, vdd, lift=VSB_LIFT):
     unit = _size("mn_unit")
     strip = _size("rs_strip")
     vds2 = vdd - 1.15           # MN2's drain: VPG sits about 1.0 V under the supply, its source ~0.15 V up
@@ -107,12 +128,12 @@ def devices_deck(header, vdd):
     n = DESIGN["rs_strips"]
     return f"""model block: NMOS unit and RS
 .include {header}
-* NMOS unit as a diode; a copy of the same current into a diode whose source is lifted by {VSB_LIFT} V
+* NMOS unit as a diode; a copy of the same current into a diode whose source is lifted by {lift:.4f} V
 ia 0 ma dc 20u
 va ma da 0
 xna da da 0 0 {N} {unit}
 fb 0 db va 1
-vsb sb 0 {VSB_LIFT}
+vsb sb 0 {lift:.6f}
 xnb db db sb 0 {N} {unit}
 * NMOS unit with its drain held at MN2's voltage, gate swept
 vgc gc 0 0.8
@@ -138,9 +159,9 @@ echo "RESULT vds2 {vds2:.6f}"
 """
 
 
-def devices_block(header, vdd, temp_c, workdir):
-    """NMOS curves and RS's coefficients."""
-    res = run(devices_deck(header, vdd), "block_devices", workdir)
+def devices_block(header, vdd, temp_c, workdir, lift=VSB_LIFT):
+    """NMOS curves and RS's coefficients; eta_b is the body effect's secant from 0 to `lift` V."""
+    res = run(devices_deck(header, vdd, lift), "block_devices", workdir)
     if "vds2" not in res:
         raise BlockError("block_devices: no RESULT vds2 (the control section did not finish)")
     i, (vda, vdb) = read_table(os.path.join(workdir, "nmos_diode.txt"), 2)
@@ -148,7 +169,7 @@ def devices_block(header, vdd, temp_c, workdir):
     ir, (vr,) = read_table(os.path.join(workdir, "rs_current.txt"), 1)
     tt, (vt,) = read_table(os.path.join(workdir, "rs_temp.txt"), 1)
     # (4): body effect and drain pull at constant current
-    eta_b = (vdb - VSB_LIFT - vda) / VSB_LIFT
+    eta_b = (vdb - lift - vda) / lift
     if np.any(np.diff(idc) <= 0):
         keep = np.concatenate([[True], np.diff(idc) > 0])
         vg, idc = vg[keep], idc[keep]
@@ -178,17 +199,50 @@ def _op_lines(devs):
 
 # nodes of the mirror block whose voltages the noise and mismatch blocks hold: result name -> node
 MIRROR_NODES = {"vpg": "vpg", "vpc": "vpc", "vnc": "vnc", "vnb": "vnb", "vdn1": "dn1", "vp1": "p1",
-                "vp2": "p2", "vnpc": "npc", "vnr": "nr", "vno": "no"}
+                "vp2": "p2", "vnpc": "npc", "vnr": "nr", "vno": "no", "vns2": "ns2"}
 
 
 def _node_lines(nodes):
     return "\n".join(f"let v_ = v({node})\necho \"RESULT {name} $&v_\"" for name, node in nodes.items())
 
 
-def mirror_deck(header, netlist, vdd, i2, i1, vng, vs, vpg_guess):
+def segment_lines(code):
+    """The copy's trim segments as drawn, each unit its own instance (its own mismatch draw), each segment
+    under its own cascode and steered by its PMOS pair (steer switch on, gate at VSS; dump switch off, gate at
+    VDD); a segment whose bit is set is steered into VNB, the others into a buffer that holds VNB's voltage.
+    Returns the netlist lines and the units' instance names."""
+    lines, units = [], []
+    unit, steer = _size("seg_unit"), _size("steer")
+    for k, ((n, how), segc) in enumerate(zip(DESIGN["segments"], DESIGN["segc"])):
+        on = (code >> k) & 1
+        lines.append(f"* segment {k}: {n} unit(s) in {how}, {'steered into VNB' if on else 'into a buffer at VNB'}")
+        if how == "parallel":
+            lines += [f"xs{k}_{j} ns{k} vpg vdd vdd {P} {unit}" for j in range(n)]
+        elif how == "series":     # from VDD up: unit 0 has its source on VDD, the last its drain on ns{k}
+            nodes = ["vdd"] + [f"ns{k}_{j}" for j in range(1, n)] + [f"ns{k}"]
+            lines += [f"xs{k}_{j} {nodes[j + 1]} vpg {nodes[j]} vdd {P} {unit}" for j in range(n)]
+        else:
+            raise BlockError(f"segment {k}: arrangement {how!r} is neither parallel nor series")
+        units += [f"xs{k}_{j}" for j in range(n)]
+        lines.append(f"xsc{k} ds{k} vpc ns{k} vdd {P} {_wl(*segc)}")
+        lines.append(f"xst{k} ts{k} 0 ds{k} vdd {P} {steer}")
+        lines.append(f"xdu{k} 0 vdd ds{k} vdd {P} {steer}")
+        if on:
+            lines.append(f"vis{k} ts{k} vnb 0")
+        else:
+            lines.append(f"vis{k} ts{k} hs{k} 0\nehs{k} hs{k} 0 vnb 0 1")
+    return lines, units
+
+
+def mirror_deck(header, netlist, vdd, i2, i1, vng, vs, vpg_guess, code=DESIGN["code_untrimmed"]):
     devs = [("mn1", N), ("mn2", N), ("mp1", P), ("mp2", P), ("mpo", P), ("mnr", N), ("mo", N)]
     K = DESIGN["K"]
-    return f"""model block: mirrors at the design's sizes, cascode bias from the run's pudgem_casbias
+    seg, units = segment_lines(code)
+    i_c = i2 * model.copy_ratio(DESIGN["code_untrimmed"])      # the untrimmed copy, by design
+    lo, hi, n_ref = REF_SPAN
+    step = (hi - lo) * i_c / (n_ref - 1)
+    i_now = i2 * model.copy_ratio(code)                          # the copy at the block's code
+    return f"""model block: mirrors at the design's sizes, cascode bias from the run's pudgem_casbias, trim code {code}
 .include {header}
 .include {netlist}
 vdd vdd 0 {vdd}
@@ -204,15 +258,19 @@ xmp2c vpg vpc p2 vdd {P} {_size("mpc")}
 xmp1 p1 vpg vdd vdd {P} {_size("mp")}
 xmp1c ng1 vpc p1 vdd {P} {_size("mpc")}
 vng1 ng1 0 {vng:.6f}
-* the bank: PMOS copy into the NMOS reference, one sink into the pin
+* the bank: the copy's fixed part into the NMOS reference, one sink into the pin
 xmpo npc vpg vdd vdd {P} {_size("mpo")}
 xmpoc nb1 vpc npc vdd {P} {_size("mpoc")}
 vic nb1 vnb 0
+{chr(10).join(seg)}
+* a current added into VNB (0 at the operating point) sweeps the reference over the codes' range
+iref 0 vnb dc 0
 xmnrc vnb vnc nr 0 {N} {_size("mnrc")}
-xmnr nr vnb 0 0 {N} {_size("mnr")}
+xmnr nr vnb snr 0 {N} {_size("mnr")}
+vmnr snr 0 0
 xmo no vnb 0 0 {N} {_size("mo")}
 xmoc pin vnc no 0 {N} {_size("moc")}
-vpin pin 0 {DESIGN["v_col"] - DESIGN["r_col"] * i2 / 2:.6f}
+vpin pin 0 {DESIGN["v_col"] - DESIGN["r_col"] * i_now:.6f}
 * the core's NMOS pair at the law's point, for their noise and transconductances (MN2 as one of K units,
 * its drain held at VPG's voltage by a buffer)
 ipn1 0 dn1 dc {i1:.6e}
@@ -226,14 +284,24 @@ xmn2 dn2 gn2 sn2 0 {N} {_size("mn_unit")}
 op
 let i_mp1 = i(vng1)
 let i_c = i(vic)
+let i_r = i(vmnr)
 let i_o = -i(vpin)
 let vpin0 = v(pin)
 echo "RESULT i_mp1 $&i_mp1"
 echo "RESULT i_c $&i_c"
+echo "RESULT i_r $&i_r"
 echo "RESULT i_o $&i_o"
 echo "RESULT vpin0 $&vpin0"
-{_node_lines(MIRROR_NODES)}
+""" + "".join(f"""let v_ = i(vis{k})
+echo "RESULT i_s{k} $&v_"
+""" for k in range(model.SEGMENTS)) + f"""{_node_lines(MIRROR_NODES)}
 {_op_lines(devs)}
+""" + "".join(f"""let v_ = @n.{u}.n{P}[cgg]
+echo "RESULT cgg_{u} $&v_"
+""" for u in units) + f"""dc iref {(lo * i_c - i_now):.6e} {(hi * i_c - i_now + step / 2):.6e} {step:.6e}
+let ir = i(vmnr)
+let io = -i(vpin)
+wrdata sink_ref.txt ir io
 dc vpin {DESIGN["v_col"] - 0.3:.3f} {DESIGN["v_col"] + 0.3:.3f} 0.01
 let io = -i(vpin)
 wrdata sink_pin.txt io
@@ -243,18 +311,26 @@ echo "RESULT k_units {K}"
 """
 
 
-def mirror_block(header, netlist, vdd, point, workdir, tag):
-    res = run(mirror_deck(header, netlist, vdd, **point), f"block_mirror_{tag}", workdir)
-    need = ["i_mp1", "i_c", "i_o", "vpin0", "k_units"] + list(MIRROR_NODES) + \
+def mirror_block(header, netlist, vdd, point, workdir, tag, code=DESIGN["code_untrimmed"]):
+    """The mirror block's results, the sink's output resistance and its error table (i_ref, e_n_ref)."""
+    res = run(mirror_deck(header, netlist, vdd, code=code, **point), f"block_mirror_{tag}", workdir)
+    _, units = segment_lines(code)
+    need = ["i_mp1", "i_c", "i_r", "i_o", "vpin0", "k_units"] + list(MIRROR_NODES) + \
+        [f"i_s{k}" for k in range(model.SEGMENTS)] + [f"cgg_{u}" for u in units] + \
         [f"{q}_{d}" for d in DEVICES for q in OP_QUANTITIES]
     missing = [k for k in need if k not in res]
     if missing:
         raise BlockError(f"block_mirror_{tag}: missing results {', '.join(missing[:6])}")
+    res["cgg_seg"] = sum(res[f"cgg_{u}"] for u in units)
     v, (io,) = read_table(os.path.join(workdir, "sink_pin.txt"), 1)
     slope = np.polyfit(v, io, 1)[0]
     if not slope > 0:
         raise BlockError(f"block_mirror_{tag}: the sink's current does not rise with its pin's voltage")
-    return res, 1.0 / slope
+    _, (i_ref, i_o) = read_table(os.path.join(workdir, "sink_ref.txt"), 2)
+    i_ref, i_o = np.abs(i_ref), np.abs(i_o)
+    if np.any(np.diff(i_ref) <= 0):
+        raise BlockError(f"block_mirror_{tag}: the reference current does not rise along the sweep")
+    return res, 1.0 / slope, (i_ref, i_o / i_ref - 1.0)
 
 
 # ---- noise block ----------------------------------------------------------------------------------------
@@ -264,7 +340,7 @@ def terminals(vdd, res, vng, vs):
     return {"mn1": (res["vdn1"], res["vdn1"], 0.0, 0.0), "mn2": (res["vpg"], vng, vs, 0.0),
             "mp1": (res["vp1"], res["vpg"], vdd, vdd), "mp2": (res["vp2"], res["vpg"], vdd, vdd),
             "mpo": (res["vnpc"], res["vpg"], vdd, vdd), "mnr": (res["vnr"], res["vnb"], 0.0, 0.0),
-            "mo": (res["vno"], res["vnb"], 0.0, 0.0)}
+            "mo": (res["vno"], res["vnb"], 0.0, 0.0), "seg": (res["vns2"], res["vpg"], vdd, vdd)}
 
 
 def noise_deck(header, vdd, res, vng, vs):
@@ -322,7 +398,7 @@ def mismatch_deck(header_mm, p, copies):
     op = p.op
     term = terminals(p.vdd, op["res"], op["vng"], op["vs"])
     lines, ctrl = [f"vdd vdd 0 {p.vdd}"], []
-    for dev in DEVICES:
+    for dev in MISMATCH_DEVICES:
         d, g, s_, b = term[dev]
         lines.append(f"vd_{dev} d_{dev} 0 {d:.6f}\nvg_{dev} g_{dev} 0 {g:.6f}\nvs_{dev} s_{dev} 0 {s_:.6f}")
         for k in range(copies):
@@ -357,42 +433,58 @@ def mismatch_block(header, p, workdir, copies=200):
             g.write(mismatch_header(f.read()))
     res = run(mismatch_deck(path, p, copies), "block_mismatch", workdir)
     sigma = {}
-    for dev in DEVICES + ("rs",):
+    for dev in MISMATCH_DEVICES + ("rs",):
         vals = np.array([res.get(f"{dev}_{k}", np.nan) for k in range(copies)])
         if not np.all(np.isfinite(vals)):
             raise BlockError(f"block_mismatch: {dev} has missing results")
         sigma[dev] = float(np.std(np.abs(vals), ddof=1) / np.mean(np.abs(vals)))
-    # the model's mismatch keys: MN1 and each MN2 unit are unit NMOS; MP1, MP2 the mirror unit
-    return {"mn1": sigma["mn1"], "mn2": sigma["mn2"], "rs": sigma["rs"], "mp1": sigma["mp1"],
-            "mp2": sigma["mp2"], "mpo": sigma["mpo"], "mnr": sigma["mnr"], "mo": sigma["mo"]}
+    # the model's mismatch keys: MN1 and each MN2 unit are unit NMOS; MP1, MP2 the mirror unit; seg the
+    # trim segments' unit finger
+    return {k: sigma[k] for k in model.MISMATCH_KEYS}
 
 
 # ---- the whole extraction -------------------------------------------------------------------------------
 
-def extract(header, netlist, workdir, log=print):
-    """Params at the header's corner: devices block, the law, the mirror block at the law's point, the law
-    again with the mirror's numbers (and the mirror block once more if the current moved by over 0.5%)."""
+def extract(header, netlist, workdir, log=print, code=DESIGN["code_untrimmed"]):
+    """Params at the header's corner: devices block, the law, the devices block again with the source lifted by
+    the law's VS until the two agree within LIFT_TOL, the mirror block at the law's point (at trim code
+    `code`, 7 unless given), the law again with the mirror's numbers (and the mirror block once more if the
+    current moved by over 0.5%)."""
     vdd, temp_c = header_values(header)
-    dev = devices_block(header, vdd, temp_c, workdir)
-    base = dict(vdd=vdd, temp_c=temp_c, vpg=vdd - 1.0, m_p=1.0, e_p=0.0, e_n=0.0,
-                v_pin0=DESIGN["v_col"], r_out=1e12, **dev)
+    n_seg = model.SEGMENTS
+    lift = VSB_LIFT
     try:
-        p = Params(**base)
+        code = model.check_code(code)
+        for _ in range(4):          # the body effect's secant at the law's VS: usually one more pass
+            dev = devices_block(header, vdd, temp_c, workdir, lift)
+            base = dict(vdd=vdd, temp_c=temp_c, vpg=vdd - 1.0, m_p=1.0, e_f=0.0, e_n=0.0, e_seg=(0.0,) * n_seg,
+                        v_pin0=DESIGN["v_col"], r_out=1e12, **dev)
+            p = Params(**base)
+            vs = float(source_voltage(p, core_current(p)))
+            log(f"body effect: lift {lift:.4f} V, the law's VS {vs:.4f} V")
+            if abs(vs - lift) < LIFT_TOL:
+                break
+            lift = vs
+        else:
+            raise BlockError("the body effect's lift and the law's VS did not agree in four passes")
         i2 = core_current(p)
         for it in range(3):
             vs = source_voltage(p, i2)
             i1 = p.m_p * i2
             point = dict(i2=i2, i1=i1, vng=float(vgs_n(p, i1)), vs=float(vs), vpg_guess=p.vpg)
-            res, r_out = mirror_block(header, netlist, vdd, point, workdir, str(it + 1))
-            w = DESIGN
+            res, r_out, (i_ref, e_n_ref) = mirror_block(header, netlist, vdd, point, workdir, str(it + 1), code)
+            # (5): the fixed part and each segment against their design ratios to MP2's current I2
+            e_seg = tuple(res[f"i_s{k}"] / (r_k * i2) - 1.0 for k, r_k in enumerate(model.ratio_segments()))
             p = Params(**{**base, "vpg": res["vpg"], "m_p": res["i_mp1"] / i2,
-                          "e_p": res["i_c"] / ((w["mpo"][0] / w["mp"][0]) * i2) - 1.0,
-                          "e_n": res["i_o"] / ((w["mo"][0] / w["mnr"][0]) * res["i_c"]) - 1.0,
-                          "v_pin0": res["vpin0"], "r_out": r_out})
+                          "e_f": res["i_c"] / (model.ratio_fixed() * i2) - 1.0, "e_seg": e_seg,
+                          "e_n": res["i_o"] / ((DESIGN["mo"][0] / DESIGN["mnr"][0]) * res["i_r"]) - 1.0,
+                          "i_ref": i_ref, "e_n_ref": e_n_ref, "v_pin0": res["vpin0"], "r_out": r_out})
             i2_new = core_current(p)
             log(f"law pass {it + 1}: I2 {i2 * 1e6:.4f} -> {i2_new * 1e6:.4f} uA, VPG {res['vpg']:.4f} V, "
-                f"VPC {res['vpc']:.4f} V, VNC {res['vnc']:.4f} V, m_p {p.m_p:.5f}, e_p {p.e_p * 100:+.3f}%, "
-                f"e_n {p.e_n * 100:+.3f}%, r_out {r_out / 1e6:.1f} Mohm")
+                f"VPC {res['vpc']:.4f} V, VNC {res['vnc']:.4f} V, VNB {res['vnb']:.4f} V, m_p {p.m_p:.5f}, "
+                f"e_f {p.e_f * 100:+.3f}%, e_seg " + " ".join(f"{e * 100:+.3f}" for e in p.e_seg)
+                + f" %, e_n {p.e_n * 100:+.3f}% (from {e_n_ref[0] * 100:+.3f} at {i_ref[0] * 1e6:.2f} uA to "
+                f"{e_n_ref[-1] * 100:+.3f} at {i_ref[-1] * 1e6:.2f} uA), r_out {r_out / 1e6:.1f} Mohm")
             moved = abs(i2_new / i2 - 1)
             i2 = i2_new
             if moved < 0.005:
@@ -411,9 +503,10 @@ def extract(header, netlist, workdir, log=print):
     p.noise["s_mn2"] = K * p.noise["s_mn2"]
     p.noise.update(gm_mn1=res["gm_mn1"], gm_mn2=K * res["gm_mn2"], gmb_mn2=K * res["gmb_mn2"],
                    gm_mp=res["gm_mp2"], gm_mnr=res["gm_mnr"], vs=float(source_voltage(p, i2)))
-    # VPG: its cmim, MP1, MP2 and the copy's gate, and the 1:10 and 1:8 copies in the start-up and the
-    # cascode bias (as fractions of MP's gate); VNB: its cmim, the reference and the four sinks
-    p.noise["c_pg"] = DESIGN["c_pg_cmim"] + res["cgg_mp1"] + res["cgg_mp2"] + res["cgg_mpo"] \
+    # VPG: its cmim, MP1, MP2, the copy's fixed part and every segment unit's gate, and the 1:10 and 1:8
+    # copies in the start-up and the cascode bias (as fractions of MP's gate); VNB: its cmim, the reference
+    # and the four sinks
+    p.noise["c_pg"] = DESIGN["c_pg_cmim"] + res["cgg_mp1"] + res["cgg_mp2"] + res["cgg_mpo"] + res["cgg_seg"] \
         + res["cgg_mp2"] * (1 / 10 + 1 / 8)
     p.noise["c_nb"] = DESIGN["c_nb_cmim"] + res["cgg_mnr"] + DESIGN["outputs"] * res["cgg_mo"]
     return p
