@@ -51,7 +51,7 @@ clean:
 	rm -rf build
 
 # ---- longer sweeps, outside `make test` and CI; their results are recorded in doc/notes/ ----
-.PHONY: crossings mismatch-corners curves temp-sweep model-records startup-seeds datasheet-plots trim-accuracy
+.PHONY: crossings mismatch-corners curves temp-sweep model-records startup-seeds datasheet-plots trim-sweep trim-accuracy
 
 # Crossings the locked corners leave out (sweeps/crossings.toml): doc/notes/crossings.md.
 crossings:
@@ -89,6 +89,12 @@ startup-seeds: layout
 # part's code chosen as a tester would: doc/records/trim_accuracy.md.
 trim-accuracy: layout
 	sh sweeps/trim_accuracy.sh
+
+# All 16 trim codes on transistors at tt, slow_cold and fast_hot, each leaf cell extracted, beside the model's
+# prediction at each (sweeps/trim_sweep.toml: one transient a corner walks the codes), into doc/records/trim.csv;
+# fails when the model lies over 0.5 % from the transistors at any code. SCHEMATIC=1 runs the schematics.
+trim-sweep: layout
+	sh sweeps/trim_sweep.sh
 
 # Every datasheet plot, in the order they need each other.
 datasheet-plots:
