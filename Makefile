@@ -92,9 +92,11 @@ trim-accuracy: layout
 
 # All 16 trim codes on transistors at tt, slow_cold and fast_hot, each leaf cell extracted, beside the model's
 # prediction at each (sweeps/trim_sweep.toml: one transient a corner walks the codes), into doc/records/trim.csv;
-# fails when the model lies over 0.5 % from the transistors at any code. SCHEMATIC=1 runs the schematics.
+# fails when the model lies over 0.5 % from the transistors at any code; doc/plot_trim.py draws doc/curve_trim.png
+# from the record. SCHEMATIC=1 runs the schematics.
 trim-sweep: layout
 	sh sweeps/trim_sweep.sh
+	$(PYTHON) doc/plot_trim.py
 
 # Every datasheet plot, in the order they need each other.
 datasheet-plots:
