@@ -25,7 +25,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure.netlist import NetlistError, generator_deck, run_ngspice, signoff_paths, subckt  # noqa: E402
+from measure.netlist import NetlistError, generator_deck, run_ngspice, signoff_paths, subckt, trim_schedule  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -98,18 +98,22 @@ def run(deck_text, name, workdir):
     return {k: float(v) for k, v in found.items()}
 
 
-def circuit_deck(header, netlist, mn1_name, code):
+def circuit_deck(header, netlist, mn1_name, codes):
+    """The whole generator at the run's point, its trim pins stepped through `codes` (the first from power-up to
+    20 us, each next 10 us more); OUT1 and MN1's drain current averaged over the last 2 us of each code."""
     dev = f"@n.xdut.xcore.{mn1_name}.nsg13_hv_nmos[ids]"
-    return generator_deck(f"gmr: whole generator power-up at trim code {code}", header, netlist, ROOT, code) + \
-        f""".control
-save i(v.xl1.vcol)
-tran 5n 20u 0 50n
-meas tran iout1 avg i(v.xl1.vcol) from=18u to=20u
-let i_a = -iout1
-echo "RESULT iout1 $&i_a"
-let i_c = {dev}
-echo "RESULT imn1 $&i_c"
-.endc
+    sched = trim_schedule(codes)
+    meas = "".join(f"""meas tran iout1_{k} avg i(v.xl1.vcol) from={t * 1e6 - 2:.6g}u to={t * 1e6:.6g}u
+meas tran imn1_{k} avg {dev} from={t * 1e6 - 2:.6g}u to={t * 1e6:.6g}u
+let i_a = -iout1_{k}
+echo "RESULT iout1_{k} $&i_a"
+echo "RESULT imn1_{k} $&imn1_{k}"
+""" for k, (_, t) in enumerate(sched))
+    return generator_deck(f"gmr: whole generator power-up, trim codes {', '.join(map(str, codes))}", header,
+                          netlist, ROOT, list(codes)) + f""".control
+save i(v.xl1.vcol) {dev}
+tran 5n {sched[-1][1] * 1e6:.6g}u 0 50n
+{meas}.endc
 .end
 """
 
@@ -134,22 +138,27 @@ echo "RESULT r $&r"
 """
 
 
-def gm_r(tag, header_text, netlist_path, mn1, rs, workdir, code):
+def gm_r(tag, header_text, netlist_path, mn1, rs, workdir, codes):
+    """{code: gm*R} at the header's point, one transient for all codes and a replica run at each code's MN1
+    current."""
     header = os.path.join(workdir, f"header_{tag}.spice")
     with open(header, "w") as f:
         f.write(header_text)
-    circ = run(circuit_deck(header, netlist_path, mn1[2], code), f"circuit_{tag}", workdir)
-    i_out1, i_mn1 = circ.get("iout1"), circ.get("imn1")
-    if i_out1 is None or not i_out1 > 1e-7:
-        raise BenchError(f"{tag}: OUT1 did not settle to a current ({i_out1})")
-    if i_mn1 is None or not i_mn1 > 1e-7:
-        raise BenchError(f"{tag}: MN1's current is missing or not a running core's ({i_mn1})")
-    res = run(replica_deck(header, mn1, rs, i_mn1), f"replica_{tag}", workdir)
-    if "gm" not in res or "r" not in res:
-        raise BenchError(f"{tag}: replica results missing")
-    print(f"{tag}: code {code}, OUT1 {i_out1 * 1e6:.4f} uA, MN1 {i_mn1 * 1e6:.4f} uA, gm {res['gm'] * 1e6:.3f} uS, "
-          f"R {res['r'] / 1e3:.4f} kohm, gm*R {res['gm'] * res['r']:.4f}")
-    return res["gm"] * res["r"]
+    circ = run(circuit_deck(header, netlist_path, mn1[2], codes), f"circuit_{tag}", workdir)
+    out = {}
+    for k, code in enumerate(codes):
+        i_out1, i_mn1 = circ.get(f"iout1_{k}"), circ.get(f"imn1_{k}")
+        if i_out1 is None or not i_out1 > 1e-7:
+            raise BenchError(f"{tag}: OUT1 did not settle to a current at code {code} ({i_out1})")
+        if i_mn1 is None or not i_mn1 > 1e-7:
+            raise BenchError(f"{tag}: MN1's current is missing or not a running core's at code {code} ({i_mn1})")
+        res = run(replica_deck(header, mn1, rs, i_mn1), f"replica_{tag}_code{code}", workdir)
+        if "gm" not in res or "r" not in res:
+            raise BenchError(f"{tag}: replica results missing at code {code}")
+        print(f"{tag}_code{code}: code {code}, OUT1 {i_out1 * 1e6:.4f} uA, MN1 {i_mn1 * 1e6:.4f} uA, "
+              f"gm {res['gm'] * 1e6:.3f} uS, R {res['r'] / 1e3:.4f} kohm, gm*R {res['gm'] * res['r']:.4f}")
+        out[code] = res["gm"] * res["r"]
+    return out
 
 
 def main(argv=None):
@@ -164,11 +173,13 @@ def main(argv=None):
             header_text = f.read()
         with open(netlist_path) as f:
             mn1, rs = core_devices(f.read())
+        if len(set(codes)) != len(codes):
+            raise BenchError(f"a code is named twice in {codes}")
+        point = gm_r("point", header_text, netlist_path, mn1, rs, workdir, codes)
+        ref = gm_r("ref", reference_header(header_text), netlist_path, mn1, rs, workdir, codes)
         for code in codes:
-            point = gm_r(f"point_code{code}", header_text, netlist_path, mn1, rs, workdir, code)
-            ref = gm_r(f"ref_code{code}", reference_header(header_text), netlist_path, mn1, rs, workdir, code)
-            devs[code] = 100 * (point / ref - 1)
-            print(f"code {code}: gm*R {100 * (point / ref - 1):+.4f} % against its own reference")
+            devs[code] = 100 * (point[code] / ref[code] - 1)
+            print(f"code {code}: gm*R {devs[code]:+.4f} % against its own reference")
     except (BenchError, NetlistError, OSError, ValueError, subprocess.TimeoutExpired) as exc:
         print(f"gmr: no figure: {exc}")
         return 1

@@ -106,10 +106,37 @@ def trim_drivers(code):
     return "\n".join(lines) + "\n"
 
 
+def trim_schedule(codes, first=20e-6, hold=10e-6):
+    """[(code, t_end)]: the first code from power-up to `first`, each next one `hold` more (the end of each
+    code's hold, in seconds)."""
+    return [(c, first + k * hold) for k, c in enumerate(codes)]
+
+
+def trim_walk_sources(codes, first=20e-6, hold=10e-6):
+    """Bit sources b0..b3 that step the trim pins through `codes` on trim_schedule's times (1 ns edges), for
+    benches/trim_bits.inc."""
+    sched = trim_schedule(codes, first, hold)
+    lines = []
+    for k in range(4):
+        pts = [f"0 {(sched[0][0] >> k) & 1}"]
+        for (c_old, t_end), (c_new, _) in zip(sched[:-1], sched[1:]):
+            pts.append(f"{t_end * 1e6:.6g}u {(c_old >> k) & 1} {t_end * 1e6 + 1e-3:.6g}u {(c_new >> k) & 1}")
+        lines.append(f"vb{k} b{k} 0 pwl({' '.join(pts)})")
+    return "\n".join(lines) + "\n"
+
+
 def generator_deck(title, header, netlist, root, code=7):
     """The head of a command bench's deck: the run's header and cells, the whole generator powered up through
     1 ohm with EN tied high and the trim pins at `code` (7, the untrimmed current, unless given) through logic
-    outputs, and the four column loads (as benches/dut.inc)."""
+    outputs, and the four column loads (as benches/dut.inc). A list of codes steps the pins through them on
+    trim_schedule's times."""
+    if isinstance(code, int):
+        pins = trim_drivers(code)
+    else:
+        if not all(0 <= c <= 15 for c in code):
+            raise NetlistError(f"trim codes {code} are not all within 0..15")
+        pins = f"* trim pins stepped through codes {', '.join(map(str, code))}\n" + trim_walk_sources(code) + \
+            f".include {root}/benches/trim_bits.inc\n"
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -119,7 +146,7 @@ def generator_deck(title, header, netlist, root, code=7):
 vsup src 0 pwl(0 0 0.2u 0 0.201u {{vdd}})
 rsup src vdd 1 ; source resistance of the supply
 xdut vdd 0 en trim0 trim1 trim2 trim3 out1 out2 out3 out4 pudgem
-{trim_drivers(code)}xl1 out1 colamp_load
+{pins}xl1 out1 colamp_load
 xl2 out2 colamp_load
 xl3 out3 colamp_load
 xl4 out4 colamp_load
