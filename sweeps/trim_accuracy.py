@@ -60,8 +60,9 @@ def main():
             devs = [100 * (i / TARGET - 1) for i in vals[code]]
             w = max(devs, key=abs)
             worst = max(worst, abs(w))
+            half = 50 * STEP * i7 / TARGET
             rows.append(f"| {corner} | {i7:.3f} | {100 * (i7 / TARGET - 1):+.2f} | {code} | "
-                        + " ".join(f"{i:.3f}" for i in vals[code]) + f" | {w:+.2f} |")
+                        + " ".join(f"{i:.3f}" for i in vals[code]) + f" | {w:+.2f} | {half:.2f} |")
     except (OSError, ValueError) as exc:
         print(f"trim_accuracy: {exc}")
         return 1
@@ -74,10 +75,11 @@ def main():
         f.write("Code chosen from OUT1 at code 7 as a tester would: code = 7 + round((10 uA / I(7) - 1) / s), "
                 "s = 1/33, clamped to 0..15. Corner names: process, then the resistor and capacitor corner.\n\n")
         f.write("| corner | OUT1 at code 7, uA | untrimmed, % from 10 uA | code | OUT1..OUT4 at that code, uA "
-                "| trimmed, worst output, % from 10 uA |\n|---|---|---|---|---|---|\n")
+                "| trimmed, worst output, % from 10 uA | half a step, % of 10 uA |\n|---|---|---|---|---|---|---|\n")
         f.write("\n".join(rows) + "\n\n")
-        f.write(f"Worst trimmed output over the {len(rows)} corners: {worst:.2f} % from 10 uA "
-                f"(half a step is {50 * STEP:.2f} %).\n")
+        f.write(f"Worst trimmed output over the {len(rows)} corners: {worst:.2f} % from 10 uA. A step is s x I(7), "
+                f"so the code leaves up to half of it, s x I(7) / 2, which grows with the untrimmed current (last "
+                f"column), plus the steps' own spread about s.\n")
     return 0
 
 
