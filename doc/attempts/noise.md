@@ -411,7 +411,7 @@ applies to those cells as it stands):
 | attempt 2 (9d7622e) | 2.77 / 2.28 / 3.52 | 2.61 us (step, forced) | not run |
 | attempt 3 (9d7622e) | 2.43 / 1.99 / 3.14 | 3.38 us (step, forced) | not run |
 | 4b29349 (before attempts 4-5) | 4.25 / 3.53 / 5.48 | 1.53 us (enable) | 1.17 us (forced) |
-| the kept change (4b29349) | 4.07 / 3.38 / 5.25 | 1.47 us (step) | 1.19 us (enable) |
+| the bank-only change (4b29349) | 4.07 / 3.38 / 5.25 | 1.47 us (step) | 1.19 us (enable) |
 | attempt 4 (4b29349) | 2.51 / 2.01 / 3.32 | 2.66 us (forced_vpc); forced, upset no figure | 1.98 us (forced_vpc); forced, upset no figure |
 | attempt 5 (4b29349) | 2.36 / 1.88 / 3.11 | 2.58 us (step); enable, forced, upset no figure | 10.25 us (ramp100, missed) |
 
@@ -421,3 +421,16 @@ here is ~3.3 pA/rtHz (attempt 4). Each further ~1 pA²/Hz costs either core head
 (more PMOS drop, more pair overdrive) or VNG capacitance (a longer pair: 4.1 us at slow_cold for x2.25 the
 area). The bank's sinks could take 20 kohm (1.2 pA²/Hz less than 10 kohm) if VNC followed the trimmed current
 (R17's second fix), which needs the code in the cascode bias or a VNC made in the bank.
+
+### Decision: nothing is kept; the row stays pending
+
+The bank-only change is not kept. The rule for keeping a change here is that it lowers the noise without
+costing any other row, and this one costs a little in three: the headroom row at slow_cold (-1.2 mV on the
+cells of ce02c13), psr at slow_cold (+0.008 points) and startup_enable at fast_hot (+21 ns), with more
+startup_upset runs stopping on the schematics at fast_hot. Its gain, 4 % of the noise at each corner (5.42 to
+5.20 pA/rtHz at fast_hot), leaves the row as far from 3 pA/rtHz as before, and it would redraw two blocks
+(the sinks' resistors and wider cascodes in the bank, a resistor under the cascode bias's VNC diode). The
+design in spice/ is unchanged by attempts 4 and 5. The noise row stays in signoff/pending with the figures
+of the extracted design (the README's results table); the best within the bounds found here is attempt 4's
+2.51 / 2.01 / 3.32 pA/rtHz on the schematics.
+
