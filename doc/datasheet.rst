@@ -17,7 +17,11 @@ process. Four cascoded NMOS sinks deliver the current into column-amplifier inpu
 block runs from the sensor's 3.0-3.6 V analog rail, which it shares with digital logic, over -40 to 125 C,
 and has an enable pin and a disconnecting start-up that shuts itself off once the core runs.
 
-- Four sinks of 10 uA at typical (untrimmed, taken as drawn), each its own instance, matched to one reference.
+- Four sinks of 10 uA at typical (at code 7, untrimmed, taken as drawn), each its own instance, matched to one
+  reference.
+- Trim: four static pins scale the four outputs together in 16 steps of 1/33 (3.03 %), -21 % to +24 % of the
+  untrimmed current, by steering segments of the bank's copy; the core and the cascode bias never see the
+  code.
 - gm·R of a replica NMOS within 10 % over process, supply and temperature.
 - Start-up within 5 us of VDD crossing 3.0 V, from supply steps and ramps, enable, forced rails and upsets
   from the running state; no stuck state over the DC sweep of the start-up node.
@@ -45,6 +49,12 @@ Pins
      - high: enabled; low: power-down. Drive it from a logic output on the same rail; one threshold (an
        inverter and a buffer inside) acts on every park switch, so a partial level or a glitch cannot leave
        the start-up disarmed
+   * - TRIM0..TRIM3
+     - input, CMOS 0/VDD, static
+     - trim code, TRIM3 the most significant; code 7 (0111) is the untrimmed current (see Trim). Drive them
+       from logic outputs on the same rail, or tie them. Each pin passes two inverters inside the bank; a
+       pin between the levels splits its own segment between the outputs and a dump to VSS, and touches no
+       other rail
    * - OUT1..OUT4
      - output, current sink
      - cascoded NMOS sinks; each into a column-amplifier input held near 1.0 V (the load model is 1.0 V
@@ -82,6 +92,11 @@ Operating conditions
      -
      - 0.3
      - V
+   * - TRIM0..TRIM3 high / low
+     - VDD - 0.3
+     -
+     - 0.3
+     - V
 
 Electrical characteristics
 --------------------------
@@ -89,20 +104,24 @@ Electrical characteristics
 Conditions: VDD 3.0-3.6 V, -40 to 125 C, each output into its column load (1.0 V behind 1 kohm). "min" and
 "max" are the extremes over the three locked corners (tt: tt process, 3.3 V, 27 C; slow_cold: ss, 3.0 V,
 -40 C, resistors and capacitors wcs; fast_hot: ff, 3.6 V, 125 C, bcs) and, where a row says so, their
-supply and temperature points and mismatch seeds; "typ" is tt. Every figure is untrimmed, as drawn.
+supply and temperature points and mismatch seeds; "typ" is tt. Every figure is at trim code 7 (untrimmed, as
+drawn) unless the row names a code.
 
 The source column names the run:
 
-- **T**: the ``make test`` run of commit d3bb35f on 2026-12-25 (signoff 1.6c, ngspice-45): ``signoff run``
-  on every configuration, each row at its corners, start-up rows over 10 fixed mismatch seeds. All three
-  blocks are simulated from their extracted layouts (capacitance). Verdict SIGNOFF PASS on all four
-  configurations.
-- **C**: ``make curves`` on commit cd2303f (same design sources as d3bb35f), no mismatch draw, every block
-  extracted.
-- **M**: ``make model-records`` on commit cd2303f: the Python model (block simulations at the corner, then
-  its equations); marked "model".
-- **S**: ``make startup-seeds`` on commit d28b113, 300 mismatch seeds a corner; the core extracted, the
-  cascode bias and the bank still schematics with estimated wire loads (see Records).
+- **T**: the CI run of commit fa66ba5 on 2026-12-25 (``bash .ci/run`` from a clean clone with an empty HOME,
+  which calls ``make test``; signoff 1.6c, ngspice-45): ``signoff run`` on every configuration, each row at
+  its corners, start-up and trim rows over 10 fixed mismatch seeds. All three blocks are simulated from their
+  extracted layouts (capacitance). Verdict SIGNOFF PASS on all four configurations.
+- **C**: ``make curves`` on commit 11758f3 (the design sources of T), no mismatch draw, every block extracted.
+- **M**: ``make model-records`` on commit 9fbca6e (the design sources of T): the Python model (block
+  simulations at the corner, then its equations); marked "model".
+- **R**: ``make trim-sweep`` on commit 11758f3: every code at each corner, no mismatch draw, every block
+  extracted, beside the model (doc/records/trim.csv).
+- **A**: ``make trim-accuracy`` on commit 11758f3: the trim walk at 27 C and 3.3 V at the kit's 15 process
+  and resistor corners, no mismatch draw, every block extracted (doc/records/trim_accuracy.md).
+- **S**: ``make startup-seeds`` on commit d28b113, 300 mismatch seeds a corner, before the trim: the core
+  extracted, the cascode bias and the bank still schematics with estimated wire loads (see Records).
 
 .. list-table::
    :header-rows: 1
@@ -117,18 +136,39 @@ The source column names the run:
      - source
    * - output current, each of OUT1..OUT4
      - settled; min slow_cold, max fast_hot, over 10 seeds
-     - 7.54
+     - 7.57
      - 9.94
-     - 14.71
+     - 14.69
      - uA
-     - T (``i_final_ua`` of startup_step; typ: ``iout``, -0.56 % from 10 uA)
+     - T (``i_final_ua`` of startup_step; typ: ``iout``, -0.61 % from 10 uA)
+   * - trim range: OUT1..OUT4 at codes 0 and 15 against code 7
+     - each corner, 10 seeds; the least reach
+     - -20.79
+     -
+     - +23.68
+     - %
+     - T (rows ``trim_range_0``, ``trim_range_15``: at most -19, at least +22)
+   * - trim step, in the run's mean step (I(15) - I(0))/15
+     - each corner, 10 seeds, every step and output
+     - 0.88
+     -
+     - 1.04
+     -
+     - T (row ``trim_step``, 0.5 to 1.5)
+   * - trimmed current at 27 C, 3.3 V, worst output
+     - the kit's 15 process and resistor corners, code chosen at test
+     - -0.87
+     -
+     - +1.93
+     - % from 10 uA
+     - A (see Trim)
    * - gm·R of a replica NMOS, deviation from tt, 3.3 V, 27 C
      - every corner at 3.0/3.3/3.6 V and -40/27/125 C
      - -3.91
      -
      - +2.98
      - %
-     - T (row ``gmr``, limit +-10)
+     - T (row ``gmr``, limit +-10; codes 0 and 15 against their own reference: row ``gmr_trim``, the same figures)
    * - line regulation, 3.0 V to 3.6 V
      - each corner
      -
@@ -139,38 +179,45 @@ The source column names the run:
    * - supply rejection: output ripple for 100 mVpp at 1 MHz through 1 ohm
      - each corner
      -
-     - 0.61
-     - 0.76
+     - 0.66
+     - 0.82
      - % of DC
      - T (row ``psr``, limit 2)
    * - supply rejection, worst over 10 kHz to 100 MHz
      - small signal, each corner
      -
-     - 0.61
-     - 0.76
+     - 0.66
+     - 0.82
      - % of DC
      - C (peak near 1 MHz)
    * - own supply current, outputs excluded
-     - tt
+     - tt; the same at every code (the copy draws 41/33 of 10 uA)
      -
-     - 57.6
+     - 60.0
      -
      - uA
      - T (row ``iq``, limit 70)
    * - start-up time, worst of every start-up row
      - supply steps, 10 and 100 us ramps, EN, forced rails, upsets; 10 seeds a corner
      -
-     - 1.31
+     - 1.34
      - 1.57
      - us
      - T (limit 5; typ: worst at tt)
    * - start-up time over 300 seeds a corner
-     - the specification's start-up rows
+     - the specification's start-up rows, before the trim
      -
      -
      - 1.52
      - us
      - S (5,400 runs; none stuck, none failed)
+   * - outputs settled after a trim code change while running
+     - 7 -> 0 -> 15 -> 7, all pins at once, 10 seeds a corner
+     -
+     - 0.54
+     - 0.60
+     - us
+     - T (row ``trim_change``, limit 5)
    * - start-up pull-down current once running
      - -40 and 125 C, 3.0 and 3.6 V at every corner
      -
@@ -178,10 +225,17 @@ The source column names the run:
      - 0.122
      - nA
      - T (row ``pulldown``, limit 50)
+   * - start-up pull-down current through trim code changes
+     - each corner, 10 seeds, its largest from settling on
+     -
+     -
+     - 1.93
+     - nA
+     - T (row ``trim_change_pd``, limit 50)
    * - least saturation margin of a stacked device
-     - every corner
-     - 0.089
-     - 0.109
+     - every corner, trim codes 0, 7 and 15
+     - 0.054
+     - 0.074
      -
      - V
      - T (row ``headroom``, at least 0.05)
@@ -194,7 +248,7 @@ The source column names the run:
      - C
    * - output resistance
      - pin at 0.9-1.1 V, each corner
-     - 343
+     - 345
      - 348
      -
      - Mohm
@@ -202,17 +256,17 @@ The source column names the run:
    * - output current noise at 10 kHz
      - each corner
      - 3.49
-     - 4.21
-     - 5.44
+     - 4.20
+     - 5.42
      - pA/rtHz
-     - T (row ``noise``, stretch 3: **missed**); model 3.50 / 4.23 / 5.48 (M)
+     - T (row ``noise``, stretch 3: **missed**); model 3.49 / 4.21 / 5.44 (M)
    * - output-to-output mismatch, sigma of (I1 - I2)/mean
      - tt, 30 seeds
      -
-     - 0.31
+     - 0.32
      -
      - %
-     - T (row ``mismatch``, stretch 0.5)
+     - T (row ``mismatch``, stretch 0.5); 0.378 at slow_cold and 0.237 at fast_hot by ``make mismatch-corners`` (doc/notes/mismatch-corners.md)
    * - output-to-output mismatch, sigma, model
      - 10,000 draws a corner
      - 0.23
@@ -222,9 +276,9 @@ The source column names the run:
      - M (model)
    * - OUT1 sigma about its mean, model
      - 10,000 draws a corner
-     - 0.71
-     - 0.88
-     - 1.04
+     - 0.73
+     - 0.91
+     - 1.08
      - %
      - M (model)
    * - core loop gain (peak, 1 Hz-1 GHz)
@@ -237,35 +291,42 @@ The source column names the run:
    * - model against transistors, worst output
      - each corner
      -
-     - 0.23
-     - 0.43
+     - 0.020
+     - 0.041
      - %
      - T (row ``model``, limit 3)
    * - model against transistors over temperature
      - tt, -40 to 125 C in 5 C steps, 3.0/3.3/3.6 V
-     - -0.32
+     - -0.11
      -
-     - +0.44
+     - +0.06
      - %
      - C and M (doc/records/temp_sweep.csv)
+   * - model against transistors over the trim codes
+     - each corner, codes 0 to 15
+     -
+     -
+     - 0.042
+     - %
+     - R (doc/records/trim.csv)
    * - power-down supply current
      - EN low, each corner
      -
-     - 0.03
-     - 2.2
+     - 0.06
+     - 3.7
      - nA
      - C (max at fast_hot)
    * - power-down output leakage, each output
      - EN low, each corner
      -
      - <0.001
-     - 0.11
+     - 0.12
      - nA
      - C
    * - area, the three drawn blocks
-     - core 10,634; cascode bias 1,329; bank 13,675 um2
+     - core 10,634; cascode bias 1,329; bank 21,195 um2
      -
-     - 25,638
+     - 33,158
      -
      - um2
      - ``make layout`` (routes between the blocks not drawn)
@@ -280,12 +341,228 @@ four sinks. The start-up's pull-downs are off (their residual current is the ``p
 VSS with the pull-down path opened. The generator draws leakage only (the power-down rows above, from
 ``make curves``); the outputs sink leakage only.
 
+**Trimmed (any code).** The same as enabled, with OUT1..OUT4 scaled together by (1 + (code - 7)/33); the pins
+may change while the part runs (row ``trim_change``: the outputs reach 1 % of the new code's value within
+0.60 us, and the start-up's pull-down stays at 1.93 nA at most, so the core never re-enters start-up).
+
 **Start-up.** From the zero-current state a pull-down drags VPG (and the cascode rail VPC) low; a 1:10 copy
 of the core current into a small, long diode raises VX and shuts the pull-downs off once the core runs. A
 dead-core detector resets VX whenever VNG collapses, so a core stopped from the running state (a rail
 upset, an EN dip) starts again at once. Every start-up row of the specification and the project's own
 (forced VPC, upsets from the running state) is met at every corner with 10 fixed mismatch seeds in CI; the
 300-seed record is below.
+
+Trim
+----
+
+**What it is for.** The untrimmed current follows the constant-gm law, I ∝ 1/(µ·RS²), and the resistor's
+process spread dominates it: at 27 C and 3.3 V, code 7, OUT1 spans 8.30 uA (ff, resistors wcs) to 12.12 uA
+(ss, resistors bcs) over the kit's process and resistor corners (A). The trim sets the delivered current at
+test. It scales the four outputs together; it does not touch the core, so the core's current, its start-up
+and its rails are the same at every code.
+
+**How.** The bank's PMOS copy is a fixed part (26/33 of the 1:2 copy) and four binary segments (1, 2, 4 and 8
+x 1/33), each its own copy under its own cascode, always on. Bit k high steers segment k into the NMOS
+reference, bit 0 dumps it to VSS, through a PMOS differential pair on the segment's cascode drain. The copy
+draws 41/33 x 10 uA from VDD at any code, so the supply current does not change with the code. Each TRIM pin
+passes two inverters, so both sides of a pair switch at one threshold; a pin held between the levels splits
+its segment and moves OUT1 monotonically between the two codes' values (row ``trim_dc_monotonic``), and no
+switch touches VPG, VPC, VNG or VNC (row ``trim_dc_core``: VPG and VNG move 0.19 mV at most while a pin
+goes from 0 V to VDD).
+
+.. math::
+
+   I_{out}(code) = I_{out}(7) \cdot \left(1 + \frac{code - 7}{33}\right)
+
+.. list-table:: OUT1 at each code, no mismatch draw (R; the model beside it stays within 0.042 %)
+   :header-rows: 1
+   :widths: 10 14 18 18 18 22
+
+   * - code
+     - TRIM3..0
+     - tt, uA
+     - slow_cold, uA
+     - fast_hot, uA
+     - I(code)/I(7) at tt
+   * - 0
+     - 0000
+     - 7.851
+     - 6.034
+     - 11.517
+     - 0.7899
+   * - 1
+     - 0001
+     - 8.152
+     - 6.266
+     - 11.955
+     - 0.8202
+   * - 2
+     - 0010
+     - 8.450
+     - 6.497
+     - 12.390
+     - 0.8502
+   * - 3
+     - 0011
+     - 8.751
+     - 6.730
+     - 12.828
+     - 0.8804
+   * - 4
+     - 0100
+     - 9.039
+     - 6.953
+     - 13.248
+     - 0.9094
+   * - 5
+     - 0101
+     - 9.340
+     - 7.185
+     - 13.687
+     - 0.9397
+   * - 6
+     - 0110
+     - 9.638
+     - 7.416
+     - 14.122
+     - 0.9697
+   * - 7
+     - 0111
+     - 9.939
+     - 7.649
+     - 14.560
+     - 1.0000
+   * - 8
+     - 1000
+     - 10.227
+     - 7.872
+     - 14.980
+     - 1.0290
+   * - 9
+     - 1001
+     - 10.528
+     - 8.105
+     - 15.419
+     - 1.0593
+   * - 10
+     - 1010
+     - 10.827
+     - 8.335
+     - 15.854
+     - 1.0893
+   * - 11
+     - 1011
+     - 11.128
+     - 8.568
+     - 16.293
+     - 1.1196
+   * - 12
+     - 1100
+     - 11.416
+     - 8.791
+     - 16.713
+     - 1.1486
+   * - 13
+     - 1101
+     - 11.717
+     - 9.024
+     - 17.152
+     - 1.1789
+   * - 14
+     - 1110
+     - 12.016
+     - 9.255
+     - 17.587
+     - 1.2090
+   * - 15
+     - 1111
+     - 12.317
+     - 9.488
+     - 18.026
+     - 1.2393
+
+.. figure:: curve_trim.png
+
+   OUT1 against the code at the three corners on transistors, beside the Python model, and the model's error
+   (``make trim-sweep``; doc/records/trim.csv).
+
+**Rows (T, every corner, 10 mismatch seeds where matching matters).**
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 14 14 14 16
+
+   * - row
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``trim_range_0``: codes 0 against 7, least reach of the four outputs
+     - at most -19 %
+     - -20.86
+     - -20.92
+     - -20.79
+   * - ``trim_range_15``: codes 15 against 7, least reach
+     - at least +22 %
+     - +23.77
+     - +23.84
+     - +23.68
+   * - ``trim_step``: the step farthest from the mean step, in mean steps
+     - 0.5 to 1.5
+     - 0.896
+     - 0.879
+     - 0.913
+   * - ``trim_change``: settled after each of 7 -> 0 -> 15 -> 7, us
+     - at most 5
+     - 0.54
+     - 0.60
+     - 0.50
+   * - ``trim_change_pd``: pull-down current through the changes, nA
+     - at most 50
+     - 1.93
+     - 1.08
+     - 1.55
+   * - ``trim_dc_core``: VPG and VNG peak-to-peak, each pin 0 V to VDD, mV
+     - at most 1
+     - 0.14
+     - 0.07
+     - 0.19
+   * - ``trim_dc_monotonic``: OUT1 against the pin's rise, % of its step
+     - at most 1
+     - 0.38
+     - 0.30
+     - 0.20
+   * - ``gmr_trim``: gm·R at codes 0 and 15 against their own reference, %
+     - -10 to +10
+     - -3.27
+     - -3.91
+     - +2.98
+   * - ``headroom`` over codes 0, 7 and 15, V (code 0 / 7 / 15)
+     - at least 0.05
+     - 0.127 / 0.100 / 0.074
+     - 0.101 / 0.082 / 0.059
+     - 0.054 / 0.098 / 0.115
+
+**Choosing the code at test.** Measure OUT1 at code 7, I(7), at 27 C and 3.3 V, and set
+
+.. math::
+
+   code = 7 + \mathrm{round}\left(\frac{10\,\mu A / I(7) - 1}{s}\right), \quad s = 1/33,
+
+clamped to 0..15. The code then holds over supply and temperature; the headroom row covers codes 0, 7 and 15
+at every corner. Over the kit's 15 process and resistor corners at 27 C and 3.3 V (A,
+doc/records/trim_accuracy.md) the code so chosen delivers 1.93 % from 10 uA at worst
+(fs, resistors bcs, code 3): a step is s·I(7), so the code leaves up to half of it, 1.26 % to 1.84 % of
+10 uA depending on the untrimmed current (1.75 % at that corner), plus each code's own departure from
+1 + (code - 7)·s, up to 0.3 % of I(7) (R: +0.20 % at code 0, -0.31 % at code 15 at tt).
+
+**What trimming does to gm·R.** The constant-gm core fixes gm·R of a device that carries the core's own
+current density. Trimming scales the delivered current by I(code)/I(7), so a column amplifier's input pair
+biased from OUT1 changes its gm by the square root of that ratio: a part trimmed from 8.3 to 10 uA raises
+that gm, and its gm·R, by sqrt(10/8.3), about 10 %. That is the trim's intent (it sets the current, not gm·R). At any
+fixed code the core still holds gm·R over supply and temperature: row ``gmr_trim`` judges gm·R at codes 0
+and 15 against each code's own value at tt, 3.3 V and 27 C (-3.91 to +2.98 %, limit 10), and the locked ``gmr``
+row is taken at code 7.
 
 Curves
 ------
@@ -339,8 +616,10 @@ Each plot names the run that made it in its bottom line.
 .. figure:: pudgem_outbank_layout.png
 
    The output bank's layout (layout/pudgem_outbank.py): the reference and the four sinks in halves in a
-   two-row common centroid with dummies, the cascodes mirrored above them, the copy beside its cascode;
-   the cmim plates (outlines) over and beside the devices they decouple.
+   two-row common centroid with dummies, the cascodes mirrored above them; at the top the matched copy row
+   (the fixed part's two fingers and the segments' nine units about one centroid, unit dummies at the ends),
+   the steering pairs and the trim inverters beside it; the cmim plates (outlines) beside the arrays, over
+   none of them.
 
 .. figure:: pudgem_casbias_layout.png
 
@@ -349,23 +628,37 @@ Each plot names the run that made it in its bottom line.
 Records
 -------
 
-Two sweeps too long for CI are make targets; each writes a small table that names its run.
+Sweeps too long for CI are make targets; each writes a small table that names its run.
 
 **Output current over temperature** (``make temp-sweep``, then ``make model-records``; table
 doc/records/temp_sweep.csv, plot ``curve_temp.png``). The whole generator on transistors at tt process,
 -40 to 125 C in 5 C steps at 3.0, 3.3 and 3.6 V (102 points, every block extracted, no mismatch draw),
-beside the Python model at the same points. At 3.3 V OUT1 rises from 8.65 uA at -40 C to 12.63 uA at 125 C
-(+46 %): the constant-gm law sets gm·R, not the current, and the current follows 1/(mu·RS^2). From 3.0 V to
-3.6 V it moves by 0.71 % at -40 C and by 0.47 % at 125 C. The model stays within -0.32 % to +0.44 % of the transistors
-at every point.
+beside the Python model at the same points, at code 7, on the design sources of T (temp-sweep on commit
+11758f3, model-records on 9fbca6e). At 3.3 V OUT1 rises from 8.67 uA at -40 C to 12.60 uA at 125 C (+45 %):
+the constant-gm law sets gm·R, not the current, and the current follows 1/(mu·RS^2). From 3.0 V to 3.6 V it
+moves by 0.71 % at -40 C and by 0.47 % at 125 C. The model stays within -0.11 % to +0.06 % of the
+transistors at every point.
+
+**Every trim code at each corner** (``make trim-sweep``; table doc/records/trim.csv, plot ``curve_trim.png``).
+One transient a corner powers the generator up at code 7 and then holds each code 0 to 15 for 5 us, the
+pins switched by logic drivers; each code's OUT1..OUT4 is the mean over the last 1 us of its hold, beside
+the model's prediction at the same corner. Codes 0 and 15 give -21.01 / -21.12 / -20.90 % and +23.93 /
++24.04 / +23.80 % of code 7 at tt / slow_cold / fast_hot; the model stays within 0.042 % of the
+transistors at every code (its limit in this record is 0.5 %).
+
+**Trimmed current over the kit's corners** (``make trim-accuracy``; table doc/records/trim_accuracy.md).
+The trim walk at 27 C and 3.3 V at each of the kit's process corners (tt, ss, ff, sf, fs) crossed with its
+resistor and capacitor corners (typical, bcs, wcs): OUT1 at code 7 from 8.30 uA (ff, wcs) to 12.12 uA (ss,
+bcs), and with the code chosen as in Trim, from -0.87 % to +1.93 % of 10 uA.
 
 **Start-up over 300 mismatch seeds** (``make startup-seeds``; table doc/records/startup_seeds.md, plot
 ``startup_seeds.png``).
 The specification's six start-up rows (supply step with a brown-out, 10 us and 100 us ramps, EN rising
 with the supply up and EN dips, forced rails, the DC sweep of the start-up node) with mismatch seeds 1 to
-300 at each of the three corners: 5,400 runs on commit d28b113, where the core was simulated from its
-extracted layout and the cascode bias and the bank were schematics with estimated wire loads (they were
-drawn afterwards; the CI rows on the drawn blocks are the table's T figures). **No run stuck and none
+300 at each of the three corners: 5,400 runs on commit d28b113, before the trim, where the core was
+simulated from its extracted layout and the cascode bias and the bank were schematics with estimated wire
+loads (they were drawn afterwards, and the bank redrawn with the trim; the CI rows on the drawn blocks are
+the table's T figures). Not rerun on the trimmed design. **No run stuck and none
 failed**: every transient run settled to its held value, and every DC sweep found one operating point.
 The worst start-up is 1.52 us (startup_step at slow_cold, seed 188; limit 5 us); the medians are 1.12 us
 at tt, 1.50 us at slow_cold and 1.13 us at fast_hot for the supply step, and both ramps settle before the
@@ -381,8 +674,11 @@ numbers at a corner; benches/model.py compares the model with the whole generato
 characteristic (its diode curve, the body effect of MN2's lifted source, MN2's drain at VPG) and RS with
 its temperature and voltage coefficients; the copy and the bank add their mirror errors and the sinks'
 output resistance at the pin's voltage; the noise of each device is referred to OUTk through the core's
-loop gain and the bank's pole. Design intent (K = 4, the 1:2 copy, the 1:1 bank, every size) is fixed in
-the model, so a device drawn at another size shows as a model error (the planted fault
+loop gain and the bank's pole. The copy is taken at the trim code: its fixed part and each steered segment
+carry their design ratio times an error that a block simulation of each (the series stacks and steering
+pairs as drawn) gives at the corner, and each unit finger draws its own mismatch. Design intent (K = 4,
+the 1:2 copy, the 26/33 fixed part and the binary segments, the 1:1 bank, every size) is fixed in the
+model, so a device drawn at another size shows as a model error (the planted fault
 tests/faults/outbank_copy_width.patch is caught that way).
 
 Integration notes
@@ -394,16 +690,22 @@ Integration notes
   state of the design, 18 fF from VPG to VSS moved the 1 MHz ripple at tt from 0.57 % to 0.72 %).
 - Keep the OUTk pins at or above the compliance voltage in the table; the sinks are cascoded and hold their
   current down to it.
-- The currents are untrimmed: plan the column amplifiers for the spread in the table (about -24 % to +48 %
-  of typical over the corners, gm·R within 10 %).
+- Untrimmed (code 7), plan the column amplifiers for the spread in the table (about -24 % to +48 % of typical
+  over the corners, gm·R within 10 %). Trimmed at test (see Trim), the delivered current at 27 C sits within
+  1.93 % of 10 uA over the kit's corners and then follows temperature as the untrimmed current does.
+- Tie or drive TRIM0..TRIM3 to full CMOS levels; a pin left floating between the levels splits its segment
+  and draws its inverter's crossover current.
 
 Known limitations
 -----------------
 
 - Output current noise misses the stretch limit of 3 pA/rtHz at 10 kHz at every corner (figures in the
   table). The beta multiplier's positive loop (T about 0.6) multiplies its own devices' noise by about
-  1/(1 - T)^2 in power; three recorded attempts (doc/attempts/noise.md) show the trade against start-up time.
-- The currents are untrimmed; trim pins and a 1.2 V sg13_lv variant are later work.
+  1/(1 - T)^2 in power; five recorded attempts (doc/attempts/noise.md) show the trade against start-up time:
+  within 3.0 us of start-up and every other row met, the best reached 2.51 / 2.01 / 3.32 pA/rtHz on the
+  schematics, still over the limit at fast_hot, and none is kept.
+- The 1.2 V sg13_lv variant is later work.
+- The trim is a fixed binary code with no memory: the integrator's logic or straps hold it.
 - The top level is not drawn: the routes between the three drawn blocks are estimates in spice/pudgem.spice
   (28 fF on VPG and VPC over a VDD shield, 12-28 fF on the others); an integrator's routing should stay
   within them.

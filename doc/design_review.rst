@@ -3,15 +3,18 @@ Pudgem design-review table
 
 The project's record of every finding of its design reviews: the plan's review (R1-R10), the later review
 of the plan (P1), the review of the landed netlists (R11-R14) and the repairs that review asked of the
-benches (A2-A5). Each row gives the finding, its severity, the fix (or the reason for none) and the test or
+benches (A2-A5), and the review of the plan beyond the specification (R15-R19: the trim pins, the noise
+attempts, the layout's plates). Each row gives the finding, its severity, the fix (or the reason for none) and the test or
 run that covers it, with the figure it gave.
 
-Unless a row says otherwise, figures come from the ``make test`` run of 2026-12-25 on commit d3bb35f
-(signoff 1.6c, ngspice-45): ``signoff run`` on signoff/pudgem.toml, pudgem_core.toml, pudgem_casbias.toml
-and pudgem_outbank.toml, each SIGNOFF PASS. In that run all three blocks are simulated from their layouts,
-extracted with capacitance, and the routes between them are estimates in the top cell. The CI run on commit
-851a3b3 (``bash .ci/run`` from a clean clone with an empty HOME) gave the same figures. Start-up figures are the worst over 10 mismatch seeds; "tt /
-slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run met the row.
+Unless a row says otherwise, figures come from the CI run of 2026-12-25 on commit fa66ba5 (``bash .ci/run``
+from a clean clone beside ../shared with an empty HOME, which calls ``make test``; signoff 1.6c,
+ngspice-45): ``signoff run`` on signoff/pudgem.toml, pudgem_core.toml, pudgem_casbias.toml and
+pudgem_outbank.toml, each SIGNOFF PASS, with the three planted circuit faults and the layout fault caught and
+91 pytest cases passed. In that run all three blocks are simulated from their layouts, extracted with
+capacitance, and the routes between them are estimates in the top cell; every row runs at trim code 7 but
+the trim rows. Start-up and trim figures are the worst over 10 mismatch seeds; "tt / slow_cold / fast_hot"
+lists the worst at each corner. "Closed" means that run met the row.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +31,9 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - high
      - diodes at 1/17 (VPC) and 1/22 (VNC) of the biased device's current density
      - project row ``headroom``: \|Vds\| - \|Vdsat\| of every stacked device (found by its nets, so it holds
-       on the extracted blocks), at every corner: least 0.109 / 0.089 / 0.093 V (at least 0.05); the
-       cascode bias's own row ``casbias_alone``: 0.110 / 0.089 / 0.092 V
+       on the extracted blocks), at every corner and trim codes 0, 7 and 15: least 0.074 / 0.059 / 0.054 V
+       (at least 0.05; at code 7 alone 0.100 / 0.082 / 0.098 V); the cascode bias's own row
+       ``casbias_alone``: 0.110 / 0.089 / 0.092 V
      - yes
    * - R2
      - MN2's drain is VPG, so its DIBL and CLM reach the core current; line regulation and the model's K
@@ -37,14 +41,14 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - MN1/MN2 at L = 8 um; the model carries MN2's in-circuit Vds (its drain pull, from the NMOS unit
        held at MN2's drain voltage in the model's devices block) and its body effect
      - row ``linereg``: 0.61 / 0.70 / 0.47 % (limit 1; the plan's 0.5 % budget is exceeded at tt and
-       slow_cold); row ``model``: 0.23 / 0.43 / 0.39 % (limit 3)
+       slow_cold); row ``model``: 0.020 / 0.041 / 0.039 % (limit 3)
      - yes
    * - R3
      - overdrives grow ~1.6x at fast_hot while Vth falls: headroom sized at tt fails there
      - high
      - output overdrive ~0.2 V at tt; stacks sized at slow_cold and fast_hot
      - rows ``headroom`` (above), ``gmr`` at every corner: gm·R -3.27 / -3.91 / +2.98 % worst (limit 10),
-       and ``model`` at fast_hot: 0.39 %
+       and ``model`` at fast_hot: 0.039 %
      - yes
    * - R4
      - the noise bench could not measure current noise, and its .op could leave the core off
@@ -52,22 +56,22 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - a noiseless CCVS reads the load source's current; the .op output current must match the transient's
        within 1 % or no figure is printed
      - bench ``noise``; known answers in tests/test_noise_path.py (a resistor's 4kT/R, the kit's rppd makes
-       thermal noise), 64 pytest cases pass in the same run
+       thermal noise), 91 pytest cases pass in the same run
      - yes (method); the row itself is missed, see R10
    * - R5
      - the start-up budget counted small-signal C/gm only, not the slews of decoupled rails; VPC starting
        at VDD blocks the cascodes
      - high
      - cmim sized by duty (2 pF on VPG and VNB, 0.39 pF on VPC and VNC); MPDC also drags VPC low
-     - the start-up rows at slow_cold: step 1.57, ramp10 0, ramp100 0, enable 1.54, forced 1.53 us (limit 5)
+     - the start-up rows at slow_cold: step 1.57, ramp10 0, ramp100 0, enable 1.56, forced 1.53 us (limit 5)
      - yes
    * - R6
      - VX starts high after EN, a forced hold or a 1 ns step, so MPD has little overdrive left
      - high
      - a sink that mirrors the pull-down's own current and a hold capacitor on VX (the plan's EN-gated sink
        pumped VX up: doc/notes/core-vx-sink-pumping.md, core-early-release.md)
-     - rows ``startup_enable``, ``startup_forced``, ``startup_step``: 1.23 / 1.54 / 1.25, 1.23 / 1.53 / 1.19,
-       1.13 / 1.57 / 1.14 us
+     - rows ``startup_enable``, ``startup_forced``, ``startup_step``: 1.25 / 1.56 / 1.27, 1.25 / 1.53 / 1.22,
+       1.16 / 1.57 / 1.17 us
      - yes
    * - R7
      - the shut-off margin is smallest at ff, -40 C, 3.6 V, not at fast_hot
@@ -89,24 +93,26 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - medium
      - reference instant from the stimulus, final value checked against the deck's held run
      - benches/measure/settle.py with known-answer waveforms in tests/cases/ (touch-only supply, moving
-       ramp, wrong state, stuck at zero, brown-out, worst output and start in either order); 64 pytest cases
-       pass
+       ramp, wrong state, stuck at zero, brown-out, worst output and start in either order, and one held
+       state a segment for the trim's code changes); 91 pytest cases pass
      - yes
    * - R10
      - the core's thermal noise at 10 uA with a 1:1 copy is above the 3 pA/rtHz stretch limit
      - low (stretch row)
-     - core at 20 uA a branch and a 2:1 copy (iq 57.6 uA at tt, limit 70); three further attempts in
-       doc/attempts/noise.md, none kept: the best (source degeneration of both mirrors, a longer core
-       pair) gave 2.43 / 1.99 / 3.14 pA/rtHz at the cost of 3.35 us of start-up at slow_cold
-     - bench ``noise`` (stretch): 4.21 / 3.49 / 5.44 pA/rtHz (limit 3)
+     - core at 20 uA a branch and a 2:1 copy (iq 60.0 uA at tt with the trim's segments, limit 70); five
+       further attempts in doc/attempts/noise.md, none kept: on the earlier design the best (source
+       degeneration of both mirrors, a longer core pair) gave 2.43 / 1.99 / 3.14 pA/rtHz at 3.35 us of
+       start-up at slow_cold; on the trimmed design, within 3.0 us of start-up and every other row, 2.51 /
+       2.01 / 3.32 pA/rtHz (attempt 4, on the schematics)
+     - bench ``noise`` (stretch): 4.20 / 3.49 / 5.42 pA/rtHz (limit 3)
      - no: missed, in signoff/pending
    * - P1
      - the start-up could shut itself off while the cascode rail still holds the core at zero current
      - high
      - MSP has its own series cascode on VPC, so VX rises only when the core can conduct; since R11's fix
        the dead-core detector holds VX low too
-     - project row ``startup_forced_vpc`` (VPG low, VPC at VDD, VNG at VSS, then released): 1.04 / 1.12 /
-       0.98 us (limit 5)
+     - project row ``startup_forced_vpc`` (VPG low, VPC at VDD, VNG at VSS, then released): 1.07 / 1.16 /
+       1.01 us (limit 5)
      - yes
    * - R11
      - after the core collapses from the running state, VX keeps its charge (~2 V on ~1.1 pF) and the
@@ -115,7 +121,7 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - a dead-core detector resets VX whenever VNG falls below about half MN1's overdrive; the release
        still waits for VNG (doc/notes/core-vx-memory.md)
      - project row ``startup_upset`` (VPG, VNG, VPC forced alone and together for 50 ns, 300 ns and 1 us
-       from the running state): 1.31 / 1.39 / 1.35 us; ``startup_forced`` also forces from the running
+       from the running state): 1.34 / 1.42 / 1.38 us; ``startup_forced`` also forces from the running
        state (above). Before the fix, on the schematic core of commit 55c5502 (``signoff sim`` of the same
        benches): upset 3.24 / 8.18 / 2.28 us, forced 3.00 / 8.00 / 2.05 us
      - yes
@@ -126,7 +132,7 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - EN -> ENB -> ENI: every PMOS park switch takes ENI, every NMOS one ENB, at one threshold; R11's
        detector also covers it (doc/notes/core-partial-enable.md)
      - row ``startup_enable`` with EN dips from the running state to 1.8 V, 2.0 V and 0 V for 1, 20 and
-       200 ns: 1.23 / 1.54 / 1.25 us. Before the fix (commit 55c5502, schematic): 2.51 / 5.50 / 1.87 us
+       200 ns: 1.25 / 1.56 / 1.27 us. Before the fix (commit 55c5502, schematic): 2.51 / 5.50 / 1.87 us
      - yes
    * - R13
      - the forced-rail rows held the rails from t = 0, so they never showed a dead core with VX charged
@@ -142,6 +148,62 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - row ``pulldown`` on the bench's own wiring (R7); spice/pudgem.spice holds the three instances and
        the estimated capacitance of the routes between them, no source
      - yes
+   * - R15
+     - a trim that switched segments at their cascode gates put a switch on the core's own VPC rail, with two
+       thresholds: a TRIM pin between the levels could pull VPC to VDD and stop the core
+     - high
+     - current steering in the bank alone: the fixed copy and four binary segments always on, each segment
+       under its own cascode, its current steered into MNR or dumped by a PMOS differential pair on its
+       cascode drain (an NMOS pass pair, first drawn, drained VNB at a pin's threshold:
+       doc/notes/outbank-trim-steering.md); each pin through two inverters; no switch on VPG, VPC, VNG or VNC
+     - project rows ``trim_dc_core``: each pin held from 0 V to VDD at 50 mV points, VPG and VNG move
+       0.14 / 0.07 / 0.19 mV at most (limit 1); ``trim_dc_monotonic``: OUT1's excursion against the
+       pin's rise 0.38 / 0.30 / 0.20 % of the pin's step (limit 1); ``trim_change`` and
+       ``trim_change_pd``: all four pins switched while running, outputs settled in 0.54 / 0.60 / 0.50 us
+       (limit 5), the pull-down at most 1.93 / 1.08 / 1.55 nA (limit 50). The copy draws 41/33 of 10 uA
+       at any code, so the supply current does not depend on it
+     - yes
+   * - R16
+     - noise degeneration shared by the copy's fixed part and its segments divides the trim range by 1 + gm·R
+     - medium
+     - the copy is not degenerated; the noise attempts on the trimmed design that degenerate it give each unit
+       finger its own resistor (doc/attempts/noise.md, attempt 4), and none is kept
+     - project rows ``trim_range_0`` and ``trim_range_15`` over 10 seeds at every corner: -20.86 / -20.92 /
+       -20.79 % and +23.77 / +23.84 / +23.68 % at their least (limits at most -19, at least +22);
+       ``trim_step``: worst step 0.896 / 0.879 / 0.913 mean steps (limits 0.5 to 1.5)
+     - yes
+   * - R17
+     - the bank's stacks move with the code while VNC stays at code 7's level: a part trimmed at 27 C keeps
+       its code over temperature
+     - medium
+     - headroom at codes 0, 7 and 15; MNRC at 17u/1u (0.85 of MOC_k), so MNRC keeps 50 mV at code 0 and
+       fast_hot while MNR keeps it at code 15 and slow_cold (20u left MNRC 0.048 V on the schematic); VNC
+       stays as the cascode bias makes it
+     - row ``headroom`` over codes 0, 7 and 15: least 0.074 / 0.059 / 0.054 V (limit 0.05); the least are
+       MNR at code 15 (tt, slow_cold) and MNRC at code 0 (fast_hot)
+     - yes
+   * - R18
+     - trimming moves gm·R with the code by design, and the gm·R bench biased its replica at 2 x OUT1, right
+       only at code 7
+     - medium
+     - every specification row at code 7; the gm·R bench biases its replica from MN1's own drain current; the
+       datasheet states the trim's purpose and what it does to gm·R
+     - row ``gmr`` at code 7 as locked: -3.27 / -3.91 / +2.98 %; project row ``gmr_trim`` at codes 0 and
+       15, each against its own code's value at tt, 3.3 V, 27 C: -3.27 / -3.91 / +2.98 % (limit 10), the
+       same as at code 7, since the replica follows the core and the trim does not reach it
+     - yes
+   * - R19
+     - the bank's VNB cmim covered the middle of the sink array only and the VPG cmim the copy only: a step
+       that a common centroid does not cancel and that extraction and the mismatch bench do not see
+     - medium
+     - the bank redrawn with the trim: no plate over any matched array (XCNB and XCPG in a column beside the
+       arrays, over the spines, channels and part of the trim logic; XCNC and XCPC right of the cascode rows)
+     - the bank's script (layout/pudgem_outbank.py) and picture (doc/pudgem_outbank_layout.png);
+       ``make mismatch-corners`` on commit 11758f3 (doc/notes/mismatch-corners.md): sigma of
+       (I1 - I2)/mean 0.318 / 0.378 / 0.237 % over 30 seeds (stretch 0.5); slow_cold gave 0.435 % before
+       the redraw, on other draws. A plate's step is a systematic offset that neither this bench nor
+       extraction shows, so the record does not measure the repair: the script and picture do
+     - yes
    * - A2
      - benches fed VDD and EN from ideal sources with ideal edges
      - medium
@@ -155,7 +217,7 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
      - all three blocks are drawn, and every row simulates their extracted layouts; the routes between the
        blocks are estimates in the top cell, VPG and VPC over a VDD shield (a load from VPG to VSS costs
        supply rejection: doc/notes/outbank-vpg-wire-psr.md)
-     - every row of the run above; psr 0.61 / 0.76 / 0.45 % (limit 2). With the schematic bias and bank
+     - every row of the run above; psr 0.66 / 0.82 / 0.47 % (limit 2). With the schematic bias and bank
        and their estimated loads to VSS (CI run of commit e807ca7) it read 0.81 / 1.02 / 0.59 %
      - yes
    * - A4
@@ -173,5 +235,5 @@ slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run me
        without folds (doc/notes/bench-transient-op.md)
      - row ``startup_dc``: no transient fallback in the 30 runs; some points, at the fold that the
        dead-core detector adds, are reached by gmin stepping rather than from the preceding point (in the
-       run above 41 at tt, 82 at slow_cold and 27 at fast_hot, over 10 seeds of about 2,650 points each)
+       run above 47 at tt, 82 at slow_cold and 40 at fast_hot, over 10 seeds of about 2,650 points each)
      - yes (no fallback); the gmin-stepped points stand as described

@@ -7,6 +7,9 @@ is gm·R, held within 10% over process, supply and temperature. A self-biased be
 NMOS pair, an rppd source resistor and cascoded PMOS mirrors sets the current. A disconnecting start-up pulls
 the PMOS gate rail (and the cascode rail) down from the zero-current state, and then shuts itself fully off.
 All devices are sg13_hv MOS, rppd and cap_cmim. EN high runs; EN low parks every rail and leaves leakage only.
+Four static trim pins (TRIM3..TRIM0) scale the outputs together in steps of 1/33 (3.03 %) from -21 % to +24 %
+by steering segments of the bank's copy, so a part can be set to 10 uA at test; code 7 is the untrimmed
+current, and every row of the specification is taken there.
 
 The whole generator is on transistors (hand-written SPICE), with a bench for every row of the specification
 and signoff in CI. All three blocks are drawn by short klayout.db scripts with the kit's PCells
@@ -26,12 +29,13 @@ is listed in signoff/pending.
 | VDD | supply | 3.0-3.6 V analog rail, shared with digital logic (it carries ripple) |
 | VSS | ground | substrate and every NMOS bulk |
 | EN | input, 0/VDD CMOS | high runs; low parks VPG and VPC at VDD and VNG, VNC, VNB at VSS |
+| TRIM0..TRIM3 | inputs, 0/VDD CMOS, static | trim code, TRIM3 the most significant; 7 (0111) is the untrimmed current; each pin passes two inverters in the bank and steers one segment of the copy (no switch on any rail of the core or the cascode bias) |
 | OUT1..OUT4 | output | cascoded NMOS sinks; each drives a column-amplifier load held near 1.0 V |
 
-The current follows the constant-gm law (gm·R fixed, so I ∝ 1/(µ·Cox·R²)). It is untrimmed and is taken as
-drawn. In the run named below, OUT1 settled from 9.82 to 10.04 uA over the tt seeds, from 7.54 to 7.72 uA over
-the slow_cold seeds and from 14.43 to 14.71 uA over the fast_hot seeds (`i_final_ua` of startup_step); with
-no mismatch draw it is 9.94 uA at tt (the iout row, -0.56 %).
+The current follows the constant-gm law (gm·R fixed, so I ∝ 1/(µ·Cox·R²)). At code 7 it is untrimmed and taken
+as drawn, as the specification takes every figure. In the run named below, OUT1 settled from 9.85 to 10.04 uA
+over the tt seeds, from 7.57 to 7.74 uA over the slow_cold seeds and from 14.44 to 14.69 uA over the fast_hot
+seeds (`i_final_ua` of startup_step); with no mismatch draw it is 9.94 uA at tt (the iout row, -0.61 %).
 
 ## Block diagram
 
@@ -44,9 +48,11 @@ EN ──►┌────────────────────┐ V
       │  start-up, EN buf. │ VPG, VPC, ENB ──►┌─────────────────────────┐ │
       └──┬─────────────────┘                  │ pudgem_outbank          │◄┘
          │ SUD                                │  PMOS copy 1:2 -> NMOS  ├──► OUT1..OUT4
-     wire in the top cell (benches: 0 V probe)│  4 cascoded NMOS sinks  │    (column loads
-         │                                    │  cmim: VPG,VPC to VDD;  │     at 1.0 V)
-        VSS                                   │        VNB,VNC to VSS   │
+     wire in the top cell (benches: 0 V probe)│  (26/33 fixed + 4 trim  │    (column loads
+         │                                    │  segments, steered)     │     at 1.0 V)
+        VSS                     TRIM0..3 ────►│  4 cascoded NMOS sinks  │
+                                              │  cmim: VPG,VPC to VDD;  │
+                                              │        VNB,VNC to VSS   │
                                               └─────────────────────────┘
 ```
 
@@ -62,10 +68,17 @@ EN ──►┌────────────────────┐ V
   diode-connected PMOS of 1/17 the cascode's density; VNC from a cascoded PMOS copy into a diode-connected
   NMOS of 1/22 the output cascode's density. Drawn with each copy between dummies of its own size.
 - **pudgem_outbank** (spice/pudgem_outbank.spice): a 10 uA PMOS copy into the NMOS reference MNR (60u/12u),
-  which is diode-connected through its cascode. It feeds four MO_k (60u/12u) under MOC_k (20u/1u), each its
-  own instance. Decoupling: 2 pF on VPG and on VNB, 0.39 pF on VPC and on VNC. Drawn with the reference and
-  the sinks in halves in a two-row common centroid, the copy in the core's finger widths, the cmim plates
-  over the devices they decouple.
+  which is diode-connected through its cascode MNRC (17u/1u, 0.85 of the sinks' cascode so that it keeps its
+  margin at code 0). It feeds four MO_k (60u/12u) under MOC_k (20u/1u), each its own instance. The copy is a
+  fixed part XMPO (26/33 of it) and four binary segments of 1, 2, 4 and 8 x 1/33, built from one 2.80u/4u
+  unit finger (in parallel, alone, or two and four in series), each under its own cascode and always on. A
+  PMOS differential pair on each segment's cascode drain steers it into MNR (bit 1) or dumps it to VSS
+  (bit 0); each TRIM pin passes two inverters, so both sides of a pair switch at one threshold, and a pin
+  between the levels only splits its segment. The copy draws 41/33 of 10 uA whatever the code. Decoupling:
+  2 pF on VPG and on VNB, 0.39 pF on VPC and on VNC. Drawn with the reference and the sinks in halves in a
+  two-row common centroid, the fixed copy and the segments' units in one matched row with one centroid,
+  the steering pairs and inverters beside it, and the cmim plates beside the arrays (no plate over part of
+  a matched array: design review R19).
 - **pudgem** (spice/pudgem.spice): the three blocks wired, with estimates of the routes between them (VPG
   and VPC over a VDD shield) until the top level is drawn.
 
@@ -76,50 +89,70 @@ the test or run that shows it closed.
 ## Results
 
 <!-- results:begin -->
-Figures of the `make test` run of 2026-12-25 on commit d3bb35f (signoff 1.6c, ngspice-45; `signoff run` on the four configurations, each SIGNOFF PASS); later commits change documents and record scripts only, and the CI run on commit 851a3b3 (`bash .ci/run` from a clean clone with an empty HOME, 9 min) gave the same table; every block simulated from its extracted layout; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
+Figures of the CI run of 2026-12-25 on commit fa66ba5 (`bash .ci/run` from a clean clone beside ../shared with an empty HOME, which calls `make test`: signoff 1.6c, ngspice-45, `signoff run` on the four configurations, each SIGNOFF PASS, 12 min 44 s on 8 cores); every block simulated from its extracted layout; every row at trim code 7 but the trim rows; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
 
 | row | limit | tt | slow_cold | fast_hot | netlists | status |
 |---|---|---|---|---|---|---|
-| iout: Settled current of each output at typical, deviation of the worst output from 10 uA | -2 to 2 % | -0.5616 | - | - | core, casbias, outbank extracted | met |
-| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 1.133 | 1.572 | 1.144 | core, casbias, outbank extracted | met |
+| iout: Settled current of each output at typical, deviation of the worst output from 10 uA | -2 to 2 % | -0.6103 | - | - | core, casbias, outbank extracted | met |
+| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 1.162 | 1.571 | 1.168 | core, casbias, outbank extracted | met |
 | startup_ramp10: Start-up on a 10 us supply ramp | <= 5 us | 0 | 0 | 0 | core, casbias, outbank extracted | met |
 | startup_ramp100: Start-up on a 100 us supply ramp | <= 5 us | 0 | 0 | 0 | core, casbias, outbank extracted | met |
-| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.227 | 1.544 | 1.25 | core, casbias, outbank extracted | met |
-| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 1.227 | 1.533 | 1.194 | core, casbias, outbank extracted | met |
+| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.246 | 1.562 | 1.269 | core, casbias, outbank extracted | met |
+| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 1.25 | 1.53 | 1.218 | core, casbias, outbank extracted | met |
 | startup_dc: Operating points found by a DC sweep of the start-up node: only the intended one | = 1 | 1 | 1 | 1 | core, casbias, outbank extracted | met |
-| pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.1214 | 0.1224 | 0.1183 | core, casbias, outbank extracted | met |
-| gmr: gm*R of a replica NMOS, deviation from its value at tt, 3.3 V, 27 C | -10 to 10 % | -3.266 | -3.909 | 2.979 | core, casbias, outbank extracted | met |
-| linereg: Output current change from VDD 3.0 V to 3.6 V | <= 1 % | 0.6131 | 0.6976 | 0.4697 | core, casbias, outbank extracted | met |
-| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 0.6105 | 0.7598 | 0.4456 | core, casbias, outbank extracted | met |
-| iq: Own supply current at the VDD pin, outputs excluded | <= 70 uA | 57.65 | - | - | core, casbias, outbank extracted | met |
-| model: Python model against transistors: output current error | <= 3 % | 0.2256 | 0.4318 | 0.3949 | core, casbias, outbank extracted | met |
-| noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 4.213 * | 3.493 * | 5.435 * | core, casbias, outbank extracted | missed (stretch) |
-| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.3065 | - | - | core, casbias, outbank extracted | met (stretch) |
-| headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.1087 | 0.08912 | 0.09308 | core, casbias, outbank extracted | met |
-| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 1.039 | 1.12 | 0.9797 | core, casbias, outbank extracted | met |
-| startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 1.312 | 1.391 | 1.353 | core, casbias, outbank extracted | met |
+| pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.1214 | 0.1224 | 0.1184 | core, casbias, outbank extracted | met |
+| gmr: gm*R of a replica NMOS, deviation from its value at tt, 3.3 V, 27 C | -10 to 10 % | -3.266 | -3.908 | 2.977 | core, casbias, outbank extracted | met |
+| linereg: Output current change from VDD 3.0 V to 3.6 V | <= 1 % | 0.613 | 0.6973 | 0.4699 | core, casbias, outbank extracted | met |
+| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 0.6572 | 0.82 | 0.4742 | core, casbias, outbank extracted | met |
+| iq: Own supply current at the VDD pin, outputs excluded | <= 70 uA | 60.01 | - | - | core, casbias, outbank extracted | met |
+| model: Python model against transistors: output current error | <= 3 % | 0.0204 | 0.0406 | 0.0393 | core, casbias, outbank extracted | met |
+| noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 4.204 * | 3.491 * | 5.415 * | core, casbias, outbank extracted | missed (stretch) |
+| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.3176 | - | - | core, casbias, outbank extracted | met (stretch) |
+| headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.07351 | 0.05936 | 0.05428 | core, casbias, outbank extracted | met |
+| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 1.073 | 1.164 | 1.013 | core, casbias, outbank extracted | met |
+| startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 1.336 | 1.418 | 1.376 | core, casbias, outbank extracted | met |
 | loop_gain: Core loop gain, broken at VNG: peak magnitude over 1 Hz to 1 GHz | <= 0.8 | 0.6032 | 0.5983 | 0.6153 | core, casbias, outbank extracted | met |
+| trim_range_0: Trim reach down: every output at code 0 against code 7, 100 x (I(0)/I(7) - 1), the least reach of the four; covers the untrimmed spread over the kit's corners (12.13 uA at ss, resistors bcs) with mismatch and a margin | <= -19 % | -20.86 | -20.92 | -20.79 | core, casbias, outbank extracted | met |
+| trim_range_15: Trim reach up: every output at code 15 against code 7, 100 x (I(15)/I(7) - 1), the least reach of the four; covers the untrimmed spread (8.30 uA at ff, resistors wcs) with mismatch and a margin | >= 22 % | 23.77 | 23.84 | 23.68 | core, casbias, outbank extracted | met |
+| trim_step: Trim steps over one run that walks the codes 0 to 15: the step farthest from the run's mean step (I(15) - I(0))/15, over the 15 steps and the four outputs, in mean steps (monotonic, DNL within half a step) | 0.5 to 1.5 | 0.8962 | 0.8793 | 0.9131 | core, casbias, outbank extracted | met |
+| trim_change: Trim code changed while running, all four pins at once with 1 ns edges, 7 -> 0 -> 15 -> 7: every output within 1% of the new code's steady value, from the change | <= 5 us | 0.5442 | 0.5958 | 0.5042 | core, casbias, outbank extracted | met |
+| trim_change_pd: Trim code changed while running (as trim_change): the start-up pull-down's current at its largest, from settling through the three changes, so the core never re-enters start-up | <= 50 nA | 1.931 | 1.08 | 1.548 | core, casbias, outbank extracted | met |
+| trim_dc_core: Each trim pin in turn held from 0 V to VDD (50 mV points of a 50 mV/us ramp), the others at code 7: the core's rails VPG and VNG, largest peak-to-peak (design review R15) | <= 1 mV | 0.1386 | 0.06665 | 0.1943 | core, casbias, outbank extracted | met |
+| trim_dc_monotonic: Each trim pin in turn held from 0 V to VDD (as trim_dc_core): OUT1's largest excursion against the rise that the pin gives (a fall, or beyond either code's value), share of that pin's step; the transient's own resolution is ~0.1% | <= 1 % | 0.3775 | 0.3008 | 0.1991 | core, casbias, outbank extracted | met |
+| gmr_trim: gm*R of the replica NMOS at trim codes 0 and 15, each against its own code's value at tt, 3.3 V, 27 C, the one farther from 0 (design review R18) | -10 to 10 % | -3.266 | -3.908 | 2.977 | core, casbias, outbank extracted | met |
 | core_startup: The core alone: its branch current within 1% of final after a 1 ns supply step | <= 5 us | 0.6651 | 0.6358 | 0.6939 | core extracted, alone | met |
 | casbias_alone: The cascode bias alone, on stand-ins of the core's mirror and the bank's stacks: least Vds - Vdsat of a device that VPC or VNC biases or sits under (design review R1, R3). VPC and VNC each have a window, not a level: too near their rail starves the cascodes that the core's and the bank's diodes run through, too far from it the mirrors and sinks below them; 50 mV is the margin the whole generator's headroom row holds. | >= 0.05 V | 0.1103 | 0.08868 | 0.09184 | casbias extracted, alone | met |
-| outbank_copy: The bank alone, fed as the core feeds it (MP2 under MP2C as drawn; the cascode bias's levels at each corner): worst output's deviation from half the reference current. Limit: half the iout row's 2%, the other half left to the core's own law | -1 to 1 % | 0.0097 | 0.008292 | 0.01094 | outbank extracted, alone | met |
+| outbank_copy: The bank alone, fed as the core feeds it (MP2 under MP2C as drawn; the cascode bias's levels at each corner): worst output's deviation from half the reference current. Limit: half the iout row's 2%, the other half left to the core's own law | -1 to 1 % | -0.03774 | 0.1301 | -0.2171 | outbank extracted, alone | met |
 <!-- results:end -->
 
 iout, iq and mismatch are rows at tt alone, as the locked table sets them; every other row is run at all three
 corners: `tt` (tt, 3.3 V, 27 C), `slow_cold` (ss, 3.0 V, -40 C, res/cap wcs) and `fast_hot` (ff, 3.6 V,
 125 C, res/cap bcs). The start-up rows run 10 fixed mismatch seeds at each corner. The pull-down row runs at
 -40 and 125 C and at 3.0 and 3.6 V at each corner, and the gm·R row at every combination of 3.0/3.3/3.6 V
-and -40/27/125 C. The benches feed VDD through 1 ohm and drive EN from a logic output (benches/en_driver.sp),
-tied high where an integrator ties it; startup_forced and startup_enable also start from the running state
+and -40/27/125 C. The benches feed VDD through 1 ohm and drive EN and the trim pins from logic outputs
+(benches/en_driver.sp), EN tied high where an integrator ties it and the trim pins at code 7
+(benches/trim_pins.inc); startup_forced and startup_enable also start from the running state
 (a rail force, EN dips), and the project row startup_upset forces each rail from it (design review
 R11-R13). The model row runs the Python model's block simulations and the whole generator at each corner
-(benches/model.py). Planted faults, each caught in that run: XMSN drawn ten times too short (pulldown row),
-the bank's PMOS copy drawn at its cascode's width (model row) and a slip in RS's layout table (LVS).
+(benches/model.py). The headroom row covers trim codes 0, 7 and 15 (design review R17).
+
+The trim rows are the project's own, at every corner (design review R15-R18): `trim_range_0`, `trim_range_15`
+and `trim_step` from one run that walks the codes 0 to 15 (benches/trim_walk.sp, 10 seeds); `trim_change`
+and `trim_change_pd`, all four pins switched at once while running, 7 -> 0 -> 15 -> 7, with the start-up
+pull-down read throughout (benches/trim_change.sp, 10 seeds); `trim_dc_core` and `trim_dc_monotonic`, each
+pin held from 0 V to VDD at 50 mV points (benches/trim_dc.sp); `gmr_trim`, gm·R at codes 0 and 15 against
+each code's own value at tt, 3.3 V, 27 C (benches/gmr.py biases its replica from MN1's own current).
+Planted faults, each caught in that run: XMSN drawn ten times too short (pulldown row), the fixed part of
+the bank's PMOS copy drawn at its cascode's width (model row), trim segments 3 and 2 swapped (trim_step row)
+and a slip in RS's layout table (LVS).
 
 The datasheet (doc/datasheet.rst) carries the records too long for CI: the current over temperature on
-transistors beside the model, the start-up rows over 300 seeds, the model's noise spectrum and mismatch.
-Earlier records, on earlier design sources: `make crossings` (nine crossings of process, supply,
-temperature and passives; doc/notes/crossings.md) and `make mismatch-corners` (doc/notes/mismatch-corners.md,
-before the sinks grew to 60u/12u). The noise row's three attempts are in doc/attempts/noise.md.
+transistors beside the model, every trim code at each corner beside the model (`make trim-sweep`), the
+trimmed current over the kit's corners (`make trim-accuracy`), the start-up rows over 300 seeds (before the
+trim), the model's noise spectrum and mismatch, and the mismatch record at slow_cold and fast_hot (`make
+mismatch-corners`, doc/notes/mismatch-corners.md). An earlier record, on earlier design sources: `make
+crossings` (nine crossings of process, supply, temperature and passives; doc/notes/crossings.md). The noise
+row's five attempts are in doc/attempts/noise.md.
 
 ## Set-up
 
@@ -142,6 +175,10 @@ Records too long for CI (make targets; each writes what it ran beside its result
                            # doc/records/temp_sweep.csv
     make startup-seeds     # the start-up rows with 300 mismatch seeds at each corner (hours):
                            # doc/records/startup_seeds.md, doc/startup_seeds.png
+    make trim-sweep        # all 16 trim codes at each corner on transistors beside the model:
+                           # doc/records/trim.csv, doc/curve_trim.png
+    make trim-accuracy     # the trim walk at 27 C, 3.3 V over the kit's process and resistor corners, each
+                           # part's code chosen as a tester would: doc/records/trim_accuracy.md
 
 `signoff` is the project's sign-off tool, and the project needs it. It runs every bench at the corners,
 supplies, temperatures and mismatch seeds that the locked table (signoff/pudgem.limits.toml, a copy of the
@@ -155,12 +192,12 @@ uses and calls `make test`.
 | path | what |
 |---|---|
 | spice/ | the three leaf cells and the level above, hand-written SPICE |
-| benches/ | one plain ngspice deck a row; `gmr.py`, `headroom.py`, `model.py` (command benches); `core_startup.sp`, `casbias_alone.sp`, `outbank_alone.sp` (each drawn block alone, for its own configuration); `colamp_load.sp` (column-amplifier load model); `en_driver.sp` (the logic output that drives EN); `dut.inc` (the generator, 1 ohm of supply resistance, the loads); `startup.inc` (that, and the control block the start-up decks share) |
+| benches/ | one plain ngspice deck a row; `gmr.py`, `headroom.py`, `model.py` (command benches); `core_startup.sp`, `casbias_alone.sp`, `outbank_alone.sp` (each drawn block alone, for its own configuration); `colamp_load.sp` (column-amplifier load model); `en_driver.sp` (the logic output that drives EN and the trim pins); `dut.inc` (the generator, 1 ohm of supply resistance, the loads, the trim pins at code 7 by `trim_pins.inc`); `startup.inc` (that, and the control block the start-up decks share); `trim_walk.sp`, `trim_change.sp`, `trim_dc.sp` (the trim rows; `trim.inc` and `trim_bits.inc` drive the pins from bit nodes) |
 | benches/curves/ | the datasheet curves' decks, run by `make curves`: `psr_ac.sp` (supply rejection, 10 kHz-100 MHz), `compliance.sp` (OUT1's current against its pin voltage), `noise_spectrum.sp` (OUT1's noise, 10 Hz-10 MHz), `powerdown.sp` (supply current and output leakage with EN low) |
-| benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`), devices found by their nets (`netlist.py`) |
+| benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`), the trim figures (`trim.py`), devices found by their nets and the command benches' fixture (`netlist.py`) |
 | model/ | `pudgem_model.py` (the equations), `blocks.py` (the block simulations that give them their numbers at a corner), `records.py` (the model's records: a point, the noise spectrum, mismatch draws) |
 | tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice, the model's known answers and refusals, the curve scripts' refusals of missing or unreadable runs; tests/faults/ (the planted faults' patches) |
 | layout/ | rows.py (rows, channels and tracks, shared by the block scripts), pudgem_core.py, pudgem_casbias.py, pudgem_outbank.py (the drawn blocks, `make layout`), plot_layout.py (their pictures, `make layout-png`) |
-| signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows, two circuit faults), pudgem_core.toml, pudgem_casbias.toml, pudgem_outbank.toml (each drawn block: DRC, LVS, its own row; the core's the layout fault), pending |
-| doc/ | datasheet.rst, design_review.rst (design-review table), notes/ (design failures and records), attempts/ (recorded attempts at a missed row), records/ (the record targets' tables), results_table.py (writes the table above), plot_curves.py and plot_model.py (the curve_*.png plots), the layout pictures |
-| sweeps/ | runs outside CI and `make test`: the record targets' configurations and scripts (crossings, mismatch corners, curves, temp-sweep, model records, start-up seeds), the noise attempts' configuration and per-device breakdown (doc/attempts/noise.md) |
+| signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows, three circuit faults), pudgem_core.toml, pudgem_casbias.toml, pudgem_outbank.toml (each drawn block: DRC, LVS, its own row; the core's the layout fault), pending |
+| doc/ | datasheet.rst, design_review.rst (design-review table), notes/ (design failures and records), attempts/ (recorded attempts at a missed row), records/ (the record targets' tables), results_table.py (writes the table above), plot_curves.py, plot_model.py and plot_trim.py (the curve_*.png plots), the layout pictures |
+| sweeps/ | runs outside CI and `make test`: the record targets' configurations and scripts (crossings, mismatch corners, curves, temp-sweep, model records, start-up seeds, trim-sweep, trim-accuracy), the noise attempts' configuration, per-device breakdown and helpers (doc/attempts/noise.md) |
