@@ -1,6 +1,7 @@
 """The curve scripts refuse what they can't read: doc/plot_curves.py writes no PNG and exits non-zero on a
 missing run or a malformed model file; sweeps/iout_temp.py writes no table when a point lacks its figure or
-a temperature is missing. Their inputs are written here, in pytest's temporary folder."""
+a temperature is missing; doc/plot_trim.py writes no PNG from a trim record that lacks a corner, a code or its
+run's header lines. Their inputs are written here, in pytest's temporary folder."""
 import importlib.util
 import os
 
@@ -90,3 +91,36 @@ def test_iout_temp_refuses(tmp_path, case):
         point(run, 25, 3.3, log="outputs: 0.0001 0.0001 0.0001 0.0001 uA\n")
     code, out = table(tmp_path, run)
     assert code == 1 and not out.exists()
+
+
+plot_trim = load("doc/plot_trim.py", "plot_trim")
+TRIM_HEAD = ("# written by sweeps/trim_sweep_table.py from `make trim-sweep`; commit abc1234, 2026-01-01T00:00Z\n"
+             "# netlists: every block extracted from its layout\n"
+             "corner,code,out1_ua,out2_ua,out3_ua,out4_ua,out1_model_ua,model_err_pct,ratio_to_code7\n")
+
+
+def trim_record(tmp_path, corners=("tt", "slow_cold", "fast_hot"), codes=range(16), head=TRIM_HEAD):
+    rows = "".join(f"{c},{k},{8 + k * 0.3:.4f},{8 + k * 0.3:.4f},{8 + k * 0.3:.4f},{8 + k * 0.3:.4f},"
+                   f"{8 + k * 0.3:.4f},+0.000,{(8 + k * 0.3) / 10.1:.5f}\n" for c in corners for k in codes)
+    path = tmp_path / "trim.csv"
+    path.write_text(head + rows)
+    return str(path)
+
+
+def test_trim_plot_draws_a_whole_record(tmp_path):
+    out = tmp_path / "trim.png"
+    assert plot_trim.main(["--record", trim_record(tmp_path), "--out", str(out)]) == 0
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("kw", [{"corners": ("tt", "slow_cold")}, {"codes": range(15)},
+                                {"head": TRIM_HEAD.replace("commit abc1234, ", "")},
+                                {"head": TRIM_HEAD.replace("# netlists: every block extracted from its layout\n", "")}])
+def test_trim_plot_refuses_an_incomplete_record(tmp_path, kw):
+    out = tmp_path / "trim.png"
+    assert plot_trim.main(["--record", trim_record(tmp_path, **kw), "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_trim_plot_refuses_a_missing_record(tmp_path):
+    assert plot_trim.main(["--record", str(tmp_path / "none.csv"), "--out", str(tmp_path / "t.png")]) == 1
