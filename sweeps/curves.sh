@@ -18,14 +18,7 @@ OUT=build/curves
 TEMPS="-40,-25,-10,5,20,27,35,50,65,80,95,110,125"
 signoff validate sweeps/curves.toml
 rm -rf "$OUT" && mkdir -p "$OUT/logs"
-# the sources' commit; the plots and record tables that the record targets rewrite are not counted as changes
-{
-  echo "commit $(git rev-parse --short HEAD)$([ -z "$(git status --porcelain -- . ':!doc/curve_*.png' ':!doc/records')" ] || echo ' with uncommitted changes')"
-  echo "date $(date -u +%Y-%m-%dT%H:%MZ)"
-  echo "$(signoff --version)"
-  echo "ngspice $(ngspice -v | sed -n 's/.*\(ngspice-[0-9][0-9a-z.]*\).*/\1/p' | head -1)"
-  echo "command make curves (sh sweeps/curves.sh)"
-} > "$OUT/run.txt"
+sh sweeps/run_stamp.sh "make curves (sh sweeps/curves.sh)" > "$OUT/run.txt"
 cat "$OUT/run.txt"
 # one line a run: NAME BENCH CORNER [more signoff sim arguments]
 {

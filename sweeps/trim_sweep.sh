@@ -11,14 +11,8 @@ OUT=build/trim-sweep
 CORNERS="tt slow_cold fast_hot"
 signoff validate sweeps/trim_sweep.toml
 rm -rf "$OUT" && mkdir -p "$OUT/logs"
-# the sources' commit; the plots and record tables that the record targets rewrite are not counted as changes
-{
-  echo "commit $(git rev-parse --short HEAD)$([ -z "$(git status --porcelain -- . ':!doc/curve_*.png' ':!doc/records')" ] || echo ' with uncommitted changes')"
-  echo "date $(date -u +%Y-%m-%dT%H:%MZ)"
-  echo "$(signoff --version)"
-  echo "$(ngspice -v 2>&1 | grep -o 'ngspice-[0-9][^ ]*' | head -1)"
-  echo "command make trim-sweep (sh sweeps/trim_sweep.sh)${SCHEMATIC:+ with SCHEMATIC=1 (signoff sim --schematic)}"
-} > "$OUT/run.txt"
+sh sweeps/run_stamp.sh "make trim-sweep (sh sweeps/trim_sweep.sh)${SCHEMATIC:+ with SCHEMATIC=1 (signoff sim --schematic)}" \
+  > "$OUT/run.txt"
 for c in $CORNERS; do echo "trim_sweep.$c trim_sweep $c${SCHEMATIC:+ --schematic}"; done |
   sh sweeps/run_jobs.sh sweeps/trim_sweep.toml "$OUT"
 sort "$OUT/logs/times"

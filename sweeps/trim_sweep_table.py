@@ -136,6 +136,8 @@ def read_run(out):
             key, _, value = line.strip().partition(" ")
             if key in ("commit", "date", "command"):
                 run[key] = value
+            elif key == "ngspice":
+                tools.append(value)
             elif line.strip():
                 tools.append(line.strip())
     return run, tools

@@ -19,7 +19,8 @@ each segment unit by unit (the series stacks as drawn) under its own cascode and
 block's VPG and VPC, and reads e_f and each e_k; e_n is tabulated over the reference current the codes span.
 On the same schematics the model row then read -0.36 % at tt.
 
-**Left over.** The core's schematic gives XMP1 and XMP2 as one 48u finger where its layout draws four 12u
-fingers; the model holds the drawn fingers, so against an all-schematic run it lies about 0.45 % low at
+**Left over, since fixed.** The core's schematic gave XMP1 and XMP2 as one 48u finger where its layout draws
+four 12u fingers; the model holds the drawn fingers, so against an all-schematic run it lies about 0.45 % low at
 every code (`signoff sim -j 1 sweeps/trim_sweep.toml trim_sweep --corner C --schematic` on commit
-afa0ddf with the model's changes: 0.43 / 0.46 / 0.42 % at tt / slow_cold / fast_hot), and about 0.04 % against the extracted netlists (doc/records/trim.csv).
+afa0ddf with the model's changes: 0.43 / 0.46 / 0.42 % at tt / slow_cold / fast_hot), and about 0.04 % against the extracted netlists (doc/records/trim.csv). Commit f7dac20 gave the schematic its
+four fingers (doc/notes/core-schematic-mirror-fingers.md).

@@ -1,7 +1,7 @@
 # Output bank with trim: the copy row had its N-well ties at its ends only (LU.a)
 
-What failed: the first DRC of the redrawn bank (layout/pudgem_outbank.py with the trim segments;
-`signoff run signoff/pudgem_outbank.toml --only drc,lvs`, 2026-12-25) reported 7 of LU.a, 'Max. space
+What failed: the first DRC of the redrawn bank (layout/pudgem_outbank.py with the trim segments, before commit
+b524367; `signoff run signoff/pudgem_outbank.toml --only drc,lvs`, 2026-12-25) reported 7 of LU.a, 'Max. space
 from any portion of P+Activ inside NWell to an nSD-NWell tie = 20.00', at (45.06, 155.905), (50.54,
 155.905), (56.02, 155.905) and four more: the middle units of the copy row.
 

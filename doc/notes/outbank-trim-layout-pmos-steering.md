@@ -1,6 +1,6 @@
 # Output bank with trim: steering switches drawn as NMOS after the netlist made them PMOS (LVS)
 
-What failed: the first LVS of the redrawn bank (2026-12-25, same run as the first DRC) reported
+What failed: the first LVS of the redrawn bank (before commit b524367, 2026-12-25, same run as the first DRC) reported
 'sg13_hv_nmos: 27 in the layout, 19 in the schematic; sg13_hv_pmos: 22 in the layout, 30 in the
 schematic', with VNB, DS3, DS2 and ten more nets unmatched.
 

@@ -1,6 +1,6 @@
 # Output bank with trim: a plate's via stack beside a drop of its own net (M3.b)
 
-What failed: the same first DRC of the redrawn bank (2026-12-25) reported 1 of M3.b, 'Min. Metal3 space
+What failed: the same first DRC of the redrawn bank (before commit b524367, 2026-12-25) reported 1 of M3.b, 'Min. Metal3 space
 or notch: 0.21 um', at (15.965, 77.201): the stack that takes XCNB's bottom plate down to VSS's metal2
 track in channel 2.
 
