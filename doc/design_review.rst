@@ -167,7 +167,7 @@ lists the worst at each corner. "Closed" means that run met the row.
      - noise degeneration shared by the copy's fixed part and its segments divides the trim range by 1 + gm·R
      - medium
      - the copy is not degenerated; the noise attempts on the trimmed design that degenerate it give each unit
-       finger its own resistor (doc/attempts/noise.md, attempt 4), and none is kept
+       finger its own resistor (doc/attempts/noise_attempt4.md), and none is kept
      - project rows ``trim_range_0`` and ``trim_range_15`` over 10 seeds at every corner: -20.86 / -20.92 /
        -20.79 % and +23.77 / +23.84 / +23.68 % at their least (limits at most -19, at least +22);
        ``trim_step``: worst step 0.896 / 0.879 / 0.913 mean steps (limits 0.5 to 1.5)

@@ -152,7 +152,8 @@ trimmed current over the kit's corners (`make trim-accuracy`), the start-up rows
 trim), the model's noise spectrum and mismatch, and the mismatch record at slow_cold and fast_hot (`make
 mismatch-corners`, doc/notes/mismatch-corners.md). An earlier record, on earlier design sources: `make
 crossings` (nine crossings of process, supply, temperature and passives; doc/notes/crossings.md). The noise
-row's five attempts are in doc/attempts/noise.md.
+row's five attempts are in doc/attempts/noise_attempt1.md to noise_attempt5.md, one record each, beside their
+summary doc/attempts/noise.md; the locked limits mark the row out of reach.
 
 ## Set-up
 

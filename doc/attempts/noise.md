@@ -17,6 +17,10 @@ met, headroom at codes 0, 7 and 15.
 (slow_cold), **3.14 pA/rtHz (fast_hot)**, with every row that was run still met. Attempt 2 meets the row at
 tt (2.77) and slow_cold (2.28) but not at fast_hot (3.52). The netlists in spice/ are unchanged.
 
+The five attempts are each their own record, beside this summary: doc/attempts/noise_attempt1.md to
+noise_attempt5.md (the design, the change device by device, its table, its run). The locked limits mark the
+row out of reach on the records of attempts 3, 4 and 5; it stays printed with its figure.
+
 ## Where the noise comes from (design of 9d7622e)
 
 Per-device breakdown at OUT1, 10 kHz (`python3 sweeps/noise_breakdown.py OUT CORNER` on the run of
@@ -47,102 +51,6 @@ appears in the branch as i_n/(1 - T) = 3·i_n; the 1:2 copy halves it, so each c
 at 1.5 times its own noise current. MP2's thermal part checks this: gm = 108 uS at 19.9 uA, (2/3)·4kT·gm
 gives 1.09 pA/rtHz, x1.5 = 1.64; the breakdown gives 1.52.
 
-## Attempt 1: source degeneration of every PMOS on VPG
-
-Hand analysis. A MOS with rppd degeneration R in its source has an output noise power
-S_mos/(1 + gm·R)² + (4kT/R)·(gm·R/(1 + gm·R))². With 0.5 V across R at 20 uA (R = 25 kohm, gm·R = 2.7):
-the MOS part falls by 13.7 (thermal and flicker alike), the resistor adds 4kT·2.1e-5 S against the MOS's
-~4kT·7.2e-5 S of thermal noise, so MP1, MP2 and MPO (9.65 of 18.2 pA²/Hz at tt) fall to ~19% of their
-power: 4.27 -> ~3.2 pA/rtHz at tt. Every PMOS on VPG must carry the same drop or its copy ratio moves, and
-VPC must move down with it so the cascodes keep their headroom: the VPC diode gets its own resistor.
-
-Change (netlist diff in words):
-- pudgem_core: XMP1 and XMP2 sources go to new nodes s1, s2, each through an rppd w=1u l=97u (25 kohm,
-  XRD1, XRD2) to VDD; the start-up sense copy XMSP through rppd w=0.5u l=486u (250 kohm, 10 x) to VDD.
-- pudgem_casbias: the VNC copy XMPCP through rppd w=0.5u l=389u (200 kohm, 8 x) to VDD; the VPC diode
-  XMPV through the same 200 kohm, so VPC drops by 8 x 25 kohm x 2.4 uA = 0.47 V with the core's sources.
-- pudgem_outbank: XMPO through two 25 kohm units in series (50 kohm for the 10 uA copy).
-- every added rppd has its substrate terminal on VSS, as RS does.
-
-| row | tt | slow_cold | fast_hot | before: 9d7622e, tt / slow_cold / fast_hot |
-|---|---|---|---|---|
-| noise, pA/rtHz (at most 3) | **3.17** | **2.62** | **4.01** | 4.27 / 3.54 / 5.50 |
-| headroom, V (at least 0.05) | 0.109 | 0.089 | 0.094 | 0.109 / 0.089 / 0.093 |
-| linereg, % (at most 1) | 0.54 | 0.62 | 0.49 | 0.61 / 0.70 / 0.47 |
-| psr, % (at most 2) | 0.31 | 0.35 | 0.32 | 0.57 / 0.73 / 0.41 |
-| iq, uA (at most 70; tt) | 57.31 | | | 57.68 |
-| startup_step, us (at most 5; slow_cold, 10 seeds) | | 2.27 | | 1.14 |
-| startup_forced, us (at most 5; slow_cold, 10 seeds) | | 2.31 | | 1.12 |
-
-Area: no gate area; rppd bodies 2 x 97 + 243 + 2 x 194.5 + 2 x 97 = 1020 um². Result: 3.17 at tt, as
-estimated; the PMOS devices themselves now give 4% of the power at tt. What is left leads at fast_hot (16.1 pA²/Hz): MN1
-4.2, MNR and MO1 2.7 each, RS 2.5, XRD1 + XRD2 1.6, MN2 1.4. Start-up is 0.9 us slower at slow_cold: VPG
-and VPC now swing 0.4-0.5 V further from their parked level at VDD. The supply current fell by 0.4 uA
-(the casbias and start-up copies carry slightly less).
-
-## Attempt 2: attempt 1, and degeneration of the NMOS reference and sinks
-
-Hand analysis. MNR and MO1 (gm = 83.5 uS at 10 uA) give 3.6 of the 10.1 pA²/Hz left at tt. 20 kohm under
-each (0.2 V, gm·R = 1.7) cuts their MOS part by 7.1 and adds the resistor's 4kT·2.0e-5 S: each falls to
-~32% of its power: ~2.76 pA/rtHz at tt, ~3.5 at fast_hot. The drop is paid by the output cascodes MOC_k,
-whose margin is least at fast_hot (0.37 V, where 14.5 uA x 20 kohm takes ~0.28 V); VNC must rise by the
-same drop, so the VNC diode gets four times the resistor at a quarter of the current. MNRC's and MNR's
-Vds are unchanged by construction (both their gates move up together).
-
-Change: attempt 1, and in pudgem_outbank XMNR and each XMO_k get an rppd w=1u l=77.5u (20 kohm) from
-their sources to VSS (XRNR, XRO1-XRO4); in pudgem_casbias the VNC diode XMND gets rppd w=0.5u l=155.5u
-(80 kohm) to VSS.
-
-| row | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| noise, pA/rtHz | **2.77** | **2.28** | **3.52** |
-| headroom, V | 0.114 | 0.093 | 0.093 (MOC_k) |
-| linereg, % | 0.54 | 0.62 | 0.49 |
-| psr, % | 0.22 | 0.24 | 0.24 |
-| iq, uA | 57.31 | | |
-| startup_step, us | | 2.58 | |
-| startup_forced, us | | 2.61 | |
-
-Area: no gate area; rppd +5 x 77.5 + 77.75 = 465 um², 1485 um² in all. Result: as estimated; the row is
-met at tt and slow_cold and missed at fast_hot by 0.52 pA/rtHz. At fast_hot the core's NMOS side, which no
-degeneration reaches, is now two thirds of what is left: MN1 34% (65% of it flicker), RS 20%, MN2 12%.
-
-## Attempt 3: attempt 2, and a core NMOS pair twice as long
-
-Hand analysis. MN1/MN2 from 30u/8u to 30u/16u halves W/L; to keep 20 uA at gm1·RS = 1, RS grows by ~sqrt(2)
-and Vov by ~sqrt(2), so gm1 falls by ~sqrt(2). Then MN1's and MN2's thermal parts and RS's 4kT/RS fall by
-~sqrt(2) in power, and their flicker (gm²/(W·L)) by 4. At fast_hot (after attempt 2) MN1 4.2 -> ~1.7, RS
-2.5 -> ~1.7, MN2 1.4 -> ~0.7 pA²/Hz: ~2.9 pA/rtHz at fast_hot, just inside. The 1:8 VPC copy XMNV and
-the dead-core detector XMDN follow MN1's length to keep their ratios. Cost: twice the pair's gate area,
-twice the capacitance on VNG for the start-up to charge, and a larger VNG.
-
-Change: attempt 2, and in pudgem_core XMN1, XMN2A-D at w=30u l=16u, the four RS strips at w=2u l=18u
-(2.38 kohm each; l = 19.5u by the sqrt(2) rule gave 8.69 uA at tt, and 18u brings OUT1 to 9.92 uA, -0.85%
-from 10 uA, inside the iout row's 2%), XMDN at w=6u l=16u; in pudgem_casbias XMNV at w=3.75u l=16u.
-
-| row | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| noise, pA/rtHz | **2.43** | **1.99** | **3.14** |
-| headroom, V | 0.114 | 0.093 | 0.074 (MOC_k) |
-| linereg, % | 0.25 | 0.27 | 0.26 |
-| psr, % | 0.19 | 0.21 | 0.20 |
-| iq, uA | 57.46 | | |
-| startup_step, us | | 3.35 | |
-| startup_forced, us | | 3.38 | |
-
-Area: gate +1278 um² (the pair 1200, XMNV 30, XMDN 48); rppd +35 um² (RS), 1520 um² of rppd added in all.
-Result: 3.14 pA/rtHz at fast_hot, a miss by 0.14; tt and slow_cold are met with 0.6 and 1.0 pA/rtHz to
-spare. The estimate (~2.9) was optimistic because the retuned RS is shorter than the sqrt(2) rule (the pair
-is not square-law at 16 um), and OUT1 at fast_hot rose to 15.0 uA (14.5 before), with the noise. Start-up
-at slow_cold grew to 3.4 us of the 5 us limit (three times the 1.14 us before), and the least headroom at
-fast_hot fell to 0.074 V (MOC_k). What is left at fast_hot (breakdown of the attempt's run): MN1 23% (now
-43% flicker), RS 21%, the PMOS degeneration resistors XRD1 + XRD2 18%, the bank's resistors XRNR + XRO1
-12%, MN2 9%, the bank's MNR + MO1 5%, the PMOS themselves 9%.
-
-Not run for the attempts: the other start-up rows (ramps, enable, forced VPC, DC sweep) and the start-up
-rows at tt and fast_hot, pulldown, gmr, iout and mismatch: an attempt that met the noise row at every
-corner would have had to pass all of them before landing; none did.
-
 ## What would close the row
 
 What is left at fast_hot after attempt 3 is spread over the core's NMOS side, the degeneration resistors
@@ -153,30 +61,6 @@ filter between core and bank does not fit: attenuating 10 kHz needs a time const
 against the 5 us start-up limit.
 
 ## Attempts 4 and 5: the design with trim pins (commit 4b29349)
-
-Bounds of these attempts: every start-up row (startup_step, _ramp10, _ramp100, _enable, _forced,
-_forced_vpc, _upset) at most 3.0 us at every corner over its 10 fixed seeds (three fifths of the 5 us limit),
-every other row met (headroom at codes 0, 7 and 15, linereg, psr, iq at most 70 uA at tt, loop_gain, pulldown,
-gmr). Each design was run on schematics, copies of the three leaf cells, with
-`sh sweeps/noise_attempt.sh DIR OUT full` (every row of sweeps/noise_attempt.toml at every corner of its row,
-start-up rows with their 10 fixed seeds, three runs at a time, one ngspice thread a run), on 2026-12-25,
-signoff 1.6c, ngspice-45. "Before" is the same record on the cells of commit 4b29349 (`git show
-4b29349:spice/...` into build/noise/head; run 2026-12-25, same tools). The benches are those of the tree
-while the runs went (commits 4b29349 to ce02c13 landed meanwhile); of the benches these runs use, only
-benches/gmr.py changed (5fd6e4d: MN1's own current instead of twice OUT1), and the "before" gmr row rerun on
-it gives the same figures (-3.91 % .. +2.98 %). The attempt folders are build/noise/a4, build/noise/a5 and
-build/noise/keep (not committed).
-
-Two tools were added for these runs. sweeps/noise_headroom.py is benches/headroom.py with one change: a
-PMOS on VPG whose source reaches VDD through an rppd counts as "on VDD" (the bench otherwise finds no core
-mirror once it is degenerated and stops); on undegenerated cells it finds the same devices and the same figure
-(0.0715 / 0.0573 / 0.0539 V "before"). sweeps/noise_op.py gives the noise bench's figure where its .op falls on
-the zero-current state: on the schematics of 4b29349 at slow_cold gmin and source stepping stop at a singular
-rppd inner node, ngspice's transient fallback lands on the dead core, and the bench rightly prints nothing.
-The script reruns the same deck with the transient's settled rails as .nodeset; the bench's own check (the
-operating point's OUT1 within 1 % of the transient's) still decides. "Before" at slow_cold is 3.533 pA/rtHz
-by it (OUT1 7.748 uA in both).
-
 **Outcome: neither attempt meets 3 pA/rtHz at fast_hot within the bounds.** Attempt 4 gives 2.51 / 2.01 /
 **3.32** pA/rtHz (tt / slow_cold / fast_hot) with every start-up row that gave a figure under 3.0 us (worst
 2.66 us, startup_forced_vpc at slow_cold) and every other row met; startup_forced and startup_upset give no
@@ -257,98 +141,6 @@ XMNV (drain on VPC) share what is left. Tying the PMOS cascodes' wells to their 
 n-well) gives back ~0.5 V of VPC at fast_hot and opens the window for XMNV; tying the degenerated mirrors'
 wells gives VPG back ~0.4 V at fast_hot but weakens the degeneration (gm·R without gmb·R): 3.07 against 3.02 pA/rtHz at
 fast_hot with the same drop. Both were tried on the way to attempt 5; the cascodes' wells were kept there.
-
-### Attempt 4: PMOS and bank-sink degeneration within the trim's headroom, a quarter-W/L core pair, half the plates
-
-Change, device by device (cells in build/noise/a4):
-- pudgem_core: XMP1 and XMP2 sources on s1, s2, each through rppd w=1u l=97u (25 kohm, XRD1, XRD2) to VDD;
-  start-up sense copy XMSP through rppd w=0.5u l=486u (250 kohm, XRDS). XMN1, XMN2A-D w=15u l=16u (was
-  30u/8u); RS strips XRS1-4 w=2u l=24.2u (was 13.6u; OUT1 9.99 uA at tt); XMDN w=3u l=16u (1/5 of MN1).
-- pudgem_casbias: XMPCP through rppd w=0.5u l=389u (200 kohm, XRPC); the VPC diode XMPV through rppd w=0.5u
-  l=466.8u (240 kohm, XRPV; 200 kohm left MP1 and the series segments 0.047 V at slow_cold); XMNV w=1.875u
-  l=16u (1:8 of MN1); the VNC diode XMND through rppd w=0.5u l=56.3u (29 kohm, XRND).
-- pudgem_outbank: XMPO through rppd w=1u l=246.5u (63.5 kohm, XRPO); every unit finger of the segments over
-  its own rppd w=0.5u l=801u (412.5 kohm; nine: segment 3 two, segment 2 one, segment 1 two in series, segment
-  0 four in series); XMNR and each XMO_k over rppd w=1u l=38.8u (10 kohm, XRNR, XRO1-4); XMOC1-4 w=60u l=1u
-  (was 20u), XMNRC w=51u (0.85 x); XCPG and XCNB w=l=25.8u (1.0 pF, was 2.0).
-- Every added rppd has its substrate terminal on VSS, as RS does.
-
-Area: gate +194 um² (the cascodes), rppd +5020 um² (the segments' 3600), cmim -1330 um².
-
-| row | tt | slow_cold | fast_hot | before (4b29349): tt / slow_cold / fast_hot |
-|---|---|---|---|---|
-| noise, pA/rtHz (at most 3) | **2.51** | **2.01** | **3.32** | 4.25 / 3.53 / 5.48 |
-| headroom, V (at least 0.05; codes 0, 7, 15) | 0.072 | 0.056 | 0.056 | 0.072 / 0.057 / 0.054 |
-| linereg, % (at most 1) | 0.22 | 0.23 | 0.35 | 0.61 / 0.70 / 0.47 |
-| psr, % (at most 2) | 0.53 | 0.70 | 0.28 | 0.52 / 0.66 / 0.38 |
-| loop_gain (at most 0.8) | 0.63 | 0.61 | 0.65 | 0.60 / no figure / 0.62 |
-| iq, uA (at most 70; tt) | 60.03 | | | 60.26 |
-| pulldown, nA (at most 50; -40 and 125 C, 3.0 and 3.6 V) | | | 0.053 (worst) | 0.060 |
-| gmr, % (within 10) | | -4.23 .. +3.42 | | -3.91 .. +2.98 |
-| startup_dc, points (1) | 1 | 1 | 1 | 1 / 1 / 1 |
-| startup_step, us | 1.88 | 2.40 | 1.89 | 1.10 / 1.52 / 1.12 |
-| startup_ramp10, us | 0.22 | 0.63 | 0.12 | 0 / 0 / 0 |
-| startup_ramp100, us | 0 | 0 | 0 | 0 / 0 / 0 |
-| startup_enable, us | no figure (5 of 10 seeds) | 2.41 | 1.85 | no figure (3 of 10) / 1.53 / 1.17 |
-| startup_forced, us | no figure (10 of 10) | no figure (10 of 10) | no figure (10 of 10) | 1.20 / 1.51 / 1.17 |
-| startup_forced_vpc, us | 2.27 | **2.66** | 1.98 | 1.06 / 1.15 / 1.00 |
-| startup_upset, us | no figure (10 of 10) | no figure (10 of 10) | no figure (10 of 10) | 1.23 / 1.29 / no figure (6 of 10) |
-
-Start-up is the worst of the 10 seeds. "No figure": ngspice stopped ("timestep too small") in that many
-seeds, and the row is not met until it runs. In startup_forced and startup_upset every seed stops within 1 ns
-of the bench's 10 ohm switch closing on VNG from the running state (20.0006 us, 57.0006 us); "before" stops
-the same way in 6 seeds of startup_upset at fast_hot (at 155.001 us), and both designs' startup_enable at tt
-stop in the transient operating point at t = 0. Each of the attempt's changes alone, the PMOS degeneration or
-the new pair, makes the VNG switch fail; the sinks' degeneration and the smaller plates alone do not
-(single-seed reruns, build/noise/tst). A diagnostic, not the rows: the same decks with the bench's switch at
-100 ohm instead of 10 run in every seed and give 1.84 / 2.40 / 1.82 us (startup_forced) and 1.92 / 2.36 /
-2.06 us (startup_upset), under 3.0 us. The trim's range holds with the per-unit resistors: codes 0 / 15 at
--21.45 % / +24.50 % of code 7 at tt (before -21.63 % / +24.64 %), -21.42 % / +24.47 % at fast_hot.
-
-What is left at fast_hot (11.0 pA²/Hz): MN1 2.56 (56 % flicker), RS 1.74, XRD2 + XRD1 2.05, the sinks'
-resistors 1.45, MNR + MO1 1.10, MN2 0.85, MP2 + MP1 0.83, XRPO 0.24. The row needs 2.0 more.
-
-### Attempt 5: attempt 4 with the PMOS cascodes in their own wells, 0.7 V of PMOS drop, a higher-overdrive pair and quartered plates
-
-Hand analysis. The PMOS resistors (2.05) and the mirrors (0.83) fall by ~0.7 with 0.7 V of drop instead of
-0.5, which attempt 4's headroom at fast_hot (MP1 against XMNV through VPC) does not allow; the cascodes' wells
-on their sources give it (~0.5 V of VPC). A pair at 13u/18.5u (the same area as 15u/16u, W/L 0.70 against
-0.94) takes ~0.5 from MN1, RS and MN2 at a further ~0.2 V of VNG. Quartered plates pay for the start-up.
-Estimate ~9.2 pA²/Hz (3.03 pA/rtHz) at fast_hot.
-
-Change from attempt 4 (cells in build/noise/a5):
-- PMOS drop 0.7 V: XRD1, XRD2 l=135.8u (35 kohm), XRDS l=679.5u (350 kohm), XRPC l=543.6u (280 kohm), XRPO
-  l=345u (88.9 kohm), the nine segment units l=1121u (577.5 kohm).
-- Each PMOS cascode's bulk on its source (its own n-well): XMP1C, XMP2C, XMSPC (core), XMPCC (casbias),
-  XMPOC, XMSC0-3 (bank); the VPC diode XMPV's bulk on its source spv.
-- XMN1, XMN2A-D w=13u l=18.5u, RS strips l=27.5u; XMDN w=2.6u l=18.5u; XMNV w=1.625u l=18.5u.
-- XCPG and XCNB w=l=18.25u (0.5 pF).
-
-Area: as attempt 4 plus rppd 1820 um², cmim -670 um², and nine n-wells.
-
-| row | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| noise, pA/rtHz | **2.36** | **1.88** | **3.11** |
-| headroom, V | 0.073 | 0.056 | 0.054 |
-| linereg, % | 0.25 | 0.23 | **11.07 (missed)** |
-| psr, % | 0.71 | 1.01 | 0.41 |
-| loop_gain | 0.63 | 0.61 | 0.66 |
-| iq, uA | 59.87 | | |
-| pulldown, nA | | | 0.050 (worst) |
-| gmr, % | | -7.64 .. +3.57 | |
-| startup_step, us | 2.13 | 2.58 | no figure (7 of 10) |
-| startup_ramp10, us | 0.87 | 0.84 | 1.54 |
-| startup_ramp100, us | 0 | 0 | **10.25 (missed)** |
-| startup_enable, us | no figure (1 of 10) | no figure (6 of 10) | 2.19 |
-| startup_forced_vpc, us | 2.06 | 2.41 | 1.66 |
-| startup_forced, startup_upset | no figure (10 of 10 at each corner) | | |
-
-Result: 3.11 at fast_hot, 9.7 pA²/Hz against the estimated 9.2 (the drop took 0.66 of attempt 4's 11.0, the
-pair 0.57); and the design fails at fast_hot's process and temperature at 3.0 V: linereg 11.1 %, and on the 100 us ramp the
-outputs are within 1 % only 10.3 us after VDD crosses 3.0 V. The headroom row runs each corner at its own
-supply (3.6 V at fast_hot) and does not see it: at 3.0 V the 0.95 V of PMOS drop at fast_hot leaves MN2 and
-MP1C out of saturation. gm·R also moves further over temperature (-7.6 % at slow_cold, 125 C, 3.0 V).
-Not a design; recorded for the trade.
 
 ### A change that lowers the noise with every row met
 
@@ -433,4 +225,3 @@ startup_upset runs stopping on the schematics at fast_hot. Its gain, 4 % of the 
 design in spice/ is unchanged by attempts 4 and 5. The noise row stays in signoff/pending with the figures
 of the extracted design (the README's results table); the best within the bounds found here is attempt 4's
 2.51 / 2.01 / 3.32 pA/rtHz on the schematics.
-

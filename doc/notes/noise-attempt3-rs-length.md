@@ -1,6 +1,6 @@
 # Noise attempt 3: the square-root rule for RS left OUT1 13% low
 
-What failed: attempt 3 of doc/attempts/noise.md lengthened the core pair MN1/MN2 from 30u/8u to 30u/16u
+What failed: attempt 3 (doc/attempts/noise_attempt3.md) lengthened the core pair MN1/MN2 from 30u/8u to 30u/16u
 and, by the square law (I = 2/(µCox·(W/L)·RS²) at gm1·RS = 1), lengthened each RS strip by sqrt(2), from
 13.6u to 19.5u. `signoff sim -j 1 -D cells=build/noise/a3 sweeps/noise_attempt.toml noise --corner tt` on
 2026-12-25 gave OUT1 = 8.69 uA at tt: -13% from 10 uA, far outside the locked iout row's 2%.
