@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""gm*R of a replica NMOS: a signoff command bench (cell pudgem_core).
+"""gm*R of a replica NMOS: a signoff command bench (the variant's core cell).
 
 Pudgem's core sets gm1 * RS = 2 * (1 - 1/sqrt(4)) = 1 by its 1:4 pair (square law). The figure checks how
 well that holds: the whole generator powers up on transistors at the run's point (corner, vdd, temp), MN1's
@@ -10,11 +10,11 @@ that current biases
   - a bench copy of RS (the same rppd strips, wired as in the core from MN2's source to VSS): R = V / I at
     that current.
 
-The same is done at tt, 3.3 V, 27 C in this command (a reference header made from the run's own header by
-setting the typical sections, temperature and supply), and the figure is
+The same is done at tt, the nominal supply (vmin + vmax)/2, 27 C in this command (a reference header made from
+the run's own header by setting the typical sections, temperature and supply), and the figure is
   dev_pct = 100 * (gmR / gmR_ref - 1).
 The trim pins are at code 7 (the untrimmed current) unless --codes names others; with several codes, each is
-judged against its own reference at tt, 3.3 V, 27 C, and dev_pct is the one farthest from 0 (the trim
+judged against its own reference at tt, nominal supply, 27 C, and dev_pct is the one farthest from 0 (the trim
 scales the delivered current, so gm*R moves with the code by design; at any fixed code the core holds it).
 Any failed simulation, unreadable result or missing device exits non-zero and prints no figure.
 """
@@ -25,7 +25,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure.netlist import NetlistError, generator_deck, run_ngspice, signoff_paths, subckt, trim_schedule  # noqa: E402
+from measure.netlist import (NetlistError, generator_deck, run_ngspice, signoff_paths, subckt,  # noqa: E402
+                             trim_schedule, variant)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -34,8 +35,9 @@ class BenchError(Exception):
     pass
 
 
-def reference_header(text):
-    """The run's header set to tt, 3.3 V, 27 C, keeping its seed and any _mismatch suffixes."""
+def reference_header(text, vnom):
+    """The run's header set to tt, the nominal supply vnom, 27 C, keeping its seed, its includes (the variant
+    include among them) and any _mismatch suffixes."""
     subs = [(r"\bmos_(tt|ss|ff|sf|fs)\b", "mos_tt"), (r"\bres_(typ|bcs|wcs)\b", "res_typ"),
             (r"\bcap_(typ|bcs|wcs)\b", "cap_typ"), (r"\bhbt_(typ|bcs|wcs)\b", "hbt_typ"),
             (r"\bdio_(tt|ss|ff|sf|fs)\b", "dio_tt")]
@@ -48,21 +50,22 @@ def reference_header(text):
         elif low.startswith(".temp"):
             line = ".temp 27"
         elif re.match(r"\.param\s+vdd\s*=", low):
-            line = ".param vdd=3.3"
+            line = f".param vdd={vnom:g}"
         out.append(line)
     return "\n".join(out) + "\n"
 
 
-def core_devices(netlist):
-    """MN1 and the RS strips of pudgem_core, found by their nets (the names change on extraction): MN1 is the
+def core_devices(netlist, names):
+    """MN1 and the RS strips of the variant's core cell, found by their nets (the names change on extraction): MN1 is the
     NMOS diode on VNG with its source on VSS; RS is every rppd strip reached from MN2's common source ns
     through rppd strips (a dummy strip with both ends on one net is left out). Each comes back as
     (nets, params) with nets in the order of its line."""
-    _, devs = subckt(netlist, "pudgem_core")
-    mn1 = [d for d in devs if d[1] == "x" and d[3] == "sg13_hv_nmos" and d[2][1] == "vng"
+    core = names["core"]
+    _, devs = subckt(netlist, core)
+    mn1 = [d for d in devs if d[1] == "x" and d[3] == names["nmos"] and d[2][1] == "vng"
            and {d[2][0], d[2][2]} == {"vng", "vss"}]
     if len(mn1) != 1:
-        raise BenchError(f"pudgem_core has {len(mn1)} NMOS diodes from VNG to VSS, not one (MN1)")
+        raise BenchError(f"{core} has {len(mn1)} NMOS diodes from VNG to VSS, not one (MN1)")
     mn1_name = mn1[0][0]
     strips = [d for d in devs if d[1] == "x" and d[3] == "rppd" and d[2][0] != d[2][1]]
     chain, reach, grew = [], {"ns"}, True
@@ -74,7 +77,7 @@ def core_devices(netlist):
                 reach |= {d[2][0], d[2][1]} - {"vss"}
                 grew = True
     if not chain or "vss" not in {n for d in chain for n in d[2][:2]}:
-        raise BenchError("pudgem_core has no rppd path from ns to VSS (RS)")
+        raise BenchError(f"{core} has no rppd path from ns to VSS (RS)")
     return (mn1[0][2], mn1[0][4], mn1_name), [(d[2], d[4]) for d in chain]
 
 
@@ -98,10 +101,10 @@ def run(deck_text, name, workdir):
     return {k: float(v) for k, v in found.items()}
 
 
-def circuit_deck(header, netlist, mn1_name, codes):
+def circuit_deck(header, netlist, mn1_name, codes, nmos):
     """The whole generator at the run's point, its trim pins stepped through `codes` (the first from power-up to
     20 us, each next 10 us more); OUT1 and MN1's drain current averaged over the last 2 us of each code."""
-    dev = f"@n.xdut.xcore.{mn1_name}.nsg13_hv_nmos[ids]"
+    dev = f"@n.xdut.xg.xcore.{mn1_name}.n{nmos}[ids]"
     sched = trim_schedule(codes)
     meas = "".join(f"""meas tran iout1_{k} avg i(v.xl1.vcol) from={t * 1e6 - 2:.6g}u to={t * 1e6:.6g}u
 meas tran imn1_{k} avg {dev} from={t * 1e6 - 2:.6g}u to={t * 1e6:.6g}u
@@ -118,8 +121,8 @@ tran 5n {sched[-1][1] * 1e6:.6g}u 0 50n
 """
 
 
-def replica_deck(header, mn1, rs_lines, i_mn1):
-    model, mpar = "sg13_hv_nmos", param_text(mn1[1])
+def replica_deck(header, mn1, rs_lines, i_mn1, nmos):
+    model, mpar = nmos, param_text(mn1[1])
     strips = "\n".join(copy_strip(k, strip) for k, strip in enumerate(rs_lines))
     return f"""gmr: replica NMOS of MN1's size and a bench copy of RS at MN1's current
 .include {header}
@@ -138,13 +141,13 @@ echo "RESULT r $&r"
 """
 
 
-def gm_r(tag, header_text, netlist_path, mn1, rs, workdir, codes):
+def gm_r(tag, header_text, netlist_path, mn1, rs, workdir, codes, nmos):
     """{code: gm*R} at the header's point, one transient for all codes and a replica run at each code's MN1
     current."""
     header = os.path.join(workdir, f"header_{tag}.spice")
     with open(header, "w") as f:
         f.write(header_text)
-    circ = run(circuit_deck(header, netlist_path, mn1[2], codes), f"circuit_{tag}", workdir)
+    circ = run(circuit_deck(header, netlist_path, mn1[2], codes, nmos), f"circuit_{tag}", workdir)
     out = {}
     for k, code in enumerate(codes):
         i_out1, i_mn1 = circ.get(f"iout1_{k}"), circ.get(f"imn1_{k}")
@@ -152,7 +155,7 @@ def gm_r(tag, header_text, netlist_path, mn1, rs, workdir, codes):
             raise BenchError(f"{tag}: OUT1 did not settle to a current at code {code} ({i_out1})")
         if i_mn1 is None or not i_mn1 > 1e-7:
             raise BenchError(f"{tag}: MN1's current is missing or not a running core's at code {code} ({i_mn1})")
-        res = run(replica_deck(header, mn1, rs, i_mn1), f"replica_{tag}_code{code}", workdir)
+        res = run(replica_deck(header, mn1, rs, i_mn1, nmos), f"replica_{tag}_code{code}", workdir)
         if "gm" not in res or "r" not in res:
             raise BenchError(f"{tag}: replica results missing at code {code}")
         print(f"{tag}_code{code}: code {code}, OUT1 {i_out1 * 1e6:.4f} uA, MN1 {i_mn1 * 1e6:.4f} uA, "
@@ -162,7 +165,7 @@ def gm_r(tag, header_text, netlist_path, mn1, rs, workdir, codes):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="gm*R of a replica NMOS against its value at tt, 3.3 V, 27 C")
+    ap = argparse.ArgumentParser(description="gm*R of a replica NMOS against its value at tt, nominal supply, 27 C")
     ap.add_argument("--codes", default="7", help="trim codes, comma-separated (default 7, the untrimmed current)")
     a = ap.parse_args(argv)
     devs = {}
@@ -171,12 +174,14 @@ def main(argv=None):
         header_path, netlist_path, workdir = signoff_paths()
         with open(header_path) as f:
             header_text = f.read()
+        names = variant(header_path)
         with open(netlist_path) as f:
-            mn1, rs = core_devices(f.read())
+            mn1, rs = core_devices(f.read(), names)
         if len(set(codes)) != len(codes):
             raise BenchError(f"a code is named twice in {codes}")
-        point = gm_r("point", header_text, netlist_path, mn1, rs, workdir, codes)
-        ref = gm_r("ref", reference_header(header_text), netlist_path, mn1, rs, workdir, codes)
+        point = gm_r("point", header_text, netlist_path, mn1, rs, workdir, codes, names["nmos"])
+        ref = gm_r("ref", reference_header(header_text, names["vnom"]), netlist_path, mn1, rs, workdir, codes,
+                   names["nmos"])
         for code in codes:
             devs[code] = 100 * (point[code] / ref[code] - 1)
             print(f"code {code}: gm*R {devs[code]:+.4f} % against its own reference")

@@ -13,19 +13,32 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure.netlist import NetlistError, generator_deck, mos, run_ngspice, signoff_paths, subckt  # noqa: E402
+from measure.netlist import NetlistError, generator_deck, mos, run_ngspice, signoff_paths, subckt, variant  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-N, P = "sg13_hv_nmos", "sg13_hv_pmos"
 CODES = (0, 7, 15)   # trim codes (R17): a part trimmed at 27 C keeps its code over temperature, and the bank's
                      # stacks move with the code while VNC stays where code 7 puts it
 
 
-def stacked(text):
-    """[(path, model)] of every stacked device, each group checked to be present."""
-    _, core = subckt(text, "pudgem_core")
-    _, cas = subckt(text, "pudgem_casbias")
-    _, bank = subckt(text, "pudgem_outbank")
+def stacked(text, names):
+    """[(path, model)] of every stacked device of the variant (names: benches/pudgem.inc or pudgem_lv.inc),
+    each group checked to be present."""
+    N, P = names["nmos"], names["pmos"]
+    _, core = subckt(text, names["core"])
+    _, cas = subckt(text, names["casbias"])
+    _, bank = subckt(text, names["outbank"])
+    groups = groups_lv(core, cas, bank, N, P) if names["top"] == "pudgem_lv" else groups_hv(core, cas, bank, N, P)
+    out = []
+    for what, (inst, model, found) in groups.items():
+        if not found:
+            raise NetlistError(f"no device found for {what}")
+        print(f"{what}: {len(found)} device(s)")
+        out += [(f"xdut.xg.{inst}.{m[0]}", model) for m in found]
+    return out
+
+
+def groups_hv(core, cas, bank, N, P):
+    """pudgem's stacks: the diodes run through their cascodes (MP2 through MP2C, MNR through MNRC)."""
     casc = [m for m in mos(core, P, g="vpc") if m[1] in ("vng", "vpg")]
     # the bank's copy: the fixed part and each trim segment, the VPG-gated device whose drain is its cascode's
     # source; a segment drawn as units in series counts its top unit (the lower units are the source end of
@@ -45,13 +58,12 @@ def stacked(text):
         "outbank: reference and sinks (VNB)": ("xoutbank", N, [m for m in mos(bank, N, g="vnb") if m[1] != "vnb"]),
         "outbank: NMOS cascodes (VNC)": ("xoutbank", N, mos(bank, N, g="vnc")),
     }
-    out = []
-    for what, (inst, model, found) in groups.items():
-        if not found:
-            raise NetlistError(f"no device found for {what}")
-        print(f"{what}: {len(found)} device(s)")
-        out += [(f"xdut.{inst}.{m[0]}", model) for m in found]
-    return out
+    return groups
+
+
+def groups_lv(core, cas, bank, N, P):
+    """pudgem_lv's stacks (design review R21, R22): plain diodes, NMOS cascodes on the core's pair."""
+    raise NetlistError("pudgem_lv's stacked devices are not written yet")
 
 
 def deck(header, netlist, devices, code):
@@ -71,8 +83,9 @@ def main():
     margins = {}
     try:
         header, netlist, workdir = signoff_paths()
+        names = variant(header)
         with open(netlist) as f:
-            devices = stacked(f.read())
+            devices = stacked(f.read(), names)
         for code in CODES:
             log = run_ngspice(deck(header, netlist, devices, code), f"headroom_code{code}", workdir)
             found = dict(re.findall(r"^RESULT (\S+) (\S+)", log, re.M))

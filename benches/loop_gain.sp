@@ -5,14 +5,14 @@ vsup src 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd})
 xen 0 en vl en_driver
 elog vl 0 vdd 0 1
 * every positive loop of the core closes at vng: mn2 -> vpg -> mp1 -> mp1c, and casbias copy -> vpc -> mp1c (R8)
-iinj 0 xdut.vng dc 0 ac 1 ; 1 A ac into vng
+iinj 0 xdut.xg.vng dc 0 ac 1 ; 1 A ac into vng
 * 1 F to vdd holds vpg and vpc at ac ground, removing the loop's return but not its load on vng:
 * T = 1 - Z(vng, held) / Z(vng, free)
 .param chold=1e-18
-chpg xdut.vpg vdd {chold}
-chpc xdut.vpc vdd {chold}
+chpg xdut.xg.vpg vdd {chold}
+chpc xdut.xg.vpc vdd {chold}
 .control
-save i(v.xl1.vcol) v(xdut.vng)
+save i(v.xl1.vcol) v(xdut.xg.vng)
 tran 5n 20u 0 50n
 meas tran itran avg i(v.xl1.vcol) from=18u to=20u
 let i_tran_ua = -itran * 1e6
@@ -24,11 +24,11 @@ if abs(i_op_ua / i_tran_ua - 1) > 0.01
   echo "loop_gain: no figure: the operating point is not the settled one"
 else
   ac dec 20 1 1g
-  let zfree = v(xdut.vng)
+  let zfree = v(xdut.xg.vng)
   alter chpg = 1
   alter chpc = 1
   ac dec 20 1 1g
-  let zheld = v(xdut.vng)
+  let zheld = v(xdut.xg.vng)
   let t = 1 - zheld / ac1.zfree
   let tmag = abs(t)
   let t_dc = tmag[0]

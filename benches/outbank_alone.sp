@@ -5,7 +5,6 @@ Pudgem output bank alone: the four outputs against half the reference current
 * sources at the cascode bias's levels; EN high (ENB at VSS); the four outputs into the column loads. Each
 * corner sets i_ref, vpc_drop (VDD - VPC) and vnc_level (signoff/pudgem_outbank.toml).
 .include benches/colamp_load.sp
-.include benches/en_driver.sp
 vdd vdd 0 {vdd}
 vpc vpc 0 {vdd - vpc_drop}
 vnc vnc 0 {vnc_level}

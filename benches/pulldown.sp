@@ -1,12 +1,11 @@
 Pudgem start-up pull-down current after settling
+.include benches/generator.inc
 .include benches/colamp_load.sp
-.include benches/en_driver.sp
 vsup src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 rsup src vdd 1 ; source resistance of the supply
-* the leaf cells wired here, so that a 0 V probe can stand between the core's sud and vss
-xcore    vdd 0 en enb eni vpg vpc vng sud pudgem_core
-xcasbias vdd 0 eni enb vpg vpc vng vnc pudgem_casbias
-xoutbank vdd 0 enb vpg vpc vnc out1 out2 out3 out4 trim0 trim1 trim2 trim3 pudgem_outbank
+* the leaf cells wired with sud brought out (the variant include's dut_split), so that a 0 V probe can stand
+* between the core's sud and vss
+xdut vdd 0 en trim0 trim1 trim2 trim3 out1 out2 out3 out4 sud dut_split
 .include benches/trim_pins.inc
 vprobe_sud sud 0 0
 xl1 out1 colamp_load

@@ -1,8 +1,8 @@
 * shared by the start-up decks; each deck sets vsup, en, the reference node stim, held, tstop and tmax
 .include benches/dut.inc
 * held run: 20 uA out of vpg and into vng for the first microsecond, so it ends on the intended state
-ikp xdut.vpg 0 pwl(0 {held*20u} 1u {held*20u} 1.01u 0)
-ikn 0 xdut.vng pwl(0 {held*20u} 1u {held*20u} 1.01u 0)
+ikp xdut.xg.vpg 0 pwl(0 {held*20u} 1u {held*20u} 1.01u 0)
+ikn 0 xdut.xg.vng pwl(0 {held*20u} 1u {held*20u} 1.01u 0)
 .control
 set wr_singlescale
 set wr_vecnames

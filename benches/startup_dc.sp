@@ -8,40 +8,40 @@ elog vl 0 vdd 0 1
 * probes: vpg first (fpg=1), then vpc with vpg free; the idle one sits behind 1e15 ohm.
 * 25 kohm, not 1 ohm: a stiff source folds at the start-up latch, where ngspice leaves Newton.
 vfpg fpg 0 0
-rfpg fpg xdut.vpg r={25k + (1 - fpg) * 1e15}
+rfpg fpg xdut.xg.vpg r={25k + (1 - fpg) * 1e15}
 vfpc fpc 0 0
-rfpc fpc xdut.vpc r={25k + fpg * 1e15}
+rfpc fpc xdut.xg.vpc r={25k + fpg * 1e15}
 .control
 set wr_singlescale
 set wr_vecnames
-let vmax = @vsup[dc]
+let vtop = @vsup[dc]
 * vpg up and down
-dc vfpg 0 $&vmax 5m
+dc vfpg 0 $&vtop 5m
 let iforce = i(vfpg)
-let vpg = v(xdut.vpg)
-let vpc = v(xdut.vpc)
-let vng = v(xdut.vng)
+let vpg = v(xdut.xg.vpg)
+let vpc = v(xdut.xg.vpc)
+let vng = v(xdut.xg.vng)
 wrdata sweep_1.dat iforce vpg vpc vng
-dc vfpg $&vmax 0 -5m
+dc vfpg $&vtop 0 -5m
 let iforce = i(vfpg)
-let vpg = v(xdut.vpg)
-let vpc = v(xdut.vpc)
-let vng = v(xdut.vng)
+let vpg = v(xdut.xg.vpg)
+let vpc = v(xdut.xg.vpc)
+let vng = v(xdut.xg.vng)
 wrdata sweep_2.dat iforce vpg vpc vng
 * vpc up and down, vpg free
 alterparam fpg=0
 reset
-dc vfpc 0 $&vmax 5m
+dc vfpc 0 $&vtop 5m
 let iforce = i(vfpc)
-let vpg = v(xdut.vpg)
-let vpc = v(xdut.vpc)
-let vng = v(xdut.vng)
+let vpg = v(xdut.xg.vpg)
+let vpc = v(xdut.xg.vpc)
+let vng = v(xdut.xg.vng)
 wrdata sweep_3.dat iforce vpg vpc vng
-dc vfpc $&vmax 0 -5m
+dc vfpc $&vtop 0 -5m
 let iforce = i(vfpc)
-let vpg = v(xdut.vpg)
-let vpc = v(xdut.vpc)
-let vng = v(xdut.vng)
+let vpg = v(xdut.xg.vpg)
+let vpc = v(xdut.xg.vpc)
+let vng = v(xdut.xg.vng)
 wrdata sweep_4.dat iforce vpg vpc vng
 .endc
 .end

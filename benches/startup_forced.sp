@@ -10,7 +10,7 @@ elog vl 0 vdd 0 1
 * hold from t=0, with the supply rising at 0.2 us, released at 5 us; again from the running state at 20 us
 vhold hold 0 pwl(0 {1-held} 5u {1-held} 5.001u 0 20u 0 20.001u {1-held} 20.3u {1-held} 20.301u 0)
 .model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e13
-sfp vdd xdut.vpg hold 0 swhold ; vpg to vdd
-sfn xdut.vng 0 hold 0 swhold   ; vng to vss
+sfp vdd xdut.xg.vpg hold 0 swhold ; vpg to vdd
+sfn xdut.xg.vng 0 hold 0 swhold   ; vng to vss
 bstim stim 0 v=1-v(hold) ; reference: each release
 .end

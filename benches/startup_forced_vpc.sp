@@ -10,8 +10,8 @@ elog vl 0 vdd 0 1
 * hold from t=0, with the supply rising at 0.2 us; release at 5 us
 vhold hold 0 pwl(0 {1-held} 5u {1-held} 5.001u 0)
 .model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e13
-sfp xdut.vpg 0 hold 0 swhold   ; vpg to vss: a start-up that sensed vpg alone would see a running core
-sfc vdd xdut.vpc hold 0 swhold ; vpc to vdd: every pmos cascode off
-sfn xdut.vng 0 hold 0 swhold   ; vng to vss
+sfp xdut.xg.vpg 0 hold 0 swhold   ; vpg to vss: a start-up that sensed vpg alone would see a running core
+sfc vdd xdut.xg.vpc hold 0 swhold ; vpc to vdd: every pmos cascode off
+sfn xdut.xg.vng 0 hold 0 swhold   ; vng to vss
 bstim stim 0 v=1-v(hold) ; reference: the release
 .end

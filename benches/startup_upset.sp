@@ -31,9 +31,9 @@ vhpc hpc 0 pwl(0 0
 + 155u 0 155.001u {on} 155.3u {on}  155.301u 0
 + 169u 0 169.001u {on} 170u {on}    170.001u 0)
 .model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e13
-sfp vdd xdut.vpg hpg 0 swhold ; vpg to vdd
-sfn xdut.vng 0 hng 0 swhold   ; vng to vss
-sfc vdd xdut.vpc hpc 0 swhold ; vpc to vdd
+sfp vdd xdut.xg.vpg hpg 0 swhold ; vpg to vdd
+sfn xdut.xg.vng 0 hng 0 swhold   ; vng to vss
+sfc vdd xdut.xg.vpc hpc 0 swhold ; vpc to vdd
 * reference: each release; low until the first force, so power-up is no start here
 varm arm 0 pwl(0 0 15u 0 15.001u 1)
 bstim stim 0 v=min(v(arm), 1-max(v(hpg), max(v(hng), v(hpc))))

@@ -1,5 +1,5 @@
 * the trim pins driven from the bit nodes b0..b3 (0 or 1, TRIM3 the most significant) that a deck sets: each
-* pin is a logic output on the generator's rail (benches/en_driver.sp, inverting), its input the bit's
+* pin is a logic output on the generator's rail (the variant include's en_driver, inverting), its input the bit's
 * complement, so the pin follows b_k with a logic gate's own edges
 eltrim vltr 0 vdd 0 1
 bnb0 nb0 0 v=v(vltr)*(1-v(b0))

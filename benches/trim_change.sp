@@ -1,19 +1,18 @@
 Pudgem trim: all four pins switched at once while running, code 7 -> 0 -> 15 -> 7, and the pull-down current
-* The leaf cells are wired here, as in benches/pulldown.sp, so that a 0 V probe stands between the core's SUD
-* and VSS: the pull-down must stay off (under 50 nA) through every change, so the core never re-enters
-* start-up. The pins switch with 1 ns edges at 20, 40 and 60 us. settle.py times each change against the
-* new code's own steady state, from held runs at codes 0, 15 and 7 (param held=1, hcode).
+* The leaf cells are wired with SUD brought out (the variant include's dut_split), as in benches/pulldown.sp,
+* so that a 0 V probe stands between the core's SUD and VSS: the pull-down must stay off (under 50 nA) through
+* every change, so the core never re-enters start-up. The pins switch with 1 ns edges at 20, 40 and 60 us.
+* settle.py times each change against the new code's own steady state, from held runs at codes 0, 15 and 7
+* (param held=1, hcode).
+.include benches/generator.inc
 .include benches/colamp_load.sp
-.include benches/en_driver.sp
 .param held=0
 .param hcode=7
 .param hb0={hcode-2*floor(hcode/2)} hb1={floor(hcode/2)-2*floor(hcode/4)}
 .param hb2={floor(hcode/4)-2*floor(hcode/8)} hb3={floor(hcode/8)}
 vsup src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 rsup src vdd 1 ; source resistance of the supply
-xcore    vdd 0 en enb eni vpg vpc vng sud pudgem_core
-xcasbias vdd 0 eni enb vpg vpc vng vnc pudgem_casbias
-xoutbank vdd 0 enb vpg vpc vnc out1 out2 out3 out4 trim0 trim1 trim2 trim3 pudgem_outbank
+xdut vdd 0 en trim0 trim1 trim2 trim3 out1 out2 out3 out4 sud dut_split
 vprobe_sud sud 0 0
 xl1 out1 colamp_load
 xl2 out2 colamp_load

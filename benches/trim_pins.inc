@@ -1,5 +1,5 @@
 * the trim pins tied to code 7 (0111, the untrimmed current), each by a logic output on the generator's rail,
-* as EN is (benches/en_driver.sp: the driver inverts, so an input at VSS drives its pin high)
+* as EN is (the variant include's en_driver inverts, so an input at VSS drives its pin high)
 xtrim0 0   trim0 vltr en_driver
 xtrim1 0   trim1 vltr en_driver
 xtrim2 0   trim2 vltr en_driver

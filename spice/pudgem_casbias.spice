@@ -10,9 +10,5 @@ XMPCP nca VPG VDD VDD sg13_hv_pmos w=6u l=4u    ; 1:8 copy of mp1/mp2 (48u/4u at
 XMPCC VNC VPC nca VDD sg13_hv_pmos w=5u l=1u    ; 1:8 copy of mp1c/mp2c, holds the copy's vsd at the core's
 XMND  VNC VNC VSS VSS sg13_hv_nmos w=1u l=4.5u  ; vnc diode, 1/22 of moc_k's density per amp (R1)
 XMNEN VNC ENB VSS VSS sg13_hv_nmos w=1u l=0.5u  ; park: enb high puts vnc at vss
-* Each diode's size is the middle of a saturation window, not a ratio: a smaller xmpv pushes mp2c out of
-* saturation at fast_hot, a larger one starves mp1/mp2; xmnd's l=4.5u balances mo_k (slow_cold) against mnrc
-* (fast_hot). mp1c -> vng -> xmnv -> vpc is a positive loop, so the core's start-up also drags vpc low (R5, R8).
-* No wire loads here: the block is drawn (layout/pudgem_casbias.py) and simulated extracted; its runs to the
-* core and the bank are the level above's.
+* each diode sits in the middle of its saturation window (doc/notes/netlist-reasons.md)
 .ends pudgem_casbias

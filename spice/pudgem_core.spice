@@ -11,7 +11,7 @@ XRS1  ns   r1  VSS rppd w=2u l=13.6u             ; RS = 4 x 1.8 kohm sets 20 uA 
 XRS2  r1   r2  VSS rppd w=2u l=13.6u             ; RS strip
 XRS3  r2   r3  VSS rppd w=2u l=13.6u             ; RS strip
 XRS4  r3   VSS VSS rppd w=2u l=13.6u             ; RS strip
-XMP1  p1   VPG VDD VDD sg13_hv_pmos w=48u l=4u ng=4 ; W/L 12: Vsg ~1.0 V; L for r_out and matching; 12u fingers as drawn
+XMP1  p1   VPG VDD VDD sg13_hv_pmos w=48u l=4u ng=4 ; W/L 12: Vsg ~1.0 V; L for r_out and matching
 XMP2  p2   VPG VDD VDD sg13_hv_pmos w=48u l=4u ng=4 ; mirror unit
 XMP1C VNG  VPC p1  VDD sg13_hv_pmos w=40u l=1u ng=4 ; W/L 40 keeps MP1 >= 50 mV out of triode
 XMP2C VPG  VPC p2  VDD sg13_hv_pmos w=40u l=1u ng=4 ; diode runs through the cascode (R2)

@@ -19,8 +19,8 @@ import shutil
 import subprocess
 import sys
 
-NODES = ["xdut.vpg", "xdut.vng", "xdut.vpc", "xdut.vnc", "xdut.xoutbank.vnb", "xdut.xcore.vx",
-         "xdut.xcore.ns", "xdut.xcore.p1", "xdut.xcore.p2", "xdut.xoutbank.nr"]
+NODES = ["xdut.xg.vpg", "xdut.xg.vng", "xdut.xg.vpc", "xdut.xg.vnc", "xdut.xg.xoutbank.vnb", "xdut.xg.xcore.vx",
+         "xdut.xg.xcore.ns", "xdut.xg.xcore.p1", "xdut.xg.xcore.p2", "xdut.xg.xoutbank.nr"]
 NOISE = "noise v(nsense) vsup lin 1 10k 10k\n"
 
 

@@ -8,7 +8,7 @@ $SIGNOFF_NETLIST, give its parameters once; equations (5)-(7) of model/pudgem_mo
 each code.
 Transistors: one transient of the whole generator ($SIGNOFF_NETLIST). It powers up at code 7, as the model
 row does (held 20 us), then walks codes 0, 1, .., 15, each held HOLD_US, the trim pins switched by logic
-outputs on the generator's rail (benches/en_driver.sp) with 1 ns edges at the inputs. Each state's current is
+outputs on the generator's rail (the variant include's en_driver) with 1 ns edges at the inputs. Each state's current is
 the mean over the last WINDOW_US of its hold; its drift, the mean over the window's second half less that
 over its first half, must stay under DRIFT_MAX_PCT, which holds the state within 0.05 % of its final value
 for any time constant up to 5 us (a remainder E e^(-t/tau) drifts E (e^(w/2tau) - 1) between the halves).

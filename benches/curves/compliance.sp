@@ -3,12 +3,11 @@ Pudgem output compliance: OUT1's sink current against its pin voltage, 0 V to th
 * The sweep starts from an operating point that is checked against a transient power-up (a self-biased
 * core may also solve to its parked state), and its 1.0 V point is checked against that operating point.
 * Writes compliance.dat (v-sweep: OUT1's pin voltage in V, iout1_ua: its sink current in uA).
-.include spice/pudgem.spice
+.include benches/generator.inc
 .include benches/colamp_load.sp
-.include benches/en_driver.sp
 vsup src 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd})
 rsup src vdd 1 ; source resistance of the supply
-xdut vdd 0 en trim0 trim1 trim2 trim3 out1 out2 out3 out4 pudgem
+xdut vdd 0 en trim0 trim1 trim2 trim3 out1 out2 out3 out4 dut ; the generator: the variant include
 .include benches/trim_pins.inc
 vout1 out1 0 dc 1.0 ; OUT1's pin, driven: its sink current is -i(vout1)
 xl2 out2 colamp_load

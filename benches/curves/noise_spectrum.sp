@@ -2,12 +2,11 @@ Pudgem output current noise spectrum of OUT1 from 10 Hz to 10 MHz, from .noise
 * The noise row's bench (benches/noise.sp) over a spectrum: the same fixture and the same way of sensing
 * OUT1's current, and the same check that the operating point is the running state. Writes
 * noise_spectrum.dat (frequency in Hz, OUT1's current noise in pA/rtHz).
-.include spice/pudgem.spice
+.include benches/generator.inc
 .include benches/colamp_load.sp
-.include benches/en_driver.sp
 vsup src 0 dc {vdd} ac 1 pwl(0 0 0.2u 0 0.201u {vdd})
 rsup src vdd 1 ; source resistance of the supply
-xdut vdd 0 en trim0 trim1 trim2 trim3 out1 out2 out3 out4 pudgem
+xdut vdd 0 en trim0 trim1 trim2 trim3 out1 out2 out3 out4 dut ; the generator: the variant include
 .include benches/trim_pins.inc
 * out1's column load written out, so that a noiseless ccvs reads its current as a node voltage (R4)
 vcol1 col1 0 1.0

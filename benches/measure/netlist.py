@@ -62,7 +62,7 @@ def _device(line):
 
 
 def mos(devs, model, d=None, g=None, s=None):
-    """MOS calls of `model` (sg13_hv_nmos or sg13_hv_pmos) whose drain, gate and source match where given;
+    """MOS calls of `model` (the variant's nmos or pmos wrapper) whose drain, gate and source match where given;
     drain and source may be swapped (a drawn device has no fixed orientation)."""
     found = []
     for name, kind, nets, mod, params in devs:
@@ -126,10 +126,11 @@ def trim_walk_sources(codes, first=20e-6, hold=10e-6):
 
 
 def generator_deck(title, header, netlist, root, code=7):
-    """The head of a command bench's deck: the run's header and cells, the whole generator powered up through
-    1 ohm with EN tied high and the trim pins at `code` (7, the untrimmed current, unless given) through logic
-    outputs, and the four column loads (as benches/dut.inc). A list of codes steps the pins through them on
-    trim_schedule's times."""
+    """The head of a command bench's deck: the run's header (which includes the variant include that the
+    configuration chooses: subcircuit dut, the logic driver en_driver) and cells, the whole generator powered up
+    through 1 ohm with EN tied high and the trim pins at `code` (7, the untrimmed current, unless given) through
+    logic outputs, and the four column loads (as benches/dut.inc). Its nets are xdut.xg.NET. A list of codes
+    steps the pins through them on trim_schedule's times."""
     if isinstance(code, int):
         pins = trim_drivers(code)
     else:
@@ -140,12 +141,11 @@ def generator_deck(title, header, netlist, root, code=7):
     return f"""{title}
 .include {header}
 .include {netlist}
-.include {root}/spice/pudgem.spice
+.include {root}/benches/generator.inc
 .include {root}/benches/colamp_load.sp
-.include {root}/benches/en_driver.sp
 vsup src 0 pwl(0 0 0.2u 0 0.201u {{vdd}})
 rsup src vdd 1 ; source resistance of the supply
-xdut vdd 0 en trim0 trim1 trim2 trim3 out1 out2 out3 out4 pudgem
+xdut vdd 0 en trim0 trim1 trim2 trim3 out1 out2 out3 out4 dut
 {pins}xl1 out1 colamp_load
 xl2 out2 colamp_load
 xl3 out3 colamp_load
@@ -154,6 +154,37 @@ xl4 out4 colamp_load
 xen 0 en vl en_driver
 elog vl 0 vdd 0 1
 """
+
+
+def variant(header_path):
+    """The variant that the run's header includes (the configuration's [spice] include): its names, from the
+    include's `*@ key=value ...` line (top, core, casbias, outbank, nmos, pmos), and its supply range from the
+    header's vmin and vmax params (3.0 and 3.6 V where the corner sets none, as the decks' defaults), with
+    vnom = (vmin + vmax)/2. NetlistError if no included file carries the names."""
+    with open(header_path) as f:
+        header = f.read()
+    names = None
+    for inc in re.findall(r'^\s*\.include\s+"?([^"\s]+)"?', header, re.M | re.I):
+        try:
+            with open(inc) as f:
+                for line in f:
+                    if line.startswith("*@"):
+                        names = dict(t.split("=", 1) for t in line[2:].split())
+                        break
+        except OSError:
+            continue
+        if names:
+            break
+    if not names or not {"top", "core", "casbias", "outbank", "nmos", "pmos"} <= set(names):
+        raise NetlistError(f"the header {header_path} includes no variant include with its names (a '*@' line)")
+    params = {}
+    for m in re.finditer(r"^\s*\.param\s+(.*)$", header, re.M | re.I):
+        for k, v in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", m.group(1)):
+            params[k.lower()] = float(v)
+    names["vmin"] = params.get("vmin", 3.0)
+    names["vmax"] = params.get("vmax", 3.6)
+    names["vnom"] = round((names["vmin"] + names["vmax"]) / 2, 6)
+    return names
 
 
 def signoff_paths():
