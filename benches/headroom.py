@@ -62,8 +62,29 @@ def groups_hv(core, cas, bank, N, P):
 
 
 def groups_lv(core, cas, bank, N, P):
-    """pudgem_lv's stacks (design review R21, R22): plain diodes, NMOS cascodes on the core's pair."""
-    raise NetlistError("pudgem_lv's stacked devices are not written yet")
+    """pudgem_lv's stacks (design review R21, R22): MP2 and MNR plain diodes, MN2 under its cascode on VNC. MN1's
+    cascode sits over a plain diode in triode by design (doc/notes/lv-core-mn1c-current-limit.md) and is left
+    out, as are the start-up's sense devices (drain on VX). A series stack of cascode units counts the unit at
+    its drain end (the others are the source end of one long channel)."""
+    casc = [m for m in mos(core, P, g="vpc") if m[1] != "vx"]
+    bank_casc_all = mos(bank, P, g="vpc")
+    inner = {m[3] for m in bank_casc_all}                 # sources of cascode units
+    bank_casc = [m for m in bank_casc_all if m[1] not in inner]
+    bank_copy = [m for m in mos(bank, P, g="vpg") if m[1] in inner]
+    return {
+        "core: MN2 units (VNG, over RS)": ("xcore", N, mos(core, N, g="vng", s="ns")),
+        "core: MN2's cascode (VNC, drain VPG)": ("xcore", N, mos(core, N, g="vnc", d="vpg")),
+        "core: PMOS cascode (VPC)": ("xcore", P, casc),
+        "core: PMOS mirror (VPG, under the cascode)":
+            ("xcore", P, [m for m in mos(core, P, g="vpg", s="vdd") if m[1] in {c[3] for c in casc}]),
+        "casbias: NMOS copy of VNG": ("xcasbias", N, [m for m in mos(cas, N, g="vng") if m[1] != "vng"]),
+        "casbias: PMOS copy of VPG": ("xcasbias", P, mos(cas, P, g="vpg", s="vdd")),
+        "casbias: PMOS copy cascode": ("xcasbias", P, mos(cas, P, d="vnc", g="vpc")),
+        "outbank: PMOS copy and trim segments (the device under each cascode)": ("xoutbank", P, bank_copy),
+        "outbank: PMOS copy and segment cascodes": ("xoutbank", P, bank_casc),
+        "outbank: sinks (VNB)": ("xoutbank", N, [m for m in mos(bank, N, g="vnb") if m[1] != "vnb"]),
+        "outbank: NMOS cascodes (VNC)": ("xoutbank", N, mos(bank, N, g="vnc")),
+    }
 
 
 def deck(header, netlist, devices, code):

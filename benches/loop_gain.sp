@@ -11,6 +11,9 @@ iinj 0 xdut.xg.vng dc 0 ac 1 ; 1 A ac into vng
 .param chold=1e-18
 chpg xdut.xg.vpg vdd {chold}
 chpc xdut.xg.vpc vdd {chold}
+* 1 Tohm from every node to ground: the running state's zero-current nodes (the start-up's return, kd) otherwise
+* leave the operating point singular at ss, -40 C (doc/notes/bench-op-rshunt.md); 1 pA at 1 V
+.option rshunt=1e12
 .control
 save i(v.xl1.vcol) v(xdut.xg.vng)
 tran 5n 20u 0 50n

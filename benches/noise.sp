@@ -16,6 +16,9 @@ xl4 out4 colamp_load
 * en tied high through a logic output on the same rail
 xen 0 en vl en_driver
 elog vl 0 vdd 0 1
+* 1 Tohm from every node to ground: the running state's zero-current nodes (the start-up's return, kd) otherwise
+* leave the operating point singular at ss, -40 C (doc/notes/bench-op-rshunt.md); 1 pA at 1 V
+.option rshunt=1e12
 .control
 tran 5n 20u 0 50n
 meas tran itran avg i(vcol1) from=18u to=20u

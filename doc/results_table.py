@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md from a whole `signoff run signoff/pudgem.toml`.
+"""Writes the results tables of README.md from a whole `signoff run` of each configuration: pudgem's and pudgem_lv's.
 
-Reads the rows (signoff/pudgem.limits.toml, the project's rows in signoff/pudgem.toml, the core's own row
+For pudgem, it reads the rows (signoff/pudgem.limits.toml, the project's rows in signoff/pudgem.toml, the core's own row
 in signoff/pudgem_core.toml, the cascode bias's in signoff/pudgem_casbias.toml and the output bank's in
 signoff/pudgem_outbank.toml) and the runs' figures
 (build/signoff/NAME/spec/values.csv of each, which signoff leaves for datasheets), and replaces the part of
 README.md between the markers `<!-- results:begin -->` and `<!-- results:end -->` with one line a row: the
 worst figure at each corner (over mismatch seeds and supply/temperature points), judged against the row's
-limit, and the netlists it ran on. Usage: python3 doc/results_table.py "RUN DESCRIPTION" (the description
+limit, and the netlists it ran on. For pudgem_lv (signoff/pudgem_lv.limits.toml and signoff/pudgem_lv.toml,
+build/signoff/pudgem_lv/spec/values.csv) it does the same between `<!-- results-lv:begin -->` and
+`<!-- results-lv:end -->`. Usage: python3 doc/results_table.py "RUN DESCRIPTION" (the description
 names the runs). The file it writes into is generated in that part only.
 """
 import csv
@@ -20,6 +22,10 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 
 
 # configuration, the runs' values, what each row of it simulates
+CONFIGS_LV = [
+    (["signoff/pudgem_lv.limits.toml", "signoff/pudgem_lv.toml"], "build/signoff/pudgem_lv/spec/values.csv",
+     "core, casbias, outbank schematics"),
+]
 CONFIGS = [
     (["signoff/pudgem.limits.toml", "signoff/pudgem.toml"], "build/signoff/pudgem/spec/values.csv",
      "core, casbias, outbank extracted"),
@@ -29,9 +35,9 @@ CONFIGS = [
 ]
 
 
-def rows():
+def rows(configs):
     out = []
-    for paths, values, netlist in CONFIGS:
+    for paths, values, netlist in configs:
         with open(os.path.join(ROOT, values)) as f:
             vals = list(csv.DictReader(f))
         for path in paths:
@@ -61,12 +67,12 @@ def limit(row):
     return f"{text} {unit}".strip()
 
 
-def table(desc):
+def table(desc, configs):
     lines = [f"Figures of {desc}; each cell is the worst at that corner over its mismatch seeds or its supply "
              "and temperature points (`*`: outside the limit).", "",
              "| row | limit | " + " | ".join(CORNERS) + " | netlists | status |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
-    for row, vals, netlist in rows():
+    for row, vals, netlist in rows(configs):
         name = row["name"]
         mine = [v for v in vals if v["row"] == name and v["value"] not in ("", None)]
         cells, missed, seen = [], False, False
@@ -95,14 +101,16 @@ def main():
     readme = os.path.join(ROOT, "README.md")
     with open(readme) as f:
         text = f.read()
-    begin, end = "<!-- results:begin -->", "<!-- results:end -->"
-    if begin not in text or end not in text:
-        print("README.md has no results markers")
-        return 1
-    head, rest = text.split(begin, 1)
-    _, tail = rest.split(end, 1)
+    for marker, configs in (("results", CONFIGS), ("results-lv", CONFIGS_LV)):
+        begin, end = f"<!-- {marker}:begin -->", f"<!-- {marker}:end -->"
+        if begin not in text or end not in text:
+            print(f"README.md has no {marker} markers")
+            return 1
+        head, rest = text.split(begin, 1)
+        _, tail = rest.split(end, 1)
+        text = head + begin + "\n" + table(sys.argv[1], configs) + "\n" + end + tail
     with open(readme, "w") as f:
-        f.write(head + begin + "\n" + table(sys.argv[1]) + "\n" + end + tail)
+        f.write(text)
     return 0
 
 

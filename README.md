@@ -130,8 +130,8 @@ corners: `tt` (tt, 3.3 V, 27 C), `slow_cold` (ss, 3.0 V, -40 C, res/cap wcs) and
 125 C, res/cap bcs). The start-up rows run 10 fixed mismatch seeds at each corner. The pull-down row runs at
 -40 and 125 C and at 3.0 and 3.6 V at each corner, and the gm·R row at every combination of 3.0/3.3/3.6 V
 and -40/27/125 C. The benches feed VDD through 1 ohm and drive EN and the trim pins from logic outputs
-(benches/en_driver.sp), EN tied high where an integrator ties it and the trim pins at code 7
-(benches/trim_pins.inc); startup_forced and startup_enable also start from the running state
+(the variant include's logic driver, benches/pudgem.inc), EN tied high where an integrator ties it and the trim
+pins at code 7 (benches/trim_pins.inc); startup_forced and startup_enable also start from the running state
 (a rail force, EN dips), and the project row startup_upset forces each rail from it (design review
 R11-R13). The model row runs the Python model's block simulations and the whole generator at each corner
 (benches/model.py). The headroom row covers trim codes 0, 7 and 15 (design review R17).
@@ -154,6 +154,46 @@ mismatch-corners`, doc/notes/mismatch-corners.md). An earlier record, on earlier
 crossings` (nine crossings of process, supply, temperature and passives; doc/notes/crossings.md). The noise
 row's five attempts are in doc/attempts/noise_attempt1.md to noise_attempt5.md, one record each, beside their
 summary doc/attempts/noise.md; the locked limits mark the row out of reach.
+
+## The 1.2 V variant, pudgem_lv
+
+pudgem_lv is the same generator on the kit's low-voltage MOS (sg13_lv_nmos, sg13_lv_pmos; rppd and cap_cmim as
+pudgem's) for a 1.2 V rail: VDD 1.08 to 1.32 V, -40 to 125 C, the same pins in the same order, the same trim and
+the same four 10 uA sinks into column loads held at 1.0 V, and an added row: each output within 1 % with its pin
+at 0.4 V (a 1.2 V column amplifier's tail). Its cell names differ from pudgem's, so both can sit on one chip. Its
+blocks are schematics for now (they are drawn next); its rows are the locked signoff/pudgem_lv.limits.toml, run by
+signoff/pudgem_lv.toml on the same benches as pudgem.
+
+- **pudgem_lv_core** (spice/pudgem_lv_core.spice): MN1 (40u/4u in four 10u fingers) a plain diode and MN2 four
+  such units over RS (4 x 0.9 kohm rppd), 20 uA a branch at tt. MN2 works under a cascode on VNC, which holds its
+  drain against the supply (design review R21); MN1's cascode sits over its plain diode in triode. MP2 (80u/2u) is
+  a plain diode on VPG (R22) and MP1 works under its cascode on VPC. The start-up is pudgem's: a 1:10 copy into a
+  stacked sense diode (one device in strong inversion over one in weak inversion, so that VX holds the pull-down
+  off both cold and hot: R7, R23), pull-downs on VPG and VPC through an EN switch to SUD, the ~1 pF hold on VX,
+  the dead-core detector, and EN through an inverter and a buffer.
+- **pudgem_lv_casbias** (spice/pudgem_lv_casbias.spice): VPC from a ~1:8 NMOS copy of VNG into one strongly
+  inverted PMOS diode (VDD - VPC ~0.73 V at every corner); VNC from a cascoded 1:8 PMOS copy of VPG into two
+  stacked NMOS diodes. VNC serves the bank's sink cascodes and the core pair's cascodes.
+- **pudgem_lv_outbank** (spice/pudgem_lv_outbank.spice): the 10 uA PMOS copy (a fixed 26/33 and four segments of
+  one 4.78u/2u unit finger, each under its own cascode on VPC, steered by PMOS pairs as in pudgem) into MNR, a
+  plain diode (R22); four MO_k (80u/12u) under MOC_k (40u/0.5u) on VNC; 2 pF on VPG and VNB, 0.39 pF on VPC and
+  VNC.
+- **pudgem_lv** (spice/pudgem_lv.spice): the three blocks wired, with route estimates as pudgem's.
+
+Every sg13_lv device is drawn in fingers of at most 10 um (R20: the low-voltage model does not scale past that);
+tests/test_lv_netlists.py refuses a wider finger and any sg13_hv device in the variant's cells. The benches are
+pudgem's: a deck takes its device under test, the logic drivers of its pins and the names its scripts look for
+from the variant include that the configuration chooses (benches/pudgem.inc, benches/pudgem_lv.inc; `[spice]
+include`), and its supply range from the corner's vmin and vmax; every level is written against the supply (R24;
+doc/notes/bench-variant-include.md). The variant's corners are `tt` (tt, 1.2 V, 27 C), `slow_cold` (ss, 1.08 V,
+-40 C, wcs) and `fast_hot` (ff, 1.32 V, 125 C, bcs). Planted fault: the start-up's upper sense diode drawn ten
+times too short (tests/faults/lv_startup_msn_short.patch), caught by the pulldown row.
+
+<!-- results-lv:begin -->
+<!-- results-lv:end -->
+
+The model row has no bench on this variant yet (its model comes with its drawn blocks), and the noise stretch row
+is missed; both stand in signoff/pending.
 
 ## Set-up
 
@@ -192,13 +232,13 @@ uses and calls `make test`.
 
 | path | what |
 |---|---|
-| spice/ | the three leaf cells and the level above, hand-written SPICE |
-| benches/ | one plain ngspice deck a row; `gmr.py`, `headroom.py`, `model.py` (command benches); `core_startup.sp`, `casbias_alone.sp`, `outbank_alone.sp` (each drawn block alone, for its own configuration); `colamp_load.sp` (column-amplifier load model); `en_driver.sp` (the logic output that drives EN and the trim pins); `dut.inc` (the generator, 1 ohm of supply resistance, the loads, the trim pins at code 7 by `trim_pins.inc`); `startup.inc` (that, and the control block the start-up decks share); `trim_walk.sp`, `trim_change.sp`, `trim_dc.sp` (the trim rows; `trim.inc` and `trim_bits.inc` drive the pins from bit nodes) |
+| spice/ | each variant's three leaf cells and the level above, hand-written SPICE: pudgem*.spice (3.3 V) and pudgem_lv*.spice (1.2 V) |
+| benches/ | one plain ngspice deck a row; `gmr.py`, `headroom.py`, `model.py` (command benches); `core_startup.sp`, `casbias_alone.sp`, `outbank_alone.sp` (each drawn block alone, for its own configuration); `colamp_load.sp` (column-amplifier load model); `pudgem.inc`, `pudgem_lv.inc` (the variant includes that the configurations choose: the generator as the decks place it, the logic output `en_driver` that drives EN and the trim pins, the names the scripts look for); `generator.inc` (both top cells, for signoff's reading of a deck); `dut.inc` (the generator, 1 ohm of supply resistance, the loads, the trim pins at code 7 by `trim_pins.inc`, the supply range's defaults); `compliance.sp` (the 1.2 V variant's outputs at 0.4 V); `startup.inc` (that, and the control block the start-up decks share); `trim_walk.sp`, `trim_change.sp`, `trim_dc.sp` (the trim rows; `trim.inc` and `trim_bits.inc` drive the pins from bit nodes) |
 | benches/curves/ | the datasheet curves' decks, run by `make curves`: `psr_ac.sp` (supply rejection, 10 kHz-100 MHz), `compliance.sp` (OUT1's current against its pin voltage), `noise_spectrum.sp` (OUT1's noise, 10 Hz-10 MHz), `powerdown.sp` (supply current and output leakage with EN low) |
 | benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`), the trim figures (`trim.py`), devices found by their nets and the command benches' fixture (`netlist.py`) |
 | model/ | `pudgem_model.py` (the equations), `blocks.py` (the block simulations that give them their numbers at a corner), `records.py` (the model's records: a point, the noise spectrum, mismatch draws) |
-| tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice, the model's known answers and refusals, the curve scripts' refusals of missing or unreadable runs; tests/faults/ (the planted faults' patches) |
+| tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice, the model's known answers and refusals, the curve scripts' refusals of missing or unreadable runs, the 1.2 V variant's netlists (fingers at most 10 um, low-voltage MOS only) and decks (no hv device or 3.3 V level, EN dips between 0.3 and 0.7 of vdd); tests/faults/ (the planted faults' patches) |
 | layout/ | rows.py (rows, channels and tracks, shared by the block scripts), pudgem_core.py, pudgem_casbias.py, pudgem_outbank.py (the drawn blocks, `make layout`), plot_layout.py (their pictures, `make layout-png`) |
-| signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows, three circuit faults), pudgem_core.toml, pudgem_casbias.toml, pudgem_outbank.toml (each drawn block: DRC, LVS, its own row; the core's the layout fault), pending |
-| doc/ | datasheet.rst, design_review.rst (design-review table), notes/ (design failures and records), attempts/ (recorded attempts at a missed row), records/ (the record targets' tables), results_table.py (writes the table above), plot_curves.py, plot_model.py and plot_trim.py (the curve_*.png plots), the layout pictures |
-| sweeps/ | runs outside CI and `make test`: the record targets' configurations and scripts (crossings, mismatch corners, curves, temp-sweep, model records, start-up seeds, trim-sweep, trim-accuracy), the noise attempts' configuration, per-device breakdown and its two scripts for degenerated cells (doc/attempts/noise.md) |
+| signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows, three circuit faults), pudgem_core.toml, pudgem_casbias.toml, pudgem_outbank.toml (each drawn block: DRC, LVS, its own row; the core's the layout fault), pudgem_lv.limits.toml (locked), pudgem_lv.toml (the 1.2 V variant: its cells, the same benches, the project's rows and compliance, its start-up fault), pending |
+| doc/ | datasheet.rst, design_review.rst (design-review table), notes/ (design failures and records), attempts/ (recorded attempts at a missed row), records/ (the record targets' tables), results_table.py (writes both results tables), plot_curves.py, plot_model.py and plot_trim.py (the curve_*.png plots), the layout pictures |
+| sweeps/ | runs outside CI and `make test`: the record targets' configurations and scripts (crossings, mismatch corners, curves, temp-sweep, model records, start-up seeds, trim-sweep, trim-accuracy), the noise attempts' configuration, per-device breakdown and its two scripts for degenerated cells (doc/attempts/) |

@@ -25,5 +25,10 @@ that powers up with EN low does; EN still rises at 3 us, 2.8 us after the supply
 EN up from the start, the 1 us kick) is unchanged. The EN dips now sit at 0.6 and 0.5 of vdd (design review
 R12, R24), in place of 1.8 V and 2.0 V.
 
-**Runs.** The same seed 231 at tt on the extracted blocks with the new deck: see the README's results and
-below.
+**Runs** (the deck of commit e8f3bcc, signoff 1.6c, ngspice-45, 2026-12-26):
+- seed 231 at tt on the extracted blocks, run by hand as above: it runs, t_settle 1.244 us, OUT1 9.837 uA;
+- `signoff sim signoff/pudgem.toml startup_enable --corner tt --samples 300` (extracted): all 300 seeds give a
+  figure, 1.216 to 1.259 us, and no run's log reaches ngspice's transient fallback;
+- `signoff sim signoff/pudgem.toml startup_enable --corner tt --schematic --samples 10`: all 10 give a figure,
+  1.131 to 1.159 us, none through the fallback.
+The other corners and the 1.2 V variant run in `make test` (the README's results).
