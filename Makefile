@@ -4,7 +4,8 @@
 #               build/gds/pudgem_casbias.gds, build/gds/pudgem_outbank.gds
 #   make layout-png   the committed pictures of them, doc/pudgem_{core,casbias,outbank}_layout.png
 #   make test   unit tests of the measurement scripts, then the layout, then signoff run on each configuration
-#               in signoff/, then the pending list. Fails on SIGNOFF FAIL or ERROR (signoff's own exit code).
+#               in signoff/ (pudgem, its three drawn blocks, and pudgem_lv, the 1.2 V variant), the 1.2 V run's
+#               decks read for hv devices and levels, then the pending list. Fails on SIGNOFF FAIL or ERROR.
 # Needs: ngspice, KLayout, the IHP SG13G2 kit under $PDK_ROOT, signoff, python3 with numpy and pytest
 # (matplotlib for make curves).
 
@@ -14,7 +15,7 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit layout layout-png signoff pending clean
+.PHONY: run test unit layout layout-png signoff lv-decks pending clean
 
 # The nominal part (no mismatch draw): power-on and brown-out from 1 ns supply steps, then the supply current.
 run: layout
@@ -22,7 +23,7 @@ run: layout
 	@grep -h "^settled:" build/signoff/pudgem.sim.startup_step/spec/startup_step/tt/post.log
 	$(SIGNOFF) sim signoff/pudgem.toml iq --corner tt
 
-test: unit signoff pending
+test: unit signoff lv-decks pending
 
 unit:
 	$(PYTHON) tests/cases/make_cases.py
@@ -42,6 +43,10 @@ layout-png: layout
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+# the 1.2 V run's decks as simulated: no sg13_hv device, no 3.3 V level, EN dips within 0.3..0.7 of vdd (R24)
+lv-decks:
+	$(PYTHON) tests/lv_run_decks.py
 
 pending:
 	@echo "== signoff/pending (open items: unmet rows with their figures, parts not built yet)"

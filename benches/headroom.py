@@ -37,16 +37,10 @@ def stacked(text, names):
     return out
 
 
-def groups_hv(core, cas, bank, N, P):
-    """pudgem's stacks: the diodes run through their cascodes (MP2 through MP2C, MNR through MNRC)."""
-    casc = [m for m in mos(core, P, g="vpc") if m[1] in ("vng", "vpg")]
-    # the bank's copy: the fixed part and each trim segment, the VPG-gated device whose drain is its cascode's
-    # source; a segment drawn as units in series counts its top unit (the lower units are the source end of
-    # one long channel, in triode by design)
-    bank_casc = {n for m in mos(bank, P, g="vpc") for n in (m[1], m[3])}
-    bank_copy = [m for m in mos(bank, P, g="vpg") if m[1] in bank_casc or m[3] in bank_casc]
-    groups = {
-        "core: MN2 units (VNG to VPG)": ("xcore", N, mos(core, N, d="vpg", g="vng")),
+def shared(core, cas, bank, casc, bank_copy, bank_casc, N, P):
+    """The stacks both variants have: the core's PMOS mirror under its cascode(s) casc, the cascode bias's copies,
+    the bank's copy and its cascodes, the reference and sinks (a plain diode drops out by its drain on VNB)."""
+    return {
         "core: PMOS cascodes (VPC)": ("xcore", P, casc),
         "core: PMOS mirror (VPG, under the cascodes)":
             ("xcore", P, [m for m in mos(core, P, g="vpg", s="vdd") if m[1] in {c[3] for c in casc}]),
@@ -54,11 +48,23 @@ def groups_hv(core, cas, bank, N, P):
         "casbias: PMOS copy of VPG": ("xcasbias", P, mos(cas, P, g="vpg", s="vdd")),
         "casbias: PMOS copy cascode": ("xcasbias", P, mos(cas, P, d="vnc", g="vpc")),
         "outbank: PMOS copy and trim segments (the device under each cascode)": ("xoutbank", P, bank_copy),
-        "outbank: PMOS copy and segment cascodes": ("xoutbank", P, mos(bank, P, g="vpc")),
+        "outbank: PMOS copy and segment cascodes": ("xoutbank", P, bank_casc),
         "outbank: reference and sinks (VNB)": ("xoutbank", N, [m for m in mos(bank, N, g="vnb") if m[1] != "vnb"]),
         "outbank: NMOS cascodes (VNC)": ("xoutbank", N, mos(bank, N, g="vnc")),
     }
-    return groups
+
+
+def groups_hv(core, cas, bank, N, P):
+    """pudgem's stacks: the diodes run through their cascodes (MP2 through MP2C, MNR through MNRC)."""
+    casc = [m for m in mos(core, P, g="vpc") if m[1] in ("vng", "vpg")]
+    # the bank's copy: the fixed part and each trim segment, the VPG-gated device whose drain is its cascode's
+    # source; a segment drawn as units in series counts its top unit (the lower units are the source end of
+    # one long channel, in triode by design)
+    bank_casc = mos(bank, P, g="vpc")
+    ends = {n for m in bank_casc for n in (m[1], m[3])}
+    bank_copy = [m for m in mos(bank, P, g="vpg") if m[1] in ends or m[3] in ends]
+    return {"core: MN2 units (VNG to VPG)": ("xcore", N, mos(core, N, d="vpg", g="vng")),
+            **shared(core, cas, bank, casc, bank_copy, bank_casc, N, P)}
 
 
 def groups_lv(core, cas, bank, N, P):
@@ -67,24 +73,12 @@ def groups_lv(core, cas, bank, N, P):
     out, as are the start-up's sense devices (drain on VX). A series stack of cascode units counts the unit at
     its drain end (the others are the source end of one long channel)."""
     casc = [m for m in mos(core, P, g="vpc") if m[1] != "vx"]
-    bank_casc_all = mos(bank, P, g="vpc")
-    inner = {m[3] for m in bank_casc_all}                 # sources of cascode units
-    bank_casc = [m for m in bank_casc_all if m[1] not in inner]
+    inner = {m[3] for m in mos(bank, P, g="vpc")}                 # sources of cascode units
+    bank_casc = [m for m in mos(bank, P, g="vpc") if m[1] not in inner]
     bank_copy = [m for m in mos(bank, P, g="vpg") if m[1] in inner]
-    return {
-        "core: MN2 units (VNG, over RS)": ("xcore", N, mos(core, N, g="vng", s="ns")),
-        "core: MN2's cascode (VNC, drain VPG)": ("xcore", N, mos(core, N, g="vnc", d="vpg")),
-        "core: PMOS cascode (VPC)": ("xcore", P, casc),
-        "core: PMOS mirror (VPG, under the cascode)":
-            ("xcore", P, [m for m in mos(core, P, g="vpg", s="vdd") if m[1] in {c[3] for c in casc}]),
-        "casbias: NMOS copy of VNG": ("xcasbias", N, [m for m in mos(cas, N, g="vng") if m[1] != "vng"]),
-        "casbias: PMOS copy of VPG": ("xcasbias", P, mos(cas, P, g="vpg", s="vdd")),
-        "casbias: PMOS copy cascode": ("xcasbias", P, mos(cas, P, d="vnc", g="vpc")),
-        "outbank: PMOS copy and trim segments (the device under each cascode)": ("xoutbank", P, bank_copy),
-        "outbank: PMOS copy and segment cascodes": ("xoutbank", P, bank_casc),
-        "outbank: sinks (VNB)": ("xoutbank", N, [m for m in mos(bank, N, g="vnb") if m[1] != "vnb"]),
-        "outbank: NMOS cascodes (VNC)": ("xoutbank", N, mos(bank, N, g="vnc")),
-    }
+    return {"core: MN2 units (VNG, over RS)": ("xcore", N, mos(core, N, g="vng", s="ns")),
+            "core: MN2's cascode (VNC, drain VPG)": ("xcore", N, mos(core, N, g="vnc", d="vpg")),
+            **shared(core, cas, bank, casc, bank_copy, bank_casc, N, P)}
 
 
 def deck(header, netlist, devices, code):

@@ -701,11 +701,189 @@ Known limitations
 
 - Output current noise misses the stretch limit of 3 pA/rtHz at 10 kHz at every corner (figures in the
   table). The beta multiplier's positive loop (T about 0.6) multiplies its own devices' noise by about
-  1/(1 - T)^2 in power; five recorded attempts (doc/attempts/noise.md) show the trade against start-up time:
+  1/(1 - T)^2 in power; five recorded attempts (doc/attempts/noise_attempt1.md to noise_attempt5.md, with
+  their summary doc/attempts/noise.md) show the trade against start-up time:
   within 3.0 us of start-up and every other row met, the best reached 2.51 / 2.01 / 3.32 pA/rtHz on the
   schematics, still over the limit at fast_hot, and none is kept.
-- The 1.2 V sg13_lv variant is later work.
+- The 1.2 V variant pudgem_lv is on transistors, its blocks not drawn yet; its model row and its curves come
+  with its drawn blocks (see The 1.2 V variant).
 - The trim is a fixed binary code with no memory: the integrator's logic or straps hold it.
 - The top level is not drawn: the routes between the three drawn blocks are estimates in spice/pudgem.spice
   (28 fF on VPG and VPC over a VDD shield, 12-28 fF on the others); an integrator's routing should stay
   within them.
+
+The 1.2 V variant (pudgem_lv)
+-----------------------------
+
+pudgem_lv is the same generator on the kit's low-voltage MOS (sg13_lv_nmos and sg13_lv_pmos, every device in
+fingers of at most 10 um; rppd and cap_cmim as pudgem's) for a 1.2 V analog rail. It has pudgem's pins in the
+same order, its trim (the same codes and steps, by the same steering) and its four cascoded 10 uA sinks. Its cell
+names differ (pudgem_lv, pudgem_lv_core, pudgem_lv_casbias, pudgem_lv_outbank), so both variants can sit on one
+chip. Its blocks are schematics: every figure below is on transistors with no layout extracted. The
+differences from pudgem: MP2 and MNR are plain diodes (no cascode in their diode loops), MN2 works under a
+cascode on VNC that holds its drain against the supply, and the start-up's sense diode is a strongly inverted
+device over a weakly inverted one so that the pull-down stays off from -40 to 125 C.
+
+Pins: as pudgem's (Pins above), with VDD 1.08-1.32 V and EN and TRIM0..TRIM3 at CMOS levels of that rail (high
+above VDD - 0.2 V, low below 0.2 V; drive them from 1.2 V logic outputs, never from a 3.3 V domain).
+
+.. list-table:: Operating conditions of pudgem_lv
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - supply VDD (fed through up to 1 ohm)
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - output pin voltage (column amplifier input); the sinks hold their current within 1 % down to 0.4 V
+     - 0.4
+     - 0.99
+     - \-
+     - V
+
+Electrical characteristics of pudgem_lv. Conditions and source as for pudgem (run T, here of
+signoff/pudgem_lv.toml): the three corners tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and
+fast_hot (ff, 1.32 V, 125 C, bcs), trim code 7 unless a row names codes, start-up and trim rows over 10 fixed
+mismatch seeds, schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 8 8 8 8 12
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - source
+   * - output current, each of OUT1..OUT4
+     - settled; min slow_cold, max fast_hot, over 10 seeds
+     - 6.19
+     - 9.94
+     - 17.42
+     - uA
+     - T (``i_final_ua`` of startup_step; typ: ``iout``, -0.56 % from 10 uA, limit +-2)
+   * - trim range: codes 0 and 15 against code 7, the least reach
+     - each corner, 10 seeds
+     - -20.07
+     -
+     - +22.85
+     - %
+     - T (rows ``trim_range_0``, ``trim_range_15``: at most -19, at least +22)
+   * - trim step, in the run's mean step
+     - each corner, 10 seeds
+     - 0.81
+     -
+     - 1.20
+     -
+     - T (row ``trim_step``, 0.5 to 1.5)
+   * - gm·R of a replica NMOS, deviation from tt, 1.2 V, 27 C
+     - every corner at 1.08/1.2/1.32 V and -40/27/125 C
+     - -2.34
+     -
+     - +0.79
+     - %
+     - T (row ``gmr``, limit +-10; ``gmr_trim`` the same)
+   * - line regulation, 1.08 V to 1.32 V
+     - each corner
+     -
+     - 0.64
+     - 0.74
+     - %
+     - T (row ``linereg``, limit 1)
+   * - supply rejection: output ripple for 100 mVpp at 1 MHz through 1 ohm
+     - each corner
+     -
+     - 0.81
+     - 1.30
+     - % of DC
+     - T (row ``psr``, limit 2)
+   * - own supply current, outputs excluded
+     - tt
+     -
+     - 56.4
+     -
+     - uA
+     - T (row ``iq``, limit 70)
+   * - start-up time, worst of every start-up row
+     - supply steps, 10 and 100 us ramps, EN, forced rails, upsets; 10 seeds a corner
+     -
+     - 1.16
+     - 2.71
+     - us
+     - T (limit 5; max: EN rising at slow_cold)
+   * - outputs settled after a trim code change while running
+     - 7 -> 0 -> 15 -> 7, 10 seeds a corner
+     -
+     - 0.63
+     - 0.64
+     - us
+     - T (row ``trim_change``, limit 5)
+   * - start-up pull-down current once running
+     - -40 and 125 C, 1.08 and 1.32 V at every corner
+     -
+     -
+     - 4.05
+     - nA
+     - T (row ``pulldown``, limit 50)
+   * - start-up pull-down current through trim code changes
+     - each corner, 10 seeds
+     -
+     -
+     - 17.9
+     - nA
+     - T (row ``trim_change_pd``, limit 50)
+   * - least saturation margin of a stacked device
+     - every corner, trim codes 0, 7 and 15
+     - 0.061
+     - 0.066
+     -
+     - V
+     - T (row ``headroom``, at least 0.05)
+   * - output current with the pin at 0.4 V against 1.0 V, worst output
+     - each corner
+     - -0.90
+     - -0.82
+     -
+     - %
+     - T (row ``compliance``, limit +-1)
+   * - output current noise at 10 kHz
+     - each corner
+     - 7.87
+     - 10.15
+     - 14.13
+     - pA/rtHz
+     - T (row ``noise``, stretch 3: **missed**)
+   * - output-to-output mismatch, sigma of (I1 - I2)/mean
+     - tt, 30 seeds
+     -
+     - 0.31
+     -
+     - %
+     - T (row ``mismatch``, stretch 0.5)
+   * - core loop gain (peak, 1 Hz-1 GHz)
+     - each corner
+     - 0.546
+     - 0.555
+     - 0.569
+     -
+     - T (row ``loop_gain``, limit 0.8)
+
+The output current spreads further over the corners than pudgem's (-38 % to +74 % of typical against -24 % to
++48 %): the constant-gm law follows the low-voltage devices' mobility, and the pair sits nearer weak inversion.
+gm·R, which the column amplifiers see, holds within 2.4 %. Not yet given for pudgem_lv: the model row (the
+model carries pudgem only), the curves and records of pudgem's Curves and Records sections (among them the
+trimmed current over the kit's process and resistor corners, so the trim's reach against this variant's spread
+at 27 C is not yet recorded), the layout and its area.

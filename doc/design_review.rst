@@ -3,8 +3,8 @@ Pudgem design-review table
 
 The project's record of every finding of its design reviews: the plan's review (R1-R10), the later review
 of the plan (P1), the review of the landed netlists (R11-R14) and the repairs that review asked of the
-benches (A2-A5), and the review of the plan beyond the specification (R15-R19: the trim pins, the noise
-attempts, the layout's plates). Each row gives the finding, its severity, the fix (or the reason for none) and the test or
+benches (A2-A5), the review of the plan beyond the specification (R15-R19: the trim pins, the noise
+attempts, the layout's plates), and the review of the plan for the 1.2 V variant pudgem_lv (R20-R24). Each row gives the finding, its severity, the fix (or the reason for none) and the test or
 run that covers it, with the figure it gave.
 
 Unless a row says otherwise, figures come from the CI run of 2026-12-25 on commit fa66ba5 (``bash .ci/run``
@@ -204,11 +204,68 @@ lists the worst at each corner. "Closed" means that run met the row.
        the redraw, on other draws. A plate's step is a systematic offset that neither this bench nor
        extraction shows, so the record does not measure the repair: the script and picture do
      - yes
+   * - R20
+     - the kit's low-voltage model does not scale with one finger's width past ~10 um: a pair in 20 um and
+       80 um fingers gave gm·R -12.4 % at ff, 125 C, against -4.8 % in 5 um fingers
+     - high
+     - every sg13_lv device of pudgem_lv is drawn in fingers of at most 10 um (w/ng), the 1.2 V plan's device
+       table remeasured that way
+     - tests/test_lv_netlists.py: refuses the 20 um finger of tests/cases/lv_wide_finger.spice and finds none
+       in the variant's four cells; row ``gmr`` on pudgem_lv over 1.08/1.2/1.32 V and -40/27/125 C:
+       -1.83..+0.38 / -1.54..+0.79 / -2.34..-0.16 % (limit 10)
+     - yes
+   * - R21
+     - MN2's drain on VPG moves ~0.24 V over the 1.2 V supply range; with low-voltage DIBL and I·RS of 50-90 mV
+       the core current moved 4-7 %
+     - high
+     - MN2's four units under an NMOS cascode on VNC (XMN2K, 120u/1u), and MN1's diode under one too (in
+       triode over the plain diode: doc/notes/lv-core-mn1c-current-limit.md); the cascode bias's VNG copy made
+       16 um long (doc/notes/lv-core-line-regulation.md)
+     - row ``linereg`` on pudgem_lv, 1.08 to 1.32 V: 0.64 / 0.74 / 0.56 % (limit 1; the plan's 0.5 % budget
+       is missed at tt and slow_cold, inside the limit)
+     - yes
+   * - R22
+     - a diode connected through its own cascode cannot split its Vgs between two saturated devices at
+       1.2 V (MP2 at fast_hot: margins summing to -0.02 V; MNR's Vgs ~0.16 V)
+     - high
+     - MP2 and MNR are plain diodes; MP2's cascode went (between two current sources it could not be held in
+       saturation: doc/notes/lv-core-mp2c-knife-edge.md) and MN2's cascode drains onto VPG; MNR has none
+       (doc/notes/lv-outbank-mnr-plain.md); the copies' Vds set by VPC (one strongly inverted diode:
+       doc/notes/lv-casbias-vpc-single-diode.md) and VNC (two stacked diodes: doc/notes/lv-casbias-vnc-window.md);
+       the trim segments' cascodes at the fixed part's density (doc/notes/lv-outbank-trim-steering-stack.md)
+     - row ``headroom`` on pudgem_lv, every stacked device at codes 0, 7 and 15: 0.066 / 0.065 / 0.061 V
+       (at least 0.05); row ``compliance``: -0.82 / -0.90 / -0.75 % with the pins at 0.4 V (limit 1)
+     - yes
+   * - R23
+     - the start-up's shut-off rests on VPG, ~0.95 V at fast_hot: an MPD near W/L 1 carries ~120 nA there with
+       VX at 0.65 V
+     - high
+     - the sense diode is two stacked devices, one strongly inverted (VX rises with temperature) over one weakly
+       inverted (falls), so VX is 0.85 V at ff, 125 C, 1.32 V with MSPC saturated and 0.75 V at ff, -40 C;
+       MPD is W/L 2 for its reach at slow_cold (doc/notes/lv-core-vx-cold-shutoff.md,
+       doc/notes/lv-core-mpd-reach.md)
+     - row ``pulldown`` on pudgem_lv at -40 and 125 C, 1.08 and 1.32 V: 0.84 / 0.47 / 4.05 nA (limit 50);
+       start-up at slow_cold with that MPD: startup_step 2.34 us, startup_enable 2.71 us (limit 5); the
+       planted fault (the upper sense diode ten times too short) reads 782 nA and is caught
+     - yes
+   * - R24
+     - decks and scripts held absolute levels and hv names: EN dips fixed at 1.8 and 2.0 V (above a 1.2 V
+       supply), gmr's reference at 3.3 V, the EN and trim drivers and the scripts' device names sg13_hv
+     - medium
+     - every deck takes the generator, the logic driver and the names from the variant include that the
+       configuration chooses (benches/pudgem.inc, benches/pudgem_lv.inc; doc/notes/bench-variant-include.md);
+       supply limits from the corners' vmin and vmax, the nominal supply (vmin + vmax)/2; the EN dips at 0.6
+       and 0.5 of vdd
+     - tests/test_lv_netlists.py (every deck that pudgem_lv.toml names, with its includes: no sg13_hv, no
+       3.3 V level; the dips' fractions within 0.3..0.7) and tests/lv_run_decks.py on every deck that the 1.2 V
+       run simulated (641 decks, 30 startup_enable runs: no finding); every pudgem row on the shared decks
+       as in the table of the README
+     - yes
    * - A2
      - benches fed VDD and EN from ideal sources with ideal edges
      - medium
-     - every deck feeds VDD through 1 ohm and drives EN from an sg13_hv logic output (benches/en_driver.sp)
-       or a source behind 2 kohm with 2 ns edges
+     - every deck feeds VDD through 1 ohm and drives EN from a logic output of the variant's own kind (the
+       variant include's en_driver) or a source behind 2 kohm with 2 ns edges
      - every row of the run above
      - yes
    * - A3

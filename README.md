@@ -202,7 +202,8 @@ pytest and matplotlib (`python3 -m pip install -r requirements.txt`).
 
     make run     # power the generator up at tt: the four settled output currents, start-up time, supply current
     make test    # unit tests of the measurement scripts and the model, the layouts, then `signoff run` on each
-                 # configuration in signoff/, then the pending list
+                 # configuration in signoff/ (pudgem_lv's too), the 1.2 V run's decks read for hv devices and
+                 # 3.3 V levels (tests/lv_run_decks.py), then the pending list
     make layout  # the three blocks' GDS from their scripts (build/gds/); make layout-png their pictures
 
 Records too long for CI (make targets; each writes what it ran beside its result):
