@@ -109,10 +109,12 @@ drawn) unless the row names a code.
 
 The source column names the run:
 
-- **T**: the CI run of commit fa66ba5 on 2026-12-25 (``bash .ci/run`` from a clean clone with an empty HOME,
+- **T**: the CI run of commit aabbb91 on 2026-12-26 (``bash .ci/run`` from a clean clone with an empty HOME,
   which calls ``make test``; signoff 1.6c, ngspice-45): ``signoff run`` on every configuration, each row at
-  its corners, start-up and trim rows over 10 fixed mismatch seeds. All three blocks are simulated from their
-  extracted layouts (capacitance). Verdict SIGNOFF PASS on all four configurations.
+  its corners, start-up and trim rows over 10 fixed mismatch seeds. pudgem's three blocks are simulated from
+  their extracted layouts (capacitance); SIGNOFF PASS on pudgem's four configurations. Every pudgem figure of
+  this table is as in the run before it (commit fa66ba5) but startup_enable's, whose deck changed (its worst,
+  1.55 us at slow_cold, stays under the table's start-up figures).
 - **C**: ``make curves`` on commit 11758f3 (the design sources of T), no mismatch draw, every block extracted.
 - **M**: ``make model-records`` on commit 9fbca6e (the design sources of T): the Python model (block
   simulations at the corner, then its equations); marked "model".

@@ -7,13 +7,14 @@ benches (A2-A5), the review of the plan beyond the specification (R15-R19: the t
 attempts, the layout's plates), and the review of the plan for the 1.2 V variant pudgem_lv (R20-R24). Each row gives the finding, its severity, the fix (or the reason for none) and the test or
 run that covers it, with the figure it gave.
 
-Unless a row says otherwise, figures come from the CI run of 2026-12-25 on commit fa66ba5 (``bash .ci/run``
+Unless a row says otherwise, figures come from the CI run of 2026-12-26 on commit aabbb91 (``bash .ci/run``
 from a clean clone beside ../shared with an empty HOME, which calls ``make test``; signoff 1.6c,
 ngspice-45): ``signoff run`` on signoff/pudgem.toml, pudgem_core.toml, pudgem_casbias.toml and
-pudgem_outbank.toml, each SIGNOFF PASS, with the three planted circuit faults and the layout fault caught and
-91 pytest cases passed. In that run all three blocks are simulated from their layouts, extracted with
-capacitance, and the routes between them are estimates in the top cell; every row runs at trim code 7 but
-the trim rows. Start-up and trim figures are the worst over 10 mismatch seeds; "tt / slow_cold / fast_hot"
+pudgem_outbank.toml, each SIGNOFF PASS, with the three planted circuit faults and the layout fault caught, and
+on signoff/pudgem_lv.toml, SIGNOFF OPEN (its model row pending) with its planted fault caught; 108 pytest
+cases passed. In that run pudgem's three blocks are simulated from their layouts, extracted with capacitance,
+and the routes between them are estimates in the top cell; pudgem_lv's blocks are schematics. Every row runs at
+trim code 7 but the trim rows. Start-up and trim figures are the worst over 10 mismatch seeds; "tt / slow_cold / fast_hot"
 lists the worst at each corner. "Closed" means that run met the row.
 
 .. list-table::
@@ -131,8 +132,9 @@ lists the worst at each corner. "Closed" means that run met the row.
      - medium
      - EN -> ENB -> ENI: every PMOS park switch takes ENI, every NMOS one ENB, at one threshold; R11's
        detector also covers it (doc/notes/core-partial-enable.md)
-     - row ``startup_enable`` with EN dips from the running state to 1.8 V, 2.0 V and 0 V for 1, 20 and
-       200 ns: 1.25 / 1.56 / 1.27 us. Before the fix (commit 55c5502, schematic): 2.51 / 5.50 / 1.87 us
+     - row ``startup_enable`` with EN dips from the running state to 0.6 and 0.5 of vdd and to 0 V for 1, 20
+       and 200 ns (R24; to 1.8 V and 2.0 V before): 1.25 / 1.55 / 1.27 us. Before the fix (commit 55c5502,
+       schematic, dips to 1.8 and 2.0 V): 2.51 / 5.50 / 1.87 us
      - yes
    * - R13
      - the forced-rail rows held the rails from t = 0, so they never showed a dead core with VX charged
@@ -281,9 +283,9 @@ lists the worst at each corner. "Closed" means that run met the row.
      - the self-biased loop's stability was not shown
      - medium
      - none needed: the loop gain stays below 0.8 with no peaking
-     - project row ``loop_gain``, the loop broken at VNG (benches/loop_gain.sp says why there): 0.603 /
-       0.598 / 0.615 (limit 0.8), each at DC; the same deck at tt printed 0.59 at 1 MHz and 0.16 at
-       10 MHz
+     - row ``loop_gain``, now in the locked table, the loop broken at VNG (benches/loop_gain.sp says why
+       there): 0.603 / 0.598 / 0.615 (limit 0.8), each at DC; the same deck at tt printed 0.59 at 1 MHz and
+       0.16 at 10 MHz; on pudgem_lv 0.555 / 0.546 / 0.569
      - yes
    * - A5
      - startup_dc reached some sweep points only by ngspice's transient fallback

@@ -89,7 +89,7 @@ the test or run that shows it closed.
 ## Results
 
 <!-- results:begin -->
-Figures of the CI run of 2026-12-25 on commit fa66ba5 (`bash .ci/run` from a clean clone beside ../shared with an empty HOME, which calls `make test`: signoff 1.6c, ngspice-45, `signoff run` on the four configurations, each SIGNOFF PASS, 12 min 44 s on 8 cores); every block simulated from its extracted layout; every row at trim code 7 but the trim rows; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
+Figures of the CI run of 2026-12-26 on commit aabbb91 (`bash .ci/run` from a clean clone beside ../shared with an empty HOME, which calls `make test`: signoff 1.6c, ngspice-45, `signoff run` on the five configurations, pudgem and its three drawn blocks SIGNOFF PASS and pudgem_lv SIGNOFF OPEN with its model row pending, 25 min 28 s on 8 cores of which two were busy with other runs); every row at trim code 7 but the trim rows; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
 
 | row | limit | tt | slow_cold | fast_hot | netlists | status |
 |---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ Figures of the CI run of 2026-12-25 on commit fa66ba5 (`bash .ci/run` from a cle
 | startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 1.162 | 1.571 | 1.168 | core, casbias, outbank extracted | met |
 | startup_ramp10: Start-up on a 10 us supply ramp | <= 5 us | 0 | 0 | 0 | core, casbias, outbank extracted | met |
 | startup_ramp100: Start-up on a 100 us supply ramp | <= 5 us | 0 | 0 | 0 | core, casbias, outbank extracted | met |
-| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.246 | 1.562 | 1.269 | core, casbias, outbank extracted | met |
+| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.246 | 1.55 | 1.269 | core, casbias, outbank extracted | met |
 | startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 1.25 | 1.53 | 1.218 | core, casbias, outbank extracted | met |
 | startup_dc: Operating points found by a DC sweep of the start-up node: only the intended one | = 1 | 1 | 1 | 1 | core, casbias, outbank extracted | met |
 | pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.1214 | 0.1224 | 0.1184 | core, casbias, outbank extracted | met |
@@ -105,13 +105,13 @@ Figures of the CI run of 2026-12-25 on commit fa66ba5 (`bash .ci/run` from a cle
 | linereg: Output current change from VDD 3.0 V to 3.6 V | <= 1 % | 0.613 | 0.6973 | 0.4699 | core, casbias, outbank extracted | met |
 | psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 0.6572 | 0.82 | 0.4742 | core, casbias, outbank extracted | met |
 | iq: Own supply current at the VDD pin, outputs excluded | <= 70 uA | 60.01 | - | - | core, casbias, outbank extracted | met |
+| loop_gain: Core loop gain, broken at VNG: peak magnitude over 1 Hz to 1 GHz | <= 0.8 | 0.6032 | 0.5983 | 0.6153 | core, casbias, outbank extracted | met |
 | model: Python model against transistors: output current error | <= 3 % | 0.0204 | 0.0406 | 0.0393 | core, casbias, outbank extracted | met |
 | noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 4.204 * | 3.491 * | 5.415 * | core, casbias, outbank extracted | missed (stretch) |
 | mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.3176 | - | - | core, casbias, outbank extracted | met (stretch) |
 | headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.07351 | 0.05936 | 0.05428 | core, casbias, outbank extracted | met |
 | startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 1.073 | 1.164 | 1.013 | core, casbias, outbank extracted | met |
 | startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 1.336 | 1.418 | 1.376 | core, casbias, outbank extracted | met |
-| loop_gain: Core loop gain, broken at VNG: peak magnitude over 1 Hz to 1 GHz | <= 0.8 | 0.6032 | 0.5983 | 0.6153 | core, casbias, outbank extracted | met |
 | trim_range_0: Trim reach down: every output at code 0 against code 7, 100 x (I(0)/I(7) - 1), the least reach of the four; covers the untrimmed spread over the kit's corners (12.13 uA at ss, resistors bcs) with mismatch and a margin | <= -19 % | -20.86 | -20.92 | -20.79 | core, casbias, outbank extracted | met |
 | trim_range_15: Trim reach up: every output at code 15 against code 7, 100 x (I(15)/I(7) - 1), the least reach of the four; covers the untrimmed spread (8.30 uA at ff, resistors wcs) with mismatch and a margin | >= 22 % | 23.77 | 23.84 | 23.68 | core, casbias, outbank extracted | met |
 | trim_step: Trim steps over one run that walks the codes 0 to 15: the step farthest from the run's mean step (I(15) - I(0))/15, over the 15 steps and the four outputs, in mean steps (monotonic, DNL within half a step) | 0.5 to 1.5 | 0.8962 | 0.8793 | 0.9131 | core, casbias, outbank extracted | met |
@@ -124,6 +124,11 @@ Figures of the CI run of 2026-12-25 on commit fa66ba5 (`bash .ci/run` from a cle
 | casbias_alone: The cascode bias alone, on stand-ins of the core's mirror and the bank's stacks: least Vds - Vdsat of a device that VPC or VNC biases or sits under (design review R1, R3). VPC and VNC each have a window, not a level: too near their rail starves the cascodes that the core's and the bank's diodes run through, too far from it the mirrors and sinks below them; 50 mV is the margin the whole generator's headroom row holds. | >= 0.05 V | 0.1103 | 0.08868 | 0.09184 | casbias extracted, alone | met |
 | outbank_copy: The bank alone, fed as the core feeds it (MP2 under MP2C as drawn; the cascode bias's levels at each corner): worst output's deviation from half the reference current. Limit: half the iout row's 2%, the other half left to the core's own law | -1 to 1 % | -0.03774 | 0.1301 | -0.2171 | outbank extracted, alone | met |
 <!-- results:end -->
+
+The shared benches moved one figure of pudgem's: startup_enable now powers up parked and dips EN to 0.6 and 0.5 of
+vdd (design review R24; doc/notes/bench-enable-parked-op.md), and reads 1.246 / 1.550 / 1.269 us where the deck
+with the supply up at t = 0 and dips to 1.8 V and 2.0 V read 1.246 / 1.562 / 1.269 us (CI run of commit fa66ba5).
+Every other figure of pudgem is the same as in that run. loop_gain is now a row of the locked table.
 
 iout, iq and mismatch are rows at tt alone, as the locked table sets them; every other row is run at all three
 corners: `tt` (tt, 3.3 V, 27 C), `slow_cold` (ss, 3.0 V, -40 C, res/cap wcs) and `fast_hot` (ff, 3.6 V,
@@ -190,6 +195,38 @@ doc/notes/bench-variant-include.md). The variant's corners are `tt` (tt, 1.2 V, 
 times too short (tests/faults/lv_startup_msn_short.patch), caught by the pulldown row.
 
 <!-- results-lv:begin -->
+Figures of the CI run of 2026-12-26 on commit aabbb91 (`bash .ci/run` from a clean clone beside ../shared with an empty HOME, which calls `make test`: signoff 1.6c, ngspice-45, `signoff run` on the five configurations, pudgem and its three drawn blocks SIGNOFF PASS and pudgem_lv SIGNOFF OPEN with its model row pending, 25 min 28 s on 8 cores of which two were busy with other runs); every row at trim code 7 but the trim rows; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
+
+| row | limit | tt | slow_cold | fast_hot | netlists | status |
+|---|---|---|---|---|---|---|
+| iout: Settled current of each output at typical, deviation of the worst output from 10 uA | -2 to 2 % | -0.564 | - | - | core, casbias, outbank schematics | met |
+| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 1.139 | 2.337 | 0.8241 | core, casbias, outbank schematics | met |
+| startup_ramp10: Start-up on a 10 us supply ramp | <= 5 us | 0 | 1.442 | 0 | core, casbias, outbank schematics | met |
+| startup_ramp100: Start-up on a 100 us supply ramp | <= 5 us | 0 | 0 | 0 | core, casbias, outbank schematics | met |
+| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.156 | 2.707 | 0.8612 | core, casbias, outbank schematics | met |
+| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 1.141 | 2.335 | 0.7906 | core, casbias, outbank schematics | met |
+| startup_dc: Operating points found by a DC sweep of the start-up node: only the intended one | = 1 | 1 | 1 | 1 | core, casbias, outbank schematics | met |
+| pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.8445 | 0.474 | 4.046 | core, casbias, outbank schematics | met |
+| gmr: gm*R of a replica NMOS, deviation from its value at tt, 1.2 V, 27 C | -10 to 10 % | -1.834 | -1.542 | -2.343 | core, casbias, outbank schematics | met |
+| linereg: Output current change from VDD 1.08 V to 1.32 V | <= 1 % | 0.6362 | 0.7378 | 0.5568 | core, casbias, outbank schematics | met |
+| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 0.8117 | 1.304 | 0.4829 | core, casbias, outbank schematics | met |
+| iq: Own supply current at the VDD pin, outputs excluded | <= 70 uA | 56.39 | - | - | core, casbias, outbank schematics | met |
+| loop_gain: Core loop gain, broken at VNG: peak magnitude over 1 Hz to 1 GHz | <= 0.8 | 0.5552 | 0.5462 | 0.5694 | core, casbias, outbank schematics | met |
+| model: Python model against transistors: output current error | <= 3 % | - | - | - | core, casbias, outbank schematics | not measured (pending) |
+| noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 10.15 * | 7.874 * | 14.13 * | core, casbias, outbank schematics | missed (stretch) |
+| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.3084 | - | - | core, casbias, outbank schematics | met (stretch) |
+| headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.06585 | 0.06504 | 0.06129 | core, casbias, outbank schematics | met |
+| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 1.037 | 2.207 | 0.5821 | core, casbias, outbank schematics | met |
+| startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 0.9583 | 1.371 | 0.866 | core, casbias, outbank schematics | met |
+| trim_range_0: Trim reach down: every output at code 0 against code 7, 100 x (I(0)/I(7) - 1), the least reach of the four; pudgem's limit (this variant's untrimmed spread over the kit's corners at 27 C is not yet recorded) | <= -19 % | -20.21 | -20.09 | -20.07 | core, casbias, outbank schematics | met |
+| trim_range_15: Trim reach up: every output at code 15 against code 7, 100 x (I(15)/I(7) - 1), the least reach of the four; pudgem's limit (this variant's spread not yet recorded) | >= 22 % | 23.03 | 23.01 | 22.85 | core, casbias, outbank schematics | met |
+| trim_step: Trim steps over one run that walks the codes 0 to 15: the step farthest from the run's mean step (I(15) - I(0))/15, over the 15 steps and the four outputs, in mean steps (monotonic, DNL within half a step) | 0.5 to 1.5 | 0.8471 | 1.197 | 0.8789 | core, casbias, outbank schematics | met |
+| trim_change: Trim code changed while running, all four pins at once with 1 ns edges, 7 -> 0 -> 15 -> 7: every output within 1% of the new code's steady value, from the change | <= 5 us | 0.63 | 0.636 | 0.6366 | core, casbias, outbank schematics | met |
+| trim_change_pd: Trim code changed while running (as trim_change): the start-up pull-down's current at its largest, from settling through the three changes, so the core never re-enters start-up | <= 50 nA | 10.82 | 6.67 | 17.88 | core, casbias, outbank schematics | met |
+| trim_dc_core: Each trim pin in turn held from 0 V to VDD (50 mV points of a 50 mV/us ramp), the others at code 7: the core's rails VPG and VNG, largest peak-to-peak (design review R15) | <= 1 mV | 0.01236 | 0.006964 | 0.06839 | core, casbias, outbank schematics | met |
+| trim_dc_monotonic: Each trim pin in turn held from 0 V to VDD (as trim_dc_core): OUT1's largest excursion against the rise that the pin gives (a fall, or beyond either code's value), share of that pin's step; the transient's own resolution is ~0.1% | <= 1 % | 0.08007 | 0.389 | 0.02426 | core, casbias, outbank schematics | met |
+| gmr_trim: gm*R of the replica NMOS at trim codes 0 and 15, each against its own code's value at tt, 1.2 V, 27 C, the one farther from 0 (design review R18) | -10 to 10 % | -1.834 | -1.542 | -2.343 | core, casbias, outbank schematics | met |
+| compliance: Each output with its pin at 0.4 V against its value at 1.0 V, the worst output's change | -1 to 1 % | -0.815 | -0.9033 | -0.7505 | core, casbias, outbank schematics | met |
 <!-- results-lv:end -->
 
 The model row has no bench on this variant yet (its model comes with its drawn blocks), and the noise stretch row
