@@ -885,7 +885,10 @@ mismatch seeds, schematics.
 
 The output current spreads further over the corners than pudgem's (-38 % to +74 % of typical against -24 % to
 +48 %): the constant-gm law follows the low-voltage devices' mobility, and the pair sits nearer weak inversion.
-gm·R, which the column amplifiers see, holds within 2.4 %. Not yet given for pudgem_lv: the model row (the
-model carries pudgem only), the curves and records of pudgem's Curves and Records sections (among them the
-trimmed current over the kit's process and resistor corners, so the trim's reach against this variant's spread
-at 27 C is not yet recorded), the layout and its area.
+gm·R, which the column amplifiers see, holds within 2.4 %. At 27 C and 1.2 V, untrimmed, the outputs span
+8.61 uA (ff, resistors and capacitors wcs) to 11.65 uA (ss, bcs), 9.94 uA at tt, over the kit's eleven process
+and resistor corners (``signoff sim`` of the iout deck on sweeps/lv_spread.toml, commit 26df0a3, 2026-12-26, no
+mismatch draw): reaching 10 uA takes -14.2 % to +16.1 %, inside the trim's -20.1 % / +22.8 % above. The trim
+walk at each of those corners, as pudgem's ``make trim-accuracy`` records it, is not yet run for pudgem_lv. Not
+yet given either: the model row (the model carries pudgem only), the curves and records of pudgem's Curves and
+Records sections, the layout and its area.
