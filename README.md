@@ -279,4 +279,4 @@ uses and calls `make test`.
 | layout/ | rows.py (rows, channels and tracks, shared by the block scripts), pudgem_core.py, pudgem_casbias.py, pudgem_outbank.py (the drawn blocks, `make layout`), plot_layout.py (their pictures, `make layout-png`) |
 | signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows, three circuit faults), pudgem_core.toml, pudgem_casbias.toml, pudgem_outbank.toml (each drawn block: DRC, LVS, its own row; the core's the layout fault), pudgem_lv.limits.toml (locked), pudgem_lv.toml (the 1.2 V variant: its cells, the same benches, the project's rows and compliance, its start-up fault), pending |
 | doc/ | datasheet.rst, design_review.rst (design-review table), notes/ (design failures and records), attempts/ (recorded attempts at a missed row), records/ (the record targets' tables), results_table.py (writes both results tables), plot_curves.py, plot_model.py and plot_trim.py (the curve_*.png plots), the layout pictures |
-| sweeps/ | runs outside CI and `make test`: the record targets' configurations and scripts (crossings, mismatch corners, curves, temp-sweep, model records, start-up seeds, trim-sweep, trim-accuracy), the noise attempts' configuration, per-device breakdown and its two scripts for degenerated cells (doc/attempts/) |
+| sweeps/ | runs outside CI and `make test`: the record targets' configurations and scripts (crossings, mismatch corners, curves, temp-sweep, model records, start-up seeds, trim-sweep, trim-accuracy; lv_spread.toml, the 1.2 V variant's untrimmed spread over the kit's corners), the noise attempts' configuration, per-device breakdown and its two scripts for degenerated cells (doc/attempts/) |

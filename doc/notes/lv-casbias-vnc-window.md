@@ -12,3 +12,6 @@ falls with T): VNC 0.71 V cold, 0.59 V tt, 0.49 V hot. The copy cascode XMPCC 3u
 slow_cold (copy 0.077 V, cascode 0.065 V above vdss). A source-tied upper diode worked better but needs an
 isolated p-well, so it was not kept. The bank's MO_k sees Vds 0.38-0.44 V at VNC 0.71 V (slow_cold), so the
 bank's 0.4 V compliance row will be short there: for the outbank to weigh.
+
+On the whole generator (CI run of commit aabbb91) the compliance row holds at this VNC: -0.82 / -0.90 / -0.75 %
+with the pins at 0.4 V (limit 1 %), slow_cold the closest.

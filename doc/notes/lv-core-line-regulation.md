@@ -11,3 +11,7 @@ lags VDD by 3.2 mV and VNC picks up 1.6 mV through MN2K's gate-drain overlap to 
 Done: XMNV at l=16u (gain 6 %), MN2K at l=1u: 1.20 % -> 0.77 % at slow_cold. Tried without effect: a weaker
 VPC diode; 2 pF extra on VPC and VNC (ripple 1.60 -> 1.37 %). Not done: a cascode on XMNV (no room at
 slow_cold: VPC 0.35 V), a longer MN2K (its Vgs raises VNC into the copy stack's limit).
+
+On the whole generator (the three cells together, CI run of commit aabbb91): linereg 0.64 / 0.74 / 0.56 % and
+psr 0.81 / 1.30 / 0.48 % at tt / slow_cold / fast_hot, inside the limits (1 % and 2 %) and over the plan's
+budgets (0.5 % and 1 %) at tt and slow_cold.

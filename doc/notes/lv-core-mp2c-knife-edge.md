@@ -2,7 +2,7 @@
 
 What failed: with MP2 a plain diode on VPG and MP2C (gate VPC) below it into MN2C's drain, as planned (R22),
 the node between MP2C and MN2C sat between two current sources. Sweeping an ideal VPC at tt (core alone, ideal
-VNC 0.55 V; /work/lvrun/core/t2.sp): for VPC above 0.30 V the PMOS stack set the current (10 uA instead of
+VNC 0.55 V; the first cut's decks (not kept), t2.sp): for VPC above 0.30 V the PMOS stack set the current (10 uA instead of
 17 uA, MN2C and MN2 in triode); below 0.28 V the current was RS's, but MP2C sat at Vsd 42-68 mV, in triode.
 The window where both were saturated was under 20 mV of VPC, far narrower than the rail's spread over corners.
 

@@ -1,7 +1,7 @@
 # lv core: one MSN left the pull-down on at ff, -40 C, 1.32 V (R7)
 
 What failed: with MSN a single strongly inverted diode (0.15u/4.5u) sized for VX >= 0.78 V at ff, 125 C, 1.32 V
-(R23), the pull-down grid (/work/lvrun/core/pd/pd_ff_-40_1.32.sp) read 117 nA with VX at 0.51 V and VPG at
+(R23), the pull-down grid (the first cut's decks (not kept), pd/pd_ff_-40_1.32.sp) read 117 nA with VX at 0.51 V and VPG at
 0.92 V; every other point was below 3.6 nA.
 
 Cause: a strongly inverted diode's Vgs rises with temperature (mobility), and MSP's copy is also smaller when

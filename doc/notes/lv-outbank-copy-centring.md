@@ -2,7 +2,7 @@
 
 **Seen.** First sizes of pudgem_lv_outbank (fixed part 31.52u/2u ng=4 under the contract's half-MP1C-density
 cascode, unit finger 4.848u/2u, the 40u/2u width ratio; MNR and MO_k 80u/8u), op decks on the contract's
-stand-ins in /work/lvrun/outbank/draft/ (op_tt.sp, op_slow_cold.sp, op_fast_hot.sp): every output +2.23 /
+stand-ins, the first cut's stand-in decks (not kept: op_tt.sp, op_slow_cold.sp, op_fast_hot.sp): every output +2.23 /
 +1.72 / +3.24 % above half the core current at tt / slow_cold / fast_hot, against +-1 %.
 
 **Cause.** Three parts, read from each device's current in the same runs:
@@ -19,7 +19,7 @@ stand-ins in /work/lvrun/outbank/draft/ (op_tt.sp, op_slow_cold.sp, op_fast_hot.
 **Fix.** The unit finger is 4.688u (its narrow-width excess against the fixed part is ~1.5 %), and the whole
 copy (fixed part 30.92u) sits 1.9 % under the width ratio, which centres the MO offset between the corners.
 The offset's spread over temperature stays: with MO_k at 80u/12u (doc/notes/lv-outbank-sink-length.md) code 7
-reads -0.15 / -0.64 / +0.51 % (code7_tt.sp, code7_slow_cold.sp, code7_fast_hot.sp in /work/lvrun/outbank).
+reads -0.15 / -0.64 / +0.51 % (code7_tt.sp, code7_slow_cold.sp, code7_fast_hot.sp among the first cut's stand-in decks, not kept).
 
 **Superseded on the whole generator.** With the real core and cascode bias in place of the stand-ins (VPC 0.48 /
 0.35 / 0.58 V, VNC 0.59 / 0.71 / 0.49 V at tt / slow_cold / fast_hot), `signoff sim signoff/pudgem_lv.toml iout`

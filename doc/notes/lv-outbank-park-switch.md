@@ -1,7 +1,7 @@
 # pudgem_lv output bank: a long park switch let VNB up against a live copy
 
 **Seen.** XMEN at 0.5u/2u (tried to cut its off-current at fast_hot from 21 nA to 10 nA), ENB high with the
-stand-in's VPG still live (a partial enable; /work/lvrun/outbank/draft/park/park_F_*.sp): VNB held only at
+stand-in's VPG still live (a partial enable; the first cut's stand-in decks (not kept), park/park_F_*.sp): VNB held only at
 0.08 / 0.12 / 0.15 V at slow_cold / tt / fast_hot, OUT1 8.5 uA at fast_hot.
 
 **Cause.** The copy pushes 12-20 uA into VNB until VPG is parked; a 0.5u/2u NMOS at vgs = VDD sinks it only

@@ -1,6 +1,6 @@
 # pudgem_lv output bank: 80u/8u sinks at their knee at fast_hot
 
-**Seen.** MNR and MO_k at the contract's 80u/8u ng=8, on the stand-ins (/work/lvrun/outbank/draft/c1_fast_hot.sp
+**Seen.** MNR and MO_k at the contract's 80u/8u ng=8, on the stand-ins (the first cut's stand-in decks (not kept), c1_fast_hot.sp
 and c1c_fast_hot.sp, op at pins 1.0 V and 0.4 V): at fast_hot MO_k had |vds| - |vdss| = 0.035 / 0.018 / 0.001 V
 at codes 0 / 7 / 15, and the compliance row read -1.26 % at code 7 (-1.75 % at code 15), against 50 mV and 1 %.
 

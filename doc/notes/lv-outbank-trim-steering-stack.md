@@ -2,7 +2,7 @@
 
 **Seen.** Segment cascodes at the fixed part's density, steering pairs 8u/0.5u for segment 3 (scaled, bulk
 VDD), on the contract's stand-ins: at slow_cold every segment cascode had |vds| - |vdss| = -0.05 V at code 7
-(xmsc3..xmsc0; /work/lvrun/outbank/draft/v1_slow_cold.sp; denser switches, draft/v3_slow_cold.sp, -0.08 V).
+(xmsc3..xmsc0; the first cut's stand-in decks (not kept), v1_slow_cold.sp; denser switches, draft/v3_slow_cold.sp, -0.08 V).
 
 **Cause.** A segment is copy + cascode (gate VPC) + the conducting switch (gate at VSS) + VNB, in 1.08 V. The
 stand-in's VPC at slow_cold is 32 mV (VPG 0.587 V less the vsg of the 1/8-MP1C diode), so a cascode at the
