@@ -13,4 +13,4 @@ R23, and the VNC copy's cascode is gated by VPC. Two weakly inverted diodes carr
 Fix: one strongly inverted PMOS diode, 0.25u/1u: VDD - VPC = 0.73 V at slow_cold, 0.72 V at tt, 0.74 V at
 fast_hot. MP1 keeps 0.117 V (slow_cold), the copy 0.225 V, VX reaches 0.85 V at fast_hot with MSPC saturated.
 VPC no longer tracks VPG - Vsg(cascode); MP1's Vsd differs from MP2's (0.26 V vs 0.48 V at slow_cold), which
-the gm*R grid shows is harmless (-2.3..+0.8 %). Contract change: VPC is not VPG - Vsg(cascode).
+the gm*R grid shows is harmless (-2.3..+0.8 %). Change from the first plan: VPC is not VPG - Vsg(cascode).

@@ -13,4 +13,4 @@ weaker, the core current followed VPC instead of RS.
 Fix: MN2K's drain goes straight onto VPG (MP2's diode), which is low impedance; MN2 is still held by MN2K on
 VNC (R21) and MP2 is still a plain diode. MP1C stays (MP1's Vsd comes from VPC). This leaves the diode-side
 stack as Vsg(MP2) + Vds(MN2K) + Vds(MN2) + I*RS, with MN2K >= 0.12 V and MN2 >= 0.095 V above vdss at
-slow_cold and fast_hot (iq_head deck). Contract change: no MP2C.
+slow_cold and fast_hot (iq_head deck). Change from the first plan: no MP2C.

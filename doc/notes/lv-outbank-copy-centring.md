@@ -1,7 +1,7 @@
 # pudgem_lv output bank: code 7 sat 1.7-3.2 % high on the width ratio
 
-**Seen.** First sizes of pudgem_lv_outbank (fixed part 31.52u/2u ng=4 under the contract's half-MP1C-density
-cascode, unit finger 4.848u/2u, the 40u/2u width ratio; MNR and MO_k 80u/8u), op decks on the contract's
+**Seen.** First sizes of pudgem_lv_outbank (fixed part 31.52u/2u ng=4 under the first planned half-MP1C-density
+cascode, unit finger 4.848u/2u, the 40u/2u width ratio; MNR and MO_k 80u/8u), op decks on the first planned
 stand-ins, the first cut's stand-in decks (not kept: op_tt.sp, op_slow_cold.sp, op_fast_hot.sp): every output +2.23 /
 +1.72 / +3.24 % above half the core current at tt / slow_cold / fast_hot, against +-1 %.
 
@@ -12,7 +12,7 @@ stand-ins, the first cut's stand-in decks (not kept: op_tt.sp, op_slow_cold.sp, 
 - MO_k sit 17 / 10 / 27 mV of vds above MNR's (the stand-in's VNC diode has vds = vgs, MOC has ~0.75 V and
   DIBL at L = 0.5u lowers its vgs), and the lv NMOS moves ~0.5 % per 10 mV of vds even at L = 8u: +0.73 /
   +0.48 / +1.56 %.
-- Of the fixed part's excess, ~0.2 % is the contract's half-density cascode (the copy's vsd 20-30 mV over
+- Of the fixed part's excess, ~0.2 % is the first planned half-density cascode (the copy's vsd 20-30 mV over
   MP2's; the same copy under a full-density cascode, draft/v1_*.sp, reads +0.90 / +0.85 / +0.91 %). It is
   kept: it barely moves over the corners.
 

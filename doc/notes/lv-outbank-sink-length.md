@@ -1,6 +1,6 @@
 # pudgem_lv output bank: 80u/8u sinks at their knee at fast_hot
 
-**Seen.** MNR and MO_k at the contract's 80u/8u ng=8, on the stand-ins (the first cut's stand-in decks (not kept), c1_fast_hot.sp
+**Seen.** MNR and MO_k at the first planned 80u/8u ng=8, on the stand-ins (the first cut's stand-in decks (not kept), c1_fast_hot.sp
 and c1c_fast_hot.sp, op at pins 1.0 V and 0.4 V): at fast_hot MO_k had |vds| - |vdss| = 0.035 / 0.018 / 0.001 V
 at codes 0 / 7 / 15, and the compliance row read -1.26 % at code 7 (-1.75 % at code 15), against 50 mV and 1 %.
 
@@ -20,5 +20,5 @@ Cost: VNB carries ~28 pF at tt in place of ~18 pF (the copy charges it at start-
 slow_cold against the segment cascodes' reach of ~0.53 V (draft/v2_*.sp); MOC at 160u/2u (compliance -0.85 %)
 would put ~10 pF of gate on VNC. A VNC 40 mV above the stand-in's at fast_hot (whatif_vnc40_fast_hot.sp)
 gives MO_k 0.086 / 0.066 / 0.047 V but code 7 +1.48 %: while MNR, a plain diode, sits at its knee, MO_k can't
-both copy its vds within ~20 mV and keep 50 mV. A contract-level choice (MNR's density against the steering
+both copy its vds within ~20 mV and keep 50 mV. A choice between the blocks (MNR's density against the steering
 stack and VPC at slow_cold) is needed.

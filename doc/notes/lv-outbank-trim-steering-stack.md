@@ -1,7 +1,7 @@
 # pudgem_lv output bank: trim segment cascodes in triode at slow_cold
 
 **Seen.** Segment cascodes at the fixed part's density, steering pairs 8u/0.5u for segment 3 (scaled, bulk
-VDD), on the contract's stand-ins: at slow_cold every segment cascode had |vds| - |vdss| = -0.05 V at code 7
+VDD), on stand-ins of the core and the cascode bias: at slow_cold every segment cascode had |vds| - |vdss| = -0.05 V at code 7
 (xmsc3..xmsc0; the first cut's stand-in decks (not kept), v1_slow_cold.sp; denser switches, draft/v3_slow_cold.sp, -0.08 V).
 
 **Cause.** A segment is copy + cascode (gate VPC) + the conducting switch (gate at VSS) + VNB, in 1.08 V. The
