@@ -218,8 +218,8 @@ Figures of the CI run of 2026-12-26 on commit aabbb91 (`bash .ci/run` from a cle
 | headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.06585 | 0.06504 | 0.06129 | core, casbias, outbank schematics | met |
 | startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 1.037 | 2.207 | 0.5821 | core, casbias, outbank schematics | met |
 | startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 0.9583 | 1.371 | 0.866 | core, casbias, outbank schematics | met |
-| trim_range_0: Trim reach down: every output at code 0 against code 7, 100 x (I(0)/I(7) - 1), the least reach of the four; pudgem's limit (this variant's untrimmed spread over the kit's corners at 27 C is not yet recorded) | <= -19 % | -20.21 | -20.09 | -20.07 | core, casbias, outbank schematics | met |
-| trim_range_15: Trim reach up: every output at code 15 against code 7, 100 x (I(15)/I(7) - 1), the least reach of the four; pudgem's limit (this variant's spread not yet recorded) | >= 22 % | 23.03 | 23.01 | 22.85 | core, casbias, outbank schematics | met |
+| trim_range_0: Trim reach down: every output at code 0 against code 7, 100 x (I(0)/I(7) - 1), the least reach of the four; pudgem's limit, which covers this variant's untrimmed spread over the kit's corners too (11.65 uA at ss, resistors bcs: sweeps/lv_spread.toml) | <= -19 % | -20.21 | -20.09 | -20.07 | core, casbias, outbank schematics | met |
+| trim_range_15: Trim reach up: every output at code 15 against code 7, 100 x (I(15)/I(7) - 1), the least reach of the four; pudgem's limit, which covers this variant's spread too (8.61 uA at ff, resistors wcs: sweeps/lv_spread.toml) | >= 22 % | 23.03 | 23.01 | 22.85 | core, casbias, outbank schematics | met |
 | trim_step: Trim steps over one run that walks the codes 0 to 15: the step farthest from the run's mean step (I(15) - I(0))/15, over the 15 steps and the four outputs, in mean steps (monotonic, DNL within half a step) | 0.5 to 1.5 | 0.8471 | 1.197 | 0.8789 | core, casbias, outbank schematics | met |
 | trim_change: Trim code changed while running, all four pins at once with 1 ns edges, 7 -> 0 -> 15 -> 7: every output within 1% of the new code's steady value, from the change | <= 5 us | 0.63 | 0.636 | 0.6366 | core, casbias, outbank schematics | met |
 | trim_change_pd: Trim code changed while running (as trim_change): the start-up pull-down's current at its largest, from settling through the three changes, so the core never re-enters start-up | <= 50 nA | 10.82 | 6.67 | 17.88 | core, casbias, outbank schematics | met |
