@@ -757,7 +757,9 @@ above VDD - 0.2 V, low below 0.2 V; drive them from 1.2 V logic outputs, never f
 Electrical characteristics of pudgem_lv. Conditions and source as for pudgem (run T, here of
 signoff/pudgem_lv.toml): the three corners tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and
 fast_hot (ff, 1.32 V, 125 C, bcs), trim code 7 unless a row names codes, start-up and trim rows over 10 fixed
-mismatch seeds, schematics.
+mismatch seeds, schematics. **P**: ``signoff sim -j 3 sweeps/lv_spread.toml powerdown --corner
+tt,slow_cold,fast_hot`` on the design of commit 64c8c0c (2026-12-26), the power-down deck of pudgem's curves on this
+variant, no mismatch draw.
 
 .. list-table::
    :header-rows: 1
@@ -882,6 +884,20 @@ mismatch seeds, schematics.
      - 0.569
      -
      - T (row ``loop_gain``, limit 0.8)
+   * - power-down supply current
+     - EN low, each corner
+     -
+     - 34
+     - 2,106
+     - nA
+     - P (max at fast_hot)
+   * - power-down output leakage, each output
+     - EN low, each corner
+     -
+     - 8.8
+     - 516
+     - nA
+     - P (max at fast_hot)
 
 The output current spreads further over the corners than pudgem's (-38 % to +74 % of typical against -24 % to
 +48 %): the constant-gm law follows the low-voltage devices' mobility, and the pair sits nearer weak inversion.
@@ -889,6 +905,9 @@ gm·R, which the column amplifiers see, holds within 2.4 %. At 27 C and 1.2 V, u
 8.61 uA (ff, resistors and capacitors wcs) to 11.65 uA (ss, bcs), 9.94 uA at tt, over the kit's eleven process
 and resistor corners (``signoff sim`` of the iout deck on sweeps/lv_spread.toml, commit 26df0a3, 2026-12-26, no
 mismatch draw): reaching 10 uA takes -14.2 % to +16.1 %, inside the trim's -20.1 % / +22.8 % above. The trim
-walk at each of those corners, as pudgem's ``make trim-accuracy`` records it, is not yet run for pudgem_lv. Not
+walk at each of those corners, as pudgem's ``make trim-accuracy`` records it, is not yet run for pudgem_lv.
+In power-down the low-voltage devices leak far more than pudgem's when hot: each parked sink carries 0.52 uA at
+ff, 125 C (5 % of its running current; 8.8 nA at tt), and the supply 2.1 uA. A column amplifier that must see no
+current from a parked generator at 125 C needs its own switch. Not
 yet given either: the model row (the model carries pudgem only), the curves and records of pudgem's Curves and
 Records sections, the layout and its area.
