@@ -869,7 +869,7 @@ variant, no mismatch draw.
      - 10.15
      - 14.13
      - pA/rtHz
-     - T (row ``noise``, stretch 3: **missed**)
+     - T (row ``noise``, stretch 3: **missed**; three attempts, none kept: doc/attempts/lv_noise.md)
    * - output-to-output mismatch, sigma of (I1 - I2)/mean
      - tt, 30 seeds
      -

@@ -230,7 +230,9 @@ Figures of the CI run of 2026-12-26 on commit aabbb91 (`bash .ci/run` from a cle
 <!-- results-lv:end -->
 
 The model row has no bench on this variant yet (its model comes with its drawn blocks), and the noise stretch row
-is missed; both stand in signoff/pending. Two records outside CI (sweeps/lv_spread.toml; the datasheet's section
+is missed (three attempts recorded in doc/attempts/lv_noise_attempt1.md to lv_noise_attempt3.md with their
+summary doc/attempts/lv_noise.md, none kept: the best reached 5.65 / 4.53 / 7.39 pA/rtHz); both stand in
+signoff/pending. Two records outside CI (sweeps/lv_spread.toml; the datasheet's section
 on the variant): untrimmed at 27 C and 1.2 V the outputs span 8.61 to 11.65 uA over the kit's process and
 resistor corners, inside the trim's reach; in power-down a parked sink leaks 0.52 uA at ff, 125 C (8.8 nA at tt).
 
