@@ -125,6 +125,9 @@ Figures of the CI run of 2026-12-26 on commit aabbb91 (`bash .ci/run` from a cle
 | outbank_copy: The bank alone, fed as the core feeds it (MP2 under MP2C as drawn; the cascode bias's levels at each corner): worst output's deviation from half the reference current. Limit: half the iout row's 2%, the other half left to the core's own law | -1 to 1 % | -0.03774 | 0.1301 | -0.2171 | outbank extracted, alone | met |
 <!-- results:end -->
 
+CI's time on this 8-core machine: the run above took 25 min 28 s with two cores busy elsewhere; the same CI on
+commit cffe28a, the machine otherwise idle, took 20 min 57 s and gave these two tables unchanged.
+
 The shared benches moved one figure of pudgem's: startup_enable now powers up parked and dips EN to 0.6 and 0.5 of
 vdd (design review R24; doc/notes/bench-enable-parked-op.md), and reads 1.246 / 1.550 / 1.269 us where the deck
 with the supply up at t = 0 and dips to 1.8 V and 2.0 V read 1.246 / 1.562 / 1.269 us (CI run of commit fa66ba5).
