@@ -46,7 +46,7 @@ def main(out, corner):
     kinds = {"flicker": "flicker", "body 1/f noise": "flicker", "idid": "thermal",
              "body thermal noise": "thermal", "igig": "igig"}
     for name, val in re.findall(r"^onoise_(.+?) = (\S+)$", log, re.M):
-        m = re.match(r"[a-z]\.xdut\.(?:xg\.)?(\S+?)\.(?:nsg13_hv_[np]mos|nr1)(?:_(.*))?$", name)
+        m = re.match(r"[a-z]\.xdut\.(?:xg\.)?(\S+?)\.(?:nsg13_(?:hv|lv)_[np]mos|nr1)(?:_(.*))?$", name)
         if not m:
             continue
         d, c = m.group(1), m.group(2)

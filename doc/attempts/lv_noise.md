@@ -30,10 +30,8 @@ attempt 2 also misses headroom. No figure within every other row met was found b
 
 Per-device breakdown at OUT1, 10 kHz: the run of `signoff sim -j 2 signoff/pudgem_lv.toml noise --corner
 CORNER --schematic --out OUT`, its deck rerun with ngspice's per-device noise summary, as
-sweeps/noise_breakdown.py does for pudgem. That script matches sg13_hv device names; from the project's root,
-`sed 's/nsg13_hv_/nsg13_lv_/' sweeps/noise_breakdown.py > /tmp/lv_noise_breakdown.py && python3
-/tmp/lv_noise_breakdown.py OUT CORNER` runs it on the lv names (its total equals the bench's figure, or it
-prints nothing). Shares are of the noise power;
+sweeps/noise_breakdown.py does for pudgem: `python3 sweeps/noise_breakdown.py OUT CORNER` (it reads either
+variant's device names; its total equals the bench's figure, or it prints nothing). Shares are of the noise power;
 flicker / channel thermal (idid; body thermal for rppd) / igig, the PSP model's induced-gate term.
 
 | device | tt, pA²/Hz | share | flicker / thermal / igig | fast_hot, pA²/Hz | share | flicker / thermal / igig |
@@ -145,12 +143,12 @@ pA²/Hz) is half thermal: the PMOS near weak inversion, RS, MNR and MO1, MN1 and
 Nothing is kept. The rule for keeping a change is that it lowers the noise with every other row met at every
 corner, and each attempt leaves startup_dc without a figure in one seed at slow_cold (attempt 2 also misses
 headroom). Attempt 1's change is the nearest to a keepable one: it moves no bias point (least headroom 0.0585 V at slow_cold,
-XMPCC; compliance -0.907 %) and lowers the noise by 29-33 % at every corner for 0.25 us of start-up; if the lead wants it, startup_dc has to
-run first on its cells (the stop is in the bench's 5 mV VPG sweep at ss, -40 C; the 1 mV sweep finds one
+XMPCC; compliance -0.907 %) and lowers the noise by 29-33 % at every corner for 0.25 us of start-up; before it could be kept, startup_dc has to
+give a figure on its cells (the stop is in the bench's 5 mV VPG sweep at ss, -40 C; the 1 mV sweep finds one
 point), which is a bench question and not one this record answers. Attempt 3's degeneration costs start-up
 (4.0 us of 5 at slow_cold) and a headroom bench that reads through a resistor.
 
 The row itself is out of reach on this topology at 1.2 V: thermal and igig noise alone are 4.9 pA/rtHz at tt
 and 6.3 at fast_hot in the design, and 4.4 / 5.6 after attempt 3 (60 % of its 31.9 and 54.6 pA²/Hz), each
 above 3 pA/rtHz; lowering them needs several hundred mV more in stacks that have ~0.06-0.12 V. The row stays
-printed with its figure; marking it out of reach in pudgem_lv's lock, as pudgem's is, is the lead's call.
+printed with its figure, pending; pudgem_lv's locked limits do not mark it out of reach (pudgem's do).
