@@ -30,16 +30,20 @@ unit:
 	git diff --exit-code -- tests/cases || (echo "tests/cases differ from their generator's output"; exit 1)
 	$(PYTHON) -m pytest -q tests
 
-# each script takes seconds: always rerun, so that a patched copy never keeps a stale GDS
+# each script takes seconds: always rerun, so that a patched copy never keeps a stale GDS. The kit's PCell library
+# writes its preprocessed modules to the temporary folder under fixed names, so each tree gets its own
+# (signoff builds its faults' copies at once: doc/notes/layout-pcell-tmp-race.md)
+LAYOUT_TMP := $(CURDIR)/build/tmp
 layout:
-	$(KLAYOUT) -zz -r layout/pudgem_core.py
-	$(KLAYOUT) -zz -r layout/pudgem_casbias.py
-	$(KLAYOUT) -zz -r layout/pudgem_outbank.py
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -r layout/pudgem_core.py
+	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -r layout/pudgem_casbias.py
+	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -r layout/pudgem_outbank.py
 
 layout-png: layout
-	$(KLAYOUT) -zz -r layout/plot_layout.py
-	$(KLAYOUT) -zz -rd cell=pudgem_casbias -r layout/plot_layout.py
-	$(KLAYOUT) -zz -rd cell=pudgem_outbank -r layout/plot_layout.py
+	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -r layout/plot_layout.py
+	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -rd cell=pudgem_casbias -r layout/plot_layout.py
+	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -rd cell=pudgem_outbank -r layout/plot_layout.py
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
