@@ -7,6 +7,12 @@ device has its fingers vertical, its gates joined by a poly bar below it and its
 metal1. Source/drain pins drop up on metal3 to a metal2 track of their net in the channel above; gate pins
 drop down to a track in the channel below. A net met in more than one track is joined by a metal3 spine at
 the left edge. Tap columns at both ends of a row and where marked keep every N+ area within LU.b's 20 um.
+
+A block is of one device family, given to new_block(): "hv" (pudgem: the nmosHV/pmosHV PCells under a
+ThickGateOx box over every MOS row) or "lv" (pudgem_lv: the nmos/pmos PCells and no ThickGateOx, since the kit
+extracts a device under it as sg13_hv). A gate shorter than a contact's poly (0.30 um) gets a head of 0.32 um
+where its bar takes the contact, and the lv family's via pads are 0.29 um wide and 0.50 um tall (M2.d's area),
+so that the pads on the strips of a 0.13 um gate, 0.51 um apart, keep M2.b's 0.21 um.
 """
 import os
 import sys
@@ -21,7 +27,10 @@ GAP = 0.8      # activ to activ between neighbours in a row
 TRACK = 0.3    # metal2 track and metal3 drop width
 PITCH = 0.7    # track and spine pitch
 BELOW, ABOVE = 0.9, 0.5        # room a row needs below its activ (gate bars) and above its tallest part
-NM, PM = "nmosHV", "pmosHV"
+NM, PM = "nmosHV", "pmosHV"           # the hv family's PCells
+NMLV, PMLV = "nmos", "pmos"           # the lv family's
+FAMILIES = {"hv": ((NM, PM), True), "lv": ((NMLV, PMLV), False)}    # (MOS PCells, under ThickGateOx)
+HEAD = 0.32                            # poly around a contact (0.16 um and 0.07 each side), metal1 >= M1.d's area
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
           "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "tgo": (44, 0), "m2.label": (10, 25),
           "m3.label": (30, 25)}
@@ -30,12 +39,15 @@ ly = db.Layout()
 ly.dbu = 0.001
 LAY = {name: ly.layer(*ln) for name, ln in LAYERS.items()}
 top = None
+family = "hv"
 
 
-def new_block(name):
-    """The block's top cell; every later drawing call draws into it."""
-    global top
-    top = ly.create_cell(name)
+def new_block(name, fam="hv"):
+    """The block's top cell, of device family `fam`; every later drawing call draws into it."""
+    global top, family
+    if fam not in FAMILIES:
+        raise ValueError(f"unknown device family {fam!r}")
+    top, family = ly.create_cell(name), fam
     return top
 
 
@@ -71,6 +83,7 @@ def put(cell, x, y):
 def mos(kind, w, l, ng, strips, gate, tap=None):
     """A transistor: strips = the nets of its source/drain strips left to right, gate = its gate net.
     tap = 'ptap1' or 'ntap1' draws a tap strip over a long, narrow device (its middle is far from a column)."""
+    assert kind in FAMILIES[family][0], f"{kind} is not of the block's family {family}"
     cell = pcell(kind, w=w, l=l, ng=ng)
     act = shapes(cell, (1, 0))[0]
     m1 = shapes(cell, (8, 0))
@@ -89,15 +102,21 @@ def mos(kind, w, l, ng, strips, gate, tap=None):
 
     def draw(x, y):
         put(cell, x, y)
-        # gate bar: poly joining the fingers, contacts and metal1 under it
-        box("poly", x + fingers[0].left, y + gb - 0.52, x + fingers[-1].right, y + gb)
+        # gate bar: poly joining the fingers, contacts and metal1 under it; a short gate's bar is widened to
+        # a contact's head about each finger (R25)
+        x0 = min(fingers[0].left, fingers[0].center().x - HEAD / 2)
+        x1 = max(fingers[-1].right, fingers[-1].center().x + HEAD / 2)
+        box("poly", x + x0, y + gb - 0.52, x + x1, y + gb)
+        for f in fingers:
+            if f.width() < HEAD:
+                box("poly", x + f.center().x - HEAD / 2, y + gb - 0.52, x + f.center().x + HEAD / 2, y + gb)
         for f in fingers:
             n = max(1, min(4, int((f.width() - 0.14 + 0.18) / 0.34)))
             c0 = (f.left + f.right) / 2 - (n - 1) * 0.17
             for i in range(n):
                 cx = x + c0 + i * 0.34
                 box("cont", cx - 0.08, y + gb - 0.38, cx + 0.08, y + gb - 0.22)
-        box("m1", x + fingers[0].left, y + gb - 0.445, x + fingers[-1].right, y + gb - 0.155)
+        box("m1", x + x0, y + gb - 0.445, x + x1, y + gb - 0.155)
         if tapcell:
             put(tapcell, x + 2.0, y + act.height() + 1.0)
     return Part(act.width(), height, draw, pins)
@@ -116,10 +135,13 @@ def tapped(*parts):
 
 
 def via_stack(x, y):
-    """metal1 -> metal3 at one point."""
+    """metal1 -> metal3 at one point (lv: a narrow, tall metal2 pad)."""
     box("m1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
     box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("m2", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+    if FAMILIES[family][1]:
+        box("m2", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+    else:
+        box("m2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
     box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
@@ -168,9 +190,9 @@ def build(rows, labels, gds):
     for r, ((height, well, placed, width), base) in enumerate(zip(layout_rows, row_base)):
         for part, x in placed:
             all_pins += [(*pin, r) for pin in part.place(x, base)]
-        # thick gate oxide: one box over the row's transistors and taps (resistors stay outside)
+        # thick gate oxide (hv only): one box over the row's transistors and taps (resistors stay outside)
         mos_x = [x for part, x in placed if part.mos] + [x + part.width for part, x in placed if part.mos]
-        if mos_x:
+        if mos_x and FAMILIES[family][1]:
             box("tgo", min(mos_x) - 0.8, base - BELOW - 0.2, max(mos_x) + 0.8, base + height + 0.6)
 
     # nwell: over each run of n rows and the channels between them
