@@ -6,7 +6,10 @@ well that holds: the whole generator powers up on transistors at the run's point
 own drain current is read at the end (the core's current, whatever the trim code: design review R18), and
 that current biases
 
-  - a replica NMOS of MN1's size, diode-connected like MN1: gm from the model's operating point;
+  - a replica NMOS of MN1's size, diode-connected like MN1: gm from the model's operating point. MN1 is every
+    NMOS finger on (VNG, VNG, VSS): a schematic gives one line (w, ng), an extracted cell one device a finger
+    (design review R27), so its drain currents are summed and the replica is built of the same lines, the
+    same finger count and width, its gm summed;
   - a bench copy of RS (the same rppd strips, wired as in the core from MN2's source to VSS): R = V / I at
     that current.
 
@@ -56,17 +59,17 @@ def reference_header(text, vnom):
 
 
 def core_devices(netlist, names):
-    """MN1 and the RS strips of the variant's core cell, found by their nets (the names change on extraction): MN1 is the
-    NMOS diode on VNG with its source on VSS; RS is every rppd strip reached from MN2's common source ns
-    through rppd strips (a dummy strip with both ends on one net is left out). Each comes back as
-    (nets, params) with nets in the order of its line."""
+    """MN1 and the RS strips of the variant's core cell, found by their nets (the names change on extraction): MN1 is
+    every NMOS diode finger on VNG with its source on VSS (one line a finger once extracted); RS is every rppd
+    strip reached from MN2's common source ns through rppd strips (a dummy strip with both ends on one net is
+    left out). MN1 comes back as [(nets, params, name)] a line, RS as [(nets, params)], nets in the order of the
+    line."""
     core = names["core"]
     _, devs = subckt(netlist, core)
-    mn1 = [d for d in devs if d[1] == "x" and d[3] == names["nmos"] and d[2][1] == "vng"
+    mn1 = [(d[2], d[4], d[0]) for d in devs if d[1] == "x" and d[3] == names["nmos"] and d[2][1] == "vng"
            and {d[2][0], d[2][2]} == {"vng", "vss"}]
-    if len(mn1) != 1:
-        raise BenchError(f"{core} has {len(mn1)} NMOS diodes from VNG to VSS, not one (MN1)")
-    mn1_name = mn1[0][0]
+    if not mn1:
+        raise BenchError(f"{core} has no NMOS diode from VNG to VSS (MN1)")
     strips = [d for d in devs if d[1] == "x" and d[3] == "rppd" and d[2][0] != d[2][1]]
     chain, reach, grew = [], {"ns"}, True
     while grew:
@@ -78,7 +81,7 @@ def core_devices(netlist, names):
                 grew = True
     if not chain or "vss" not in {n for d in chain for n in d[2][:2]}:
         raise BenchError(f"{core} has no rppd path from ns to VSS (RS)")
-    return (mn1[0][2], mn1[0][4], mn1_name), [(d[2], d[4]) for d in chain]
+    return mn1, [(d[2], d[4]) for d in chain]
 
 
 def param_text(params):
@@ -101,17 +104,19 @@ def run(deck_text, name, workdir):
     return {k: float(v) for k, v in found.items()}
 
 
-def circuit_deck(header, netlist, mn1_name, codes, nmos):
+def circuit_deck(header, netlist, mn1_names, codes, nmos):
     """The whole generator at the run's point, its trim pins stepped through `codes` (the first from power-up to
-    20 us, each next 10 us more); OUT1 and MN1's drain current averaged over the last 2 us of each code."""
-    dev = f"@n.xdut.xg.xcore.{mn1_name}.n{nmos}[ids]"
+    20 us, each next 10 us more); OUT1 and each of MN1's fingers' drain current averaged over the last 2 us of
+    each code (RESULT imn1_K_J: code K, finger line J)."""
+    devs = [f"@n.xdut.xg.xcore.{name}.n{nmos}[ids]" for name in mn1_names]
     sched = trim_schedule(codes)
     meas = "".join(f"""meas tran iout1_{k} avg i(v.xl1.vcol) from={t * 1e6 - 2:.6g}u to={t * 1e6:.6g}u
-meas tran imn1_{k} avg {dev} from={t * 1e6 - 2:.6g}u to={t * 1e6:.6g}u
 let i_a = -iout1_{k}
 echo "RESULT iout1_{k} $&i_a"
-echo "RESULT imn1_{k} $&imn1_{k}"
-""" for k, (_, t) in enumerate(sched))
+""" + "".join(f"""meas tran imn1_{k}_{j} avg {dev} from={t * 1e6 - 2:.6g}u to={t * 1e6:.6g}u
+echo "RESULT imn1_{k}_{j} $&imn1_{k}_{j}"
+""" for j, dev in enumerate(devs)) for k, (_, t) in enumerate(sched))
+    dev = " ".join(devs)
     return generator_deck(f"gmr: whole generator power-up, trim codes {', '.join(map(str, codes))}", header,
                           netlist, ROOT, list(codes)) + f""".control
 save i(v.xl1.vcol) {dev}
@@ -121,18 +126,26 @@ tran 5n {sched[-1][1] * 1e6:.6g}u 0 50n
 """
 
 
+def replica_lines(mn1, model):
+    """The replica of MN1: one diode-connected line for each of MN1's lines (its fingers once extracted), with that
+    line's parameters, all in parallel on g; and the sum of their gm, for the deck's control block."""
+    lines = [f"xrep{j} g g 0 0 {model} {param_text(params)}" for j, (_, params, _) in enumerate(mn1)]
+    gm = " + ".join(f"@n.xrep{j}.n{model}[gm]" for j in range(len(mn1)))
+    return "\n".join(lines), gm
+
+
 def replica_deck(header, mn1, rs_lines, i_mn1, nmos):
-    model, mpar = nmos, param_text(mn1[1])
+    rep, gm = replica_lines(mn1, nmos)
     strips = "\n".join(copy_strip(k, strip) for k, strip in enumerate(rs_lines))
     return f"""gmr: replica NMOS of MN1's size and a bench copy of RS at MN1's current
 .include {header}
 irep 0 g {i_mn1:.6e}
-xrep g g 0 0 {model} {mpar}
+{rep}
 irs 0 rtop {i_mn1:.6e}
 {strips}
 .control
 op
-let gm = @n.xrep.n{model}[gm]
+let gm = {gm}
 let r = v(rtop) / {i_mn1:.6e}
 echo "RESULT gm $&gm"
 echo "RESULT r $&r"
@@ -141,16 +154,23 @@ echo "RESULT r $&r"
 """
 
 
+def mn1_current(results, k, fingers):
+    """MN1's drain current at code index k: the sum of its finger lines' currents (each taken by its size, since a
+    drawn finger may list its source first), or None if any is missing."""
+    parts = [results.get(f"imn1_{k}_{j}") for j in range(fingers)]
+    return None if any(p is None for p in parts) else sum(abs(p) for p in parts)
+
+
 def gm_r(tag, header_text, netlist_path, mn1, rs, workdir, codes, nmos):
     """{code: gm*R} at the header's point, one transient for all codes and a replica run at each code's MN1
     current."""
     header = os.path.join(workdir, f"header_{tag}.spice")
     with open(header, "w") as f:
         f.write(header_text)
-    circ = run(circuit_deck(header, netlist_path, mn1[2], codes, nmos), f"circuit_{tag}", workdir)
+    circ = run(circuit_deck(header, netlist_path, [m[2] for m in mn1], codes, nmos), f"circuit_{tag}", workdir)
     out = {}
     for k, code in enumerate(codes):
-        i_out1, i_mn1 = circ.get(f"iout1_{k}"), circ.get(f"imn1_{k}")
+        i_out1, i_mn1 = circ.get(f"iout1_{k}"), mn1_current(circ, k, len(mn1))
         if i_out1 is None or not i_out1 > 1e-7:
             raise BenchError(f"{tag}: OUT1 did not settle to a current at code {code} ({i_out1})")
         if i_mn1 is None or not i_mn1 > 1e-7:

@@ -11,6 +11,12 @@ vfpg fpg 0 0
 rfpg fpg xdut.xg.vpg r={25k + (1 - fpg) * 1e15}
 vfpc fpc 0 0
 rfpc fpc xdut.xg.vpc r={25k + fpg * 1e15}
+* SPICE's customary gmin at every node: the kit's MOS and rppd models, compiled by OpenVAF, add none, and at ss,
+* -40 C the start-up's return kd and the pull-downs' drain pd, which carry nothing once the core runs, are held
+* by femtoamperes of leakage alone. Newton's first steps there run away (the rppd model's internal voltages
+* pass its vmax), gmin and source stepping fail and each sweep began from ngspice's transient fallback
+* (doc/notes/bench-startup-dc-gmin.md). 1 Tohm: 1 pA at 1 V, against the 1 nA within which the count takes iforce as zero
+.option rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
