@@ -1,11 +1,12 @@
 # Pudgem, constant-gm bias generator on IHP SG13G2.
 #   make run    power the generator up at the typical corner: the four output currents and the start-up time
-#   make layout the drawn blocks' layouts from their klayout.db scripts: build/gds/pudgem_core.gds and
-#               build/gds/pudgem_casbias.gds, build/gds/pudgem_outbank.gds
-#   make layout-png   the committed pictures of them, doc/pudgem_{core,casbias,outbank}_layout.png
+#   make layout the drawn blocks' layouts from their klayout.db scripts: build/gds/pudgem_{core,casbias,outbank}.gds
+#               and the 1.2 V variant's build/gds/pudgem_lv_{core,casbias,outbank}.gds
+#   make layout-png   the committed pictures of them, doc/pudgem_{,lv_}{core,casbias,outbank}_layout.png
 #   make test   unit tests of the measurement scripts, then the layout, then signoff run on each configuration
-#               in signoff/ (pudgem, its three drawn blocks, and pudgem_lv, the 1.2 V variant), the 1.2 V run's
-#               decks read for hv devices and levels, then the pending list. Fails on SIGNOFF FAIL or ERROR.
+#               in signoff/ (pudgem and pudgem_lv, the 1.2 V variant, each with its three drawn blocks), the
+#               1.2 V run's decks read for hv devices and levels, the 1.2 V blocks' extracted fingers against
+#               their schematics, then the pending list. Fails on SIGNOFF FAIL or ERROR.
 # Needs: ngspice, KLayout, the IHP SG13G2 kit under $PDK_ROOT, signoff, python3 with numpy and pytest
 # (matplotlib for make curves).
 
@@ -15,7 +16,7 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit layout layout-png signoff lv-decks pending clean
+.PHONY: run test unit layout layout-png signoff lv-decks lv-fingers pending clean
 
 # The nominal part (no mismatch draw): power-on and brown-out from 1 ns supply steps, then the supply current.
 run: layout
@@ -23,7 +24,7 @@ run: layout
 	@grep -h "^settled:" build/signoff/pudgem.sim.startup_step/spec/startup_step/tt/post.log
 	$(SIGNOFF) sim signoff/pudgem.toml iq --corner tt
 
-test: unit signoff lv-decks pending
+test: unit signoff lv-decks lv-fingers pending
 
 unit:
 	$(PYTHON) tests/cases/make_cases.py
@@ -34,16 +35,14 @@ unit:
 # writes its preprocessed modules to the temporary folder under fixed names, so each tree gets its own
 # (signoff builds its faults' copies at once: doc/notes/layout-pcell-tmp-race.md)
 LAYOUT_TMP := $(CURDIR)/build/tmp
+BLOCKS := pudgem_core pudgem_casbias pudgem_outbank pudgem_lv_core pudgem_lv_casbias pudgem_lv_outbank
 layout:
 	mkdir -p $(LAYOUT_TMP)
-	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -r layout/pudgem_core.py
-	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -r layout/pudgem_casbias.py
-	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -r layout/pudgem_outbank.py
+	@set -e; for b in $(BLOCKS); do echo "klayout -zz -r layout/$$b.py"; \
+	  TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -r layout/$$b.py; done
 
 layout-png: layout
-	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -r layout/plot_layout.py
-	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -rd cell=pudgem_casbias -r layout/plot_layout.py
-	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -rd cell=pudgem_outbank -r layout/plot_layout.py
+	@set -e; for b in $(BLOCKS); do TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -rd cell=$$b -r layout/plot_layout.py; done
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
@@ -51,6 +50,11 @@ signoff: layout
 # the 1.2 V run's decks as simulated: no sg13_hv device, no 3.3 V level, EN dips within 0.3..0.7 of vdd (R24)
 lv-decks:
 	$(PYTHON) tests/lv_run_decks.py
+
+# the 1.2 V blocks' extracted netlists (their own signoff runs): each device's finger count and width as the
+# schematic gives them, since LVS adds parallel fingers (R26)
+lv-fingers:
+	$(PYTHON) tests/lv_fingers.py
 
 pending:
 	@echo "== signoff/pending (open items: unmet rows with their figures, parts not built yet)"
@@ -62,9 +66,11 @@ clean:
 # ---- longer sweeps, outside `make test` and CI; their results are recorded in doc/notes/ ----
 .PHONY: crossings mismatch-corners curves temp-sweep model-records startup-seeds datasheet-plots trim-sweep trim-accuracy
 
-# Crossings the locked corners leave out (sweeps/crossings.toml): doc/notes/crossings.md.
-crossings:
-	sh sweeps/crossings.sh
+# Crossings the locked corners leave out (sweeps/crossings.toml; VARIANT=lv: sweeps/lv_crossings.toml):
+# doc/notes/crossings.md.
+VARIANT ?= pudgem
+crossings: layout
+	VARIANT=$(VARIANT) sh sweeps/crossings.sh
 
 # The mismatch bench's 30 seeds at slow_cold and fast_hot (and tt beside them), gm*R over 10 seeds at tt:
 # doc/notes/mismatch-corners.md.
