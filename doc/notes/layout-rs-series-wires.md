@@ -48,14 +48,63 @@ At the kit's high-resistance figures the sum is 2.26 ohm (0.063 %). MN1's source
 columns 4 + 10 + 10 on its widened strips, the strips themselves) is 0.49 ohm, which the loop subtracts: net
 0.89 ohm, 0.025 % of RS. Within 0.1 %.
 
-## pudgem_core as layout/pudgem_core.py draws it now
+## pudgem_core as drawn (layout/pudgem_core.py)
 
-Geometry from its GDS, the script run alone into a scratch folder (pudgem_core.gds, 91.36 x 116.40 um): the
-default routing of layout/rows.py, every wire a 0.3 um track or drop with single vias. Each MN2 unit's one
-source strip (metal1 0.16 um x 30 um) rises to a via stack, a metal3 drop and a via2 onto channel 3's ns track
-(y 78.0 um); that track runs to the ns spine at x = -9.0 um, down to channel 2 (y 40.8 um), and along to RS's
-head. The foot rises to channel 2's VSS track (y 39.4 um) and runs to the VSS spine, where MN1's source (on
-channel 3's VSS track, y 77.3 um) first meets it: that via onto the spine is the shared point.
+Geometry from the script's printout and its GDS (pudgem_core.gds, 90.66 x 115.00 um; rows 2 and 3 at y 22.10
+and 43.90 um; RS at x 39.04 um). RS ends row 2 under MN1's right half, the tap column beside it and most of unit
+C, its heads facing the matched row: from left to right the looped dummy, XRS4, XRS3, XRS2, XRS1, the other
+dummy. The four MN2 units' source strips (x 13.23, 24.51, 55.45, 66.73 um) feed band A, a metal3 strap 25.9
+um tall across the row; ns's metal3 strap (x 44.23 to 50.61 um) drops from it between MN1's gate drop and
+unit C's onto ns's pad over XRS1. The foot's pad over XRS4 and the looped dummy takes a metal3 strap (x 36.64
+to 42.93 um) up onto band B, the metal2 plate over MN1 that its source strip's via1 column feeds. The VSS point
+is the via pad of band B's one way out, a drop from MN1's source strip (35.79, 44.65 um) to VSS's track.
+
+Figures: where a wire takes the current off along its length, a third of its end-to-end figure; the vias of
+an array share the current evenly, with the pad's metal that carries it to the far vias listed beside them
+(an even share is one way the current could flow, so these are upper bounds). Band A with ns's strap, the
+foot's strap, and band B are solved as sheets: a 5-point resistor grid (0.1 um; 0.05 um for the foot's strap
+and band B), the figure being the mean voltage over the vias that feed the sheet, per ampere, with its far end
+(the landing's foot on the pad, or the point's via pad) at 0 V.
+
+| wire | length x width | ohm |
+|---|---|---|
+| MN2 source strips, metal1 widened to 0.8 um, 30 um, taken off along band A (3.0 to 28.9 um of them) | 4 strips | < 0.01 |
+| via1 columns on the source strips | 4 x 126 vias | 0.018 |
+| via2 columns there (band A's metal2 onto its metal3) | 4 x 126 vias | 0.018 |
+| band A (metal3 12.83 to 67.13 um; metal2 under it between units A and B and between C and D) into ns's strap, 8.5 um of the strap below band A and its landing (1.75 um of the pad), as a sheet, mean over the units | 25.9 um band, 6.38 um strap | 0.257 |
+| ns's pad, metal3, from the vias beyond the landing (64 % of the current) | 3.13 x 1.7 um | 0.022 |
+| ns's pad, via2 | 36 vias | 0.250 |
+| ns's pad, via1 | 36 vias | 0.250 |
+| ns's pad, metal1, to the vias beyond XRS1's head (60 % of the current) | 2.92 x 1.7 um | 0.023 |
+| XRS1's head up into the pad, metal1 | 0.42 x 1.96 um | 0.024 |
+| r1 plate under XRS1 and XRS2, metal1 (heads 2.3 um apart) | 2.3 x 2.27 um | 0.111 |
+| r2 plate over XRS2 and XRS3, metal1 | 2.3 x 2.27 um | 0.111 |
+| r3 plate under XRS3 and XRS4, metal1 | 2.3 x 2.27 um | 0.111 |
+| XRS4's head up into the foot's pad, metal1 | 0.42 x 1.96 um | 0.024 |
+| the foot's pad, metal1, to the vias beyond XRS4's head (60 % of the current) | 2.92 x 1.7 um | 0.023 |
+| the foot's pad, via1 | 36 vias | 0.250 |
+| the foot's pad, via2 | 36 vias | 0.250 |
+| the foot's pad, metal3, from the vias beyond the strap (20 % of the current) | 0.99 x 1.7 um | < 0.01 |
+| foot strap, metal3: its landing (3.89 um of the pad) and 7.85 um up onto band B's foot, as a sheet | 6.29 um wide | 0.109 |
+| onto band B, via2 | 60 vias | 0.150 |
+| band B, metal2, from those vias to the point's via pad, as a sheet | 7.54 x 28.55 um plate | 0.103 |
+| **sum** | | **2.10 ohm = 0.029 % of 7.2 kohm** |
+
+At the kit's high-resistance figures the sum is 3.73 ohm (0.052 %). What is left is mostly the pads' four
+arrays of 36 vias (1.0 ohm) and RS's three plates (0.33 ohm). MN1's source to the same point (its via1 column
+of 134 vias, 0.067 ohm; band B from that column down to the point's via pad, as a sheet, 0.189 ohm) is 0.26
+ohm, which the loop subtracts: net 1.85 ohm, 0.026 % of RS (3.36 ohm, 0.047 %, at the high-resistance
+figures). The table's sum alone is within 0.1 %, so the figure does not rest on MN1's path (whose sheet leaves
+out its metal1 strip in parallel with band B).
+
+### The drawing before this fix (91.36 x 116.40 um)
+
+Geometry from its GDS, the script run alone into a scratch folder: the default routing of layout/rows.py,
+every wire a 0.3 um track or drop with single vias. Each MN2 unit's one source strip (metal1 0.16 um x 30 um)
+rises to a via stack, a metal3 drop and a via2 onto channel 3's ns track (y 78.0 um); that track runs to the
+ns spine at x = -9.0 um, down to channel 2 (y 40.8 um), and along to RS's head. The foot rises to channel 2's
+VSS track (y 39.4 um) and runs to the VSS spine, where MN1's source (on channel 3's VSS track, y 77.3 um) first
+meets it: that via onto the spine is the shared point.
 
 | wire | length x width | ohm |
 |---|---|---|
@@ -80,10 +129,11 @@ channel 3's VSS track, y 77.3 um) first meets it: that via onto the spine is the
 | via2 onto the VSS spine (the point) | 1 via | 9.00 |
 | **sum** | | **148 ohm = 2.06 % of 7.2 kohm** |
 
-**pudgem_core is over the budget: 148 ohm against 7.2 ohm, twenty times 0.1 % of RS** (266 ohm, 3.7 %, at the
-kit's high-resistance figures). What dominates is the single vias: nine of them carry the whole current (81
+**That drawing was over the budget: 148 ohm against 7.2 ohm, twenty times 0.1 % of RS** (266 ohm, 3.7 %, at
+the kit's high-resistance figures). What dominates is the single vias: nine of them carry the whole current (81
 ohm), and each unit's three more add 6.75 ohm. The longest wire is channel 2's VSS track from RS's foot to the
 spine, 57.9 um of 0.3 um metal2 (17.0 ohm), then channel 2's ns track (15.6 ohm). MN1's source to the same
 point (its strip, via stack, drop, channel 3's VSS track and the VSS spine between the two tracks) is 67 ohm;
 the loop sees the difference, +81 ohm or +1.1 % of RS, about -2.2 % of the core's current (constant gm: I goes
-as 1/RS^2), which no simulation of pudgem sees. The 3.3 V core would need the same straps as the 1.2 V one.
+as 1/RS^2), which no simulation of pudgem saw. The fix (the design note on the core's straps in series with
+RS) drew the same straps as the 1.2 V core's: the table above.
