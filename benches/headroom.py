@@ -37,32 +37,39 @@ def stacked(text, names):
     return out
 
 
+def ends(m):
+    """The drain and source nets of a device found by mos(), in no order."""
+    return (m[1], m[3])
+
+
 def shared(core, cas, bank, casc, bank_copy, bank_casc, N, P):
     """The stacks both variants have: the core's PMOS mirror under its cascode(s) casc, the cascode bias's copies,
-    the bank's copy and its cascodes, the reference and sinks (a plain diode drops out by its drain on VNB)."""
+    the bank's copy and its cascodes, the reference and sinks (a plain diode drops out by its drain on VNB).
+    Every test of a device's drain or source takes either end: an extracted finger may list its source first."""
+    casc_ends = {n for c in casc for n in ends(c)}
     return {
         "core: PMOS cascodes (VPC)": ("xcore", P, casc),
         "core: PMOS mirror (VPG, under the cascodes)":
-            ("xcore", P, [m for m in mos(core, P, g="vpg", s="vdd") if m[1] in {c[3] for c in casc}]),
-        "casbias: NMOS copy of VNG": ("xcasbias", N, [m for m in mos(cas, N, g="vng") if m[1] != "vng"]),
+            ("xcore", P, [m for m in mos(core, P, g="vpg", s="vdd") if m[1] in casc_ends]),
+        "casbias: NMOS copy of VNG": ("xcasbias", N, [m for m in mos(cas, N, g="vng") if "vng" not in ends(m)]),
         "casbias: PMOS copy of VPG": ("xcasbias", P, mos(cas, P, g="vpg", s="vdd")),
         "casbias: PMOS copy cascode": ("xcasbias", P, mos(cas, P, d="vnc", g="vpc")),
         "outbank: PMOS copy and trim segments (the device under each cascode)": ("xoutbank", P, bank_copy),
         "outbank: PMOS copy and segment cascodes": ("xoutbank", P, bank_casc),
-        "outbank: reference and sinks (VNB)": ("xoutbank", N, [m for m in mos(bank, N, g="vnb") if m[1] != "vnb"]),
+        "outbank: reference and sinks (VNB)": ("xoutbank", N, [m for m in mos(bank, N, g="vnb") if "vnb" not in ends(m)]),
         "outbank: NMOS cascodes (VNC)": ("xoutbank", N, mos(bank, N, g="vnc")),
     }
 
 
 def groups_hv(core, cas, bank, N, P):
     """pudgem's stacks: the diodes run through their cascodes (MP2 through MP2C, MNR through MNRC)."""
-    casc = [m for m in mos(core, P, g="vpc") if m[1] in ("vng", "vpg")]
+    casc = [m for m in mos(core, P, g="vpc") if {"vng", "vpg"} & set(ends(m))]
     # the bank's copy: the fixed part and each trim segment, the VPG-gated device whose drain is its cascode's
     # source; a segment drawn as units in series counts its top unit (the lower units are the source end of
     # one long channel, in triode by design)
     bank_casc = mos(bank, P, g="vpc")
-    ends = {n for m in bank_casc for n in (m[1], m[3])}
-    bank_copy = [m for m in mos(bank, P, g="vpg") if m[1] in ends or m[3] in ends]
+    casc_ends = {n for m in bank_casc for n in ends(m)}
+    bank_copy = [m for m in mos(bank, P, g="vpg") if casc_ends & set(ends(m))]
     return {"core: MN2 units (VNG to VPG)": ("xcore", N, mos(core, N, d="vpg", g="vng")),
             **shared(core, cas, bank, casc, bank_copy, bank_casc, N, P)}
 
@@ -71,11 +78,17 @@ def groups_lv(core, cas, bank, N, P):
     """pudgem_lv's stacks (design review R21, R22): MP2 and MNR plain diodes, MN2 under its cascode on VNC. MN1's
     cascode sits over a plain diode in triode by design (doc/notes/lv-core-mn1c-current-limit.md) and is left
     out, as are the start-up's sense devices (drain on VX). A series stack of cascode units counts the unit at
-    its drain end (the others are the source end of one long channel)."""
-    casc = [m for m in mos(core, P, g="vpc") if m[1] != "vx"]
-    inner = {m[3] for m in mos(bank, P, g="vpc")}                 # sources of cascode units
-    bank_casc = [m for m in mos(bank, P, g="vpc") if m[1] not in inner]
-    bank_copy = [m for m in mos(bank, P, g="vpg") if m[1] in inner]
+    its drain end (the others are the source end of one long channel). Drains and sources are told apart by
+    their nets, not by their order on a line: an extracted finger may list its source first."""
+    casc = [m for m in mos(core, P, g="vpc") if "vx" not in ends(m)]
+    vpc, vpg = mos(bank, P, g="vpc"), mos(bank, P, g="vpg")
+    copy_nets = {n for m in vpg for n in ends(m)}
+    others = {n for name, kind, nets, model, _ in bank if kind == "x" and not (
+        len(nets) == 4 and model == P and nets[1] in ("vpc", "vpg")) for n in nets}   # other devices (no wire caps)
+    inner = {n for m in vpc for n in ends(m)} - copy_nets - others  # joins between cascode units in series
+    tops = {n for m in vpc for n in ends(m)} & copy_nets            # the cascodes' sources on the copy
+    bank_casc = [m for m in vpc if set(ends(m)) - inner - copy_nets]
+    bank_copy = [m for m in vpg if tops & set(ends(m))]
     return {"core: MN2 units (VNG, over RS)": ("xcore", N, mos(core, N, g="vng", s="ns")),
             "core: MN2's cascode (VNC, drain VPG)": ("xcore", N, mos(core, N, g="vnc", d="vpg")),
             **shared(core, cas, bank, casc, bank_copy, bank_casc, N, P)}

@@ -8,7 +8,7 @@ signoff/pudgem_outbank.toml) and the runs' figures
 README.md between the markers `<!-- results:begin -->` and `<!-- results:end -->` with one line a row: the
 worst figure at each corner (over mismatch seeds and supply/temperature points), judged against the row's
 limit, and the netlists it ran on. For pudgem_lv (signoff/pudgem_lv.limits.toml and signoff/pudgem_lv.toml,
-build/signoff/pudgem_lv/spec/values.csv) it does the same between `<!-- results-lv:begin -->` and
+build/signoff/pudgem_lv/spec/values.csv, and its three drawn blocks' own rows) it does the same between `<!-- results-lv:begin -->` and
 `<!-- results-lv:end -->`. Usage: python3 doc/results_table.py "RUN DESCRIPTION" (the description
 names the runs). The file it writes into is generated in that part only.
 """
@@ -24,7 +24,12 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 # configuration, the runs' values, what each row of it simulates
 CONFIGS_LV = [
     (["signoff/pudgem_lv.limits.toml", "signoff/pudgem_lv.toml"], "build/signoff/pudgem_lv/spec/values.csv",
-     "core, casbias, outbank schematics"),
+     "core, casbias, outbank extracted"),
+    (["signoff/pudgem_lv_core.toml"], "build/signoff/pudgem_lv_core/spec/values.csv", "core extracted, alone"),
+    (["signoff/pudgem_lv_casbias.toml"], "build/signoff/pudgem_lv_casbias/spec/values.csv",
+     "casbias extracted, alone"),
+    (["signoff/pudgem_lv_outbank.toml"], "build/signoff/pudgem_lv_outbank/spec/values.csv",
+     "outbank extracted, alone"),
 ]
 CONFIGS = [
     (["signoff/pudgem.limits.toml", "signoff/pudgem.toml"], "build/signoff/pudgem/spec/values.csv",
