@@ -44,8 +44,21 @@ layout:
 layout-png: layout
 	@set -e; for b in $(BLOCKS); do TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -rd cell=$$b -r layout/plot_layout.py; done
 
+# every configuration at once, each run's output into build/signoff-logs/NAME.log and printed whole when all have
+# ended: the two whole generators take each core the machine has (their long start-up benches leave tails that the
+# other fills) and the six drawn blocks two each. Fails if any run ends other than SIGNOFF PASS or OPEN.
+JOBS ?= $(shell nproc)
+SIGNOFF_LOGS := build/signoff-logs
 signoff: layout
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  case $$n in pudgem|pudgem_lv) j=$(JOBS);; *) j=2;; esac; \
+	  echo "== signoff run -j $$j $$c (log $(SIGNOFF_LOGS)/$$n.log)"; \
+	  ( $(SIGNOFF) run -j $$j $$c > $(SIGNOFF_LOGS)/$$n.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$n.rc ) & \
+	done; wait
+	@bad=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat $(SIGNOFF_LOGS)/$$n.log; rc=$$(cat $(SIGNOFF_LOGS)/$$n.rc 2>/dev/null || echo missing); \
+	  [ "$$rc" = 0 ] || { echo "== $$c: signoff exited $$rc"; bad=1; }; done; exit $$bad
 
 # the 1.2 V run's decks as simulated: no sg13_hv device, no 3.3 V level, EN dips within 0.3..0.7 of vdd (R24)
 lv-decks:
