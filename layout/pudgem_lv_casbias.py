@@ -40,9 +40,9 @@ ROWS = [
     ("n", [  # row 2: VNC's PMOS copy and its cascode, VPC's diode and park switch
         *dummied(PM, 10, 2, 1, ["nca", "VDD"], "VPG"),              # XMPCP between dummies
         "tap",
-        *dummied(PM, 3, 1, 1, ["VNC", "nca"], "VPC"),               # XMPCC between dummies
+        *dummied(PM, 5, 1, 1, ["VNC", "nca"], "VPC"),               # XMPCC between dummies
         "tap",
-        mos(PM, 0.25, 1, 1, ["VPC", "VDD"], "VPC"),                 # XMPVA
+        mos(PM, 1.3, 4, 1, ["VPC", "VDD"], "VPC"),                  # XMPVA
         mos(PM, 1, 0.13, 1, ["VPC", "VDD"], "EN"),                  # XMPEN
     ]),
 ]

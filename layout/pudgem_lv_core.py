@@ -198,7 +198,7 @@ RIGHT = [
     mos(NM, 2, 2, 1, ["VSS", "VSS"], "dead"),                     # XMCD
     mos(NM, 1, 0.13, 1, ["vx", "VSS"], "dead"),                   # XMXR
     raised(mos(NM, 0.15, 2.3, 1, ["vx", "vxm"], "vx"), 0.15),     # XMSN, upper diode
-    mos(NM, 4, 1, 1, ["vxm", "VSS"], "vxm"),                      # XMSNB, lower diode
+    mos(NM, 1, 1, 1, ["vxm", "VSS"], "vxm"),                      # XMSNB, lower diode
     mos(NM, 1, 1, 1, ["vx", "VSS"], "kd"),                        # XMKS
     mos(NM, 1, 0.13, 1, ["vx", "VSS"], "ENB"),                    # XMKVX
     "tap",

@@ -22,7 +22,8 @@ XMP1C y1   VPC p1  VDD sg13_lv_pmos w=40u l=0.5u ng=4    ; cascode
 XMSP  sx   VPG VDD VDD sg13_lv_pmos w=8u l=2u            ; 2 uA copy (1:10 of MP2)
 XMSPC vx   VPC sx  VDD sg13_lv_pmos w=1u l=2u            ; VX rises only once the cascodes conduct
 XMSN  vx   vx  vxm VSS sg13_lv_nmos w=0.15u l=2.3u       ; upper diode, strong inversion: rises with T
-XMSNB vxm  vxm VSS VSS sg13_lv_nmos w=4u l=1u            ; lower diode, weak inversion: falls with T (R7, R23)
+XMSNB vxm  vxm VSS VSS sg13_lv_nmos w=1u l=1u            ; lower diode, weak inversion: falls with T (R7, R23); 1u, not 4u:
+* VX 60 mV higher when hot: pull-down 7 nA at ff, 1.32 V, 125 C, wcs, where 4u gave 41-64 nA (note "The pull-down at fast, hot, high R")
 XMKS  vx   kd  VSS VSS sg13_lv_nmos w=1u l=1u            ; 1:20 of the pull-down current holds VX low
 XMCX  VSS  vx  VSS VSS sg13_lv_nmos w=10u l=10u          ; ~1 pF: VX waits for VNG (~7 pF)
 

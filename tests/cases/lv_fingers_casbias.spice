@@ -15,9 +15,9 @@ X9 VNC ENB VSS VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.13u
 X10 VDD VDD VDD VDD sg13_lv_pmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=2u
 X11 nca VPG VDD VDD sg13_lv_pmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=2u
 X12 VDD VDD VDD VDD sg13_lv_pmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=2u
-X13 VDD VDD VDD VDD sg13_lv_pmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=1u
-X14 VNC VPC nca VDD sg13_lv_pmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=1u
-X15 VDD VDD VDD VDD sg13_lv_pmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=1u
-X16 VPC VPC VDD VDD sg13_lv_pmos ad=0.085p pd=1.18u as=0.085p ps=1.18u w=0.25u l=1u
+X13 VDD VDD VDD VDD sg13_lv_pmos ad=1.7p pd=10.68u as=1.7p ps=10.68u w=5u l=1u
+X14 VNC VPC nca VDD sg13_lv_pmos ad=1.7p pd=10.68u as=1.7p ps=10.68u w=5u l=1u
+X15 VDD VDD VDD VDD sg13_lv_pmos ad=1.7p pd=10.68u as=1.7p ps=10.68u w=5u l=1u
+X16 VPC VPC VDD VDD sg13_lv_pmos ad=0.442p pd=3.28u as=0.442p ps=3.28u w=1.3u l=4u
 X17 VPC EN VDD VDD sg13_lv_pmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.13u
 .ends pudgem_lv_casbias
