@@ -169,8 +169,21 @@ pudgem_lv is the same generator on the kit's low-voltage MOS (sg13_lv_nmos, sg13
 pudgem's) for a 1.2 V rail: VDD 1.08 to 1.32 V, -40 to 125 C, the same pins in the same order, the same trim and
 the same four 10 uA sinks into column loads held at 1.0 V, and an added row: each output within 1 % with its pin
 at 0.4 V (a 1.2 V column amplifier's tail). Its cell names differ from pudgem's, so both can sit on one chip. Its
-blocks are schematics for now (they are drawn next); its rows are the locked signoff/pudgem_lv.limits.toml, run by
-signoff/pudgem_lv.toml on the same benches as pudgem.
+three blocks are drawn by short klayout.db scripts with the kit's sg13_lv PCells (layout/pudgem_lv_core.py,
+pudgem_lv_casbias.py, pudgem_lv_outbank.py, on the same row library as pudgem's, in its lv family: no
+ThickGateOx, a contact head on 0.13 um gates), each signed off alone (signoff/pudgem_lv_core.toml,
+pudgem_lv_casbias.toml, pudgem_lv_outbank.toml: DRC, LVS and a row of its own); its rows are the locked
+signoff/pudgem_lv.limits.toml, run by signoff/pudgem_lv.toml on the same benches as pudgem, every one on the
+three layouts extracted.
+
+| block | drawn | area | matching |
+|---|---|---|---|
+| pudgem_lv_core | ![core](doc/pudgem_lv_core_layout.png) | 155.97 x 72.00 um (11,230 um2) | MN1 and MN2's four units in one common-centroid row with a dummy at each end, MN1C and MN2K beside it; MP1 and MP2 interdigitated between dummies, MP1C and MSP beside them; RS's four strips between dummy strips; MN2's common source and RS's foot on wide straps with via arrays, meeting MN1's source at one VSS point (1.38 ohm in series with RS, 0.038 %: doc/notes/layout-rs-series-wires.md) |
+| pudgem_lv_casbias | ![casbias](doc/pudgem_lv_casbias_layout.png) | 76.09 x 38.90 um (2,960 um2) | each copy of the core (XMNV, XMPCP, XMPCC) between dummies of its own size |
+| pudgem_lv_outbank | ![outbank](doc/pudgem_lv_outbank_layout.png) | 212.95 x 161.26 um (34,340 um2) | MNR and MO1..MO4 as four quarters each in a 2-D common centroid with dummies, the cascodes in their own row; the fixed copy's fingers and the segments' units in one row mirrored about one centroid; the cmim plates beside the arrays |
+
+Every device is drawn with the fingers its netlist gives (tests/lv_fingers.py reads the extracted netlists
+after signoff: LVS adds parallel fingers, so it can't tell a 20 um finger from two of 10 um).
 
 - **pudgem_lv_core** (spice/pudgem_lv_core.spice): MN1 (40u/4u in four 10u fingers) a plain diode and MN2 four
   such units over RS (4 x 0.9 kohm rppd), 20 uA a branch at tt. MN2 works under a cascode on VNC, which holds its
@@ -194,8 +207,10 @@ pudgem's: a deck takes its device under test, the logic drivers of its pins and 
 from the variant include that the configuration chooses (benches/pudgem.inc, benches/pudgem_lv.inc; `[spice]
 include`), and its supply range from the corner's vmin and vmax; every level is written against the supply (R24;
 doc/notes/bench-variant-include.md). The variant's corners are `tt` (tt, 1.2 V, 27 C), `slow_cold` (ss, 1.08 V,
--40 C, wcs) and `fast_hot` (ff, 1.32 V, 125 C, bcs). Planted fault: the start-up's upper sense diode drawn ten
-times too short (tests/faults/lv_startup_msn_short.patch), caught by the pulldown row.
+-40 C, wcs) and `fast_hot` (ff, 1.32 V, 125 C, bcs). Planted faults: the start-up's upper sense diode drawn ten
+times too short in netlist and layout alike (tests/faults/lv_startup_msn_short.patch), caught by the pulldown row;
+and in the layout, the sink MO1 drawn in four 20 um fingers where eight of 10 um were meant
+(tests/faults/lv_outbank_sink_finger.patch), which LVS passes and the iout row catches.
 
 <!-- results-lv:begin -->
 Figures of the CI run of 2026-12-26 on commit aabbb91 (`bash .ci/run` from a clean clone beside ../shared with an empty HOME, which calls `make test`: signoff 1.6c, ngspice-45, `signoff run` on the five configurations, pudgem and its three drawn blocks SIGNOFF PASS and pudgem_lv SIGNOFF OPEN with its model row pending, 25 min 28 s on 8 cores of which two were busy with other runs); every row at trim code 7 but the trim rows; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
@@ -246,13 +261,16 @@ pytest and matplotlib (`python3 -m pip install -r requirements.txt`).
 
     make run     # power the generator up at tt: the four settled output currents, start-up time, supply current
     make test    # unit tests of the measurement scripts and the model, the layouts, then `signoff run` on each
-                 # configuration in signoff/ (pudgem_lv's too), the 1.2 V run's decks read for hv devices and
-                 # 3.3 V levels (tests/lv_run_decks.py), then the pending list
-    make layout  # the three blocks' GDS from their scripts (build/gds/); make layout-png their pictures
+                 # configuration in signoff/ (all eight at once, each into build/signoff-logs/NAME.log, printed
+                 # whole when all have ended), the 1.2 V run's decks read for hv devices and 3.3 V levels
+                 # (tests/lv_run_decks.py), the 1.2 V blocks' extracted fingers against their schematics
+                 # (tests/lv_fingers.py), then the pending list
+    make layout  # both variants' six blocks' GDS from their scripts (build/gds/); make layout-png their pictures
 
 Records too long for CI (make targets; each writes what it ran beside its result):
 
-    make crossings         # each block's shortest bench at the crossings of sweeps/crossings.toml
+    make crossings         # each block's shortest bench at the crossings of sweeps/crossings.toml;
+                           # VARIANT=lv: pudgem_lv's at those of sweeps/lv_crossings.toml
     make mismatch-corners  # mismatch at slow_cold and fast_hot (30 seeds), gm*R over 10 seeds
     make datasheet-plots   # the datasheet's curves, in order: make temp-sweep (OUT1..4 over -40..125 C in 5 C
                            # steps at 3.0/3.3/3.6 V on transistors), make model-records (the model over the
@@ -278,12 +296,12 @@ uses and calls `make test`.
 | path | what |
 |---|---|
 | spice/ | each variant's three leaf cells and the level above, hand-written SPICE: pudgem*.spice (3.3 V) and pudgem_lv*.spice (1.2 V) |
-| benches/ | one plain ngspice deck a row; `gmr.py`, `headroom.py`, `model.py` (command benches); `core_startup.sp`, `casbias_alone.sp`, `outbank_alone.sp` (each drawn block alone, for its own configuration); `colamp_load.sp` (column-amplifier load model); `pudgem.inc`, `pudgem_lv.inc` (the variant includes that the configurations choose: the generator as the decks place it, the logic output `en_driver` that drives EN and the trim pins, the names the scripts look for); `generator.inc` (both top cells, for signoff's reading of a deck); `dut.inc` (the generator, 1 ohm of supply resistance, the loads, the trim pins at code 7 by `trim_pins.inc`, the supply range's defaults); `compliance.sp` (the 1.2 V variant's outputs at 0.4 V); `startup.inc` (that, and the control block the start-up decks share); `trim_walk.sp`, `trim_change.sp`, `trim_dc.sp` (the trim rows; `trim.inc` and `trim_bits.inc` drive the pins from bit nodes) |
+| benches/ | one plain ngspice deck a row; `gmr.py`, `headroom.py`, `model.py` (command benches); `core_startup.sp`, `casbias_alone.sp`, `outbank_alone.sp` and the 1.2 V variant's `lv_core_startup.sp`, `lv_casbias_alone.sp`, `lv_outbank_alone.sp` (each drawn block alone, for its own configuration); `colamp_load.sp` (column-amplifier load model); `pudgem.inc`, `pudgem_lv.inc` (the variant includes that the configurations choose: the generator as the decks place it, the logic output `en_driver` that drives EN and the trim pins, the names the scripts look for); `generator.inc` (both top cells, for signoff's reading of a deck); `dut.inc` (the generator, 1 ohm of supply resistance, the loads, the trim pins at code 7 by `trim_pins.inc`, the supply range's defaults); `compliance.sp` (the 1.2 V variant's outputs at 0.4 V); `startup.inc` (that, and the control block the start-up decks share); `trim_walk.sp`, `trim_change.sp`, `trim_dc.sp` (the trim rows; `trim.inc` and `trim_bits.inc` drive the pins from bit nodes) |
 | benches/curves/ | the datasheet curves' decks, run by `make curves`: `psr_ac.sp` (supply rejection, 10 kHz-100 MHz), `compliance.sp` (OUT1's current against its pin voltage), `noise_spectrum.sp` (OUT1's noise, 10 Hz-10 MHz), `powerdown.sp` (supply current and output leakage with EN low) |
 | benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`), the trim figures (`trim.py`), devices found by their nets and the command benches' fixture (`netlist.py`) |
 | model/ | `pudgem_model.py` (the equations), `blocks.py` (the block simulations that give them their numbers at a corner), `records.py` (the model's records: a point, the noise spectrum, mismatch draws) |
-| tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice, the model's known answers and refusals, the curve scripts' refusals of missing or unreadable runs, the 1.2 V variant's netlists (fingers at most 10 um, low-voltage MOS only) and decks (no hv device or 3.3 V level, EN dips between 0.3 and 0.7 of vdd); tests/faults/ (the planted faults' patches) |
-| layout/ | rows.py (rows, channels and tracks, shared by the block scripts), pudgem_core.py, pudgem_casbias.py, pudgem_outbank.py (the drawn blocks, `make layout`), plot_layout.py (their pictures, `make layout-png`) |
-| signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows, three circuit faults), pudgem_core.toml, pudgem_casbias.toml, pudgem_outbank.toml (each drawn block: DRC, LVS, its own row; the core's the layout fault), pudgem_lv.limits.toml (locked), pudgem_lv.toml (the 1.2 V variant: its cells, the same benches, the project's rows and compliance, its start-up fault), pending |
+| tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice, the model's known answers and refusals, the curve scripts' refusals of missing or unreadable runs, the 1.2 V variant's netlists (fingers at most 10 um, low-voltage MOS only) and decks (no hv device or 3.3 V level, EN dips between 0.3 and 0.7 of vdd), its drawn blocks (no ThickGateOx), the finger check's and gm·R's known answers on extraction-like netlists, headroom's device search on finger-split copies; lv_run_decks.py and lv_fingers.py, run after signoff; tests/faults/ (the planted faults' patches) |
+| layout/ | rows.py (rows, channels and tracks, shared by the block scripts; hv and lv device families), pudgem_core.py, pudgem_casbias.py, pudgem_outbank.py and pudgem_lv_core.py, pudgem_lv_casbias.py, pudgem_lv_outbank.py (the drawn blocks, `make layout`), plot_layout.py (their pictures, `make layout-png`) |
+| signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows, three circuit faults), pudgem_core.toml, pudgem_casbias.toml, pudgem_outbank.toml (each drawn block: DRC, LVS, its own row; the core's the layout fault), pudgem_lv.limits.toml (locked), pudgem_lv.toml (the 1.2 V variant: its cells drawn, the same benches, the project's rows and compliance, its start-up fault and its layout fault), pudgem_lv_core.toml, pudgem_lv_casbias.toml, pudgem_lv_outbank.toml (each 1.2 V block: DRC, LVS, its own row), pending |
 | doc/ | datasheet.rst, design_review.rst (design-review table), notes/ (design failures and records), attempts/ (recorded attempts at a missed row), records/ (the record targets' tables), results_table.py (writes both results tables), plot_curves.py, plot_model.py and plot_trim.py (the curve_*.png plots), the layout pictures |
 | sweeps/ | runs outside CI and `make test`: the record targets' configurations and scripts (crossings, mismatch corners, curves, temp-sweep, model records, start-up seeds, trim-sweep, trim-accuracy; lv_spread.toml, the 1.2 V variant's untrimmed spread over the kit's corners), the noise attempts' configuration, per-device breakdown and its two scripts for degenerated cells (doc/attempts/) |
