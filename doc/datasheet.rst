@@ -114,7 +114,9 @@ The source column names the run:
   its corners, start-up and trim rows over 10 fixed mismatch seeds. pudgem's three blocks are simulated from
   their extracted layouts (capacitance); SIGNOFF PASS on pudgem's four configurations. Every pudgem figure of
   this table is as in the run before it (commit fa66ba5) but startup_enable's, whose deck changed (its worst,
-  1.55 us at slow_cold, stays under the table's start-up figures).
+  1.55 us at slow_cold, stays under the table's start-up figures). pudgem's core has been redrawn since (the
+  wires in series with RS, design review R29); the CI run of commit e9f0ad3 (run L below) gives pudgem's rows
+  with the new core in the README's results table (iout and headroom as here; start-up within 0.03 us).
 - **C**: ``make curves`` on commit 11758f3 (the design sources of T), no mismatch draw, every block extracted.
 - **M**: ``make model-records`` on commit 9fbca6e (the design sources of T): the Python model (block
   simulations at the corner, then its equations); marked "model".
@@ -326,9 +328,9 @@ The source column names the run:
      - nA
      - C
    * - area, the three drawn blocks
-     - core 10,634; cascode bias 1,329; bank 21,195 um2
+     - core 10,426 (its RS straps redrawn, R29); cascode bias 1,329; bank 21,195 um2
      -
-     - 33,158
+     - 32,950
      -
      - um2
      - ``make layout`` (routes between the blocks not drawn)
@@ -707,8 +709,9 @@ Known limitations
   their summary doc/attempts/noise.md) show the trade against start-up time:
   within 3.0 us of start-up and every other row met, the best reached 2.51 / 2.01 / 3.32 pA/rtHz on the
   schematics, still over the limit at fast_hot, and none is kept.
-- The 1.2 V variant pudgem_lv is on transistors, its blocks not drawn yet; its model row and its curves come
-  with its drawn blocks (see The 1.2 V variant).
+- The 1.2 V variant pudgem_lv is drawn (three blocks, each signed off alone, every row on their extracted
+  layouts); its model row, its curves and its records come next, and its bank's own copy row and five runs
+  of its crossings are open (see The 1.2 V variant).
 - The trim is a fixed binary code with no memory: the integrator's logic or straps hold it.
 - The top level is not drawn: the routes between the three drawn blocks are estimates in spice/pudgem.spice
   (28 fF on VPG and VPC over a VDD shield, 12-28 fF on the others); an integrator's routing should stay
@@ -754,11 +757,13 @@ above VDD - 0.2 V, low below 0.2 V; drive them from 1.2 V logic outputs, never f
      - \-
      - V
 
-Electrical characteristics of pudgem_lv. Conditions and source as for pudgem (run T, here of
-signoff/pudgem_lv.toml): the three corners tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and
-fast_hot (ff, 1.32 V, 125 C, bcs), trim code 7 unless a row names codes, start-up and trim rows over 10 fixed
-mismatch seeds, schematics. **P**: ``signoff sim -j 3 sweeps/lv_spread.toml powerdown --corner
-tt,slow_cold,fast_hot`` on the design of commit 64c8c0c (2026-12-26), the power-down deck of pudgem's curves on this
+Electrical characteristics of pudgem_lv. Conditions as for pudgem: the three corners tt (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C, wcs) and fast_hot (ff, 1.32 V, 125 C, bcs), trim code 7 unless a row names codes,
+start-up and trim rows over 10 fixed mismatch seeds. **L**: the CI run of commit e9f0ad3 on 2026-12-26 (``bash
+.ci/run`` from a clean clone with an empty HOME; signoff 1.6c, ngspice-45), ``signoff run
+signoff/pudgem_lv.toml``, its three blocks simulated from their extracted layouts (capacitance). **P**:
+``signoff sim -j 3 sweeps/lv_spread.toml powerdown --corner tt,slow_cold,fast_hot`` on the schematics of commit
+64c8c0c (2026-12-26, before the cascode bias's crossing sizes), the power-down deck of pudgem's curves on this
 variant, no mismatch draw.
 
 .. list-table::
@@ -774,116 +779,116 @@ variant, no mismatch draw.
      - source
    * - output current, each of OUT1..OUT4
      - settled; min slow_cold, max fast_hot, over 10 seeds
-     - 6.19
-     - 9.94
-     - 17.42
+     - 6.16
+     - 9.88
+     - 17.32
      - uA
-     - T (``i_final_ua`` of startup_step; typ: ``iout``, -0.56 % from 10 uA, limit +-2)
+     - L (``i_final_ua`` of startup_step; typ: ``iout``, -1.24 % from 10 uA, limit +-2)
    * - trim range: codes 0 and 15 against code 7, the least reach
      - each corner, 10 seeds
-     - -20.07
+     - -20.13
      -
-     - +22.85
+     - +22.89
      - %
-     - T (rows ``trim_range_0``, ``trim_range_15``: at most -19, at least +22)
+     - L (rows ``trim_range_0``, ``trim_range_15``: at most -19, at least +22)
    * - trim step, in the run's mean step
      - each corner, 10 seeds
-     - 0.81
+     - 0.92
      -
-     - 1.20
+     - 1.14
      -
-     - T (row ``trim_step``, 0.5 to 1.5)
+     - L (row ``trim_step``, 0.5 to 1.5)
    * - gm·R of a replica NMOS, deviation from tt, 1.2 V, 27 C
      - every corner at 1.08/1.2/1.32 V and -40/27/125 C
-     - -2.34
+     - -2.12
      -
-     - +0.79
+     - +0.50
      - %
-     - T (row ``gmr``, limit +-10; ``gmr_trim`` the same)
+     - L (row ``gmr``, limit +-10; ``gmr_trim`` the same)
    * - line regulation, 1.08 V to 1.32 V
      - each corner
      -
-     - 0.64
-     - 0.74
+     - 0.65
+     - 0.77
      - %
-     - T (row ``linereg``, limit 1)
+     - L (row ``linereg``, limit 1)
    * - supply rejection: output ripple for 100 mVpp at 1 MHz through 1 ohm
      - each corner
      -
-     - 0.81
-     - 1.30
+     - 1.22
+     - 1.88
      - % of DC
-     - T (row ``psr``, limit 2)
+     - L (row ``psr``, limit 2)
    * - own supply current, outputs excluded
      - tt
      -
-     - 56.4
+     - 55.9
      -
      - uA
-     - T (row ``iq``, limit 70)
+     - L (row ``iq``, limit 70)
    * - start-up time, worst of every start-up row
      - supply steps, 10 and 100 us ramps, EN, forced rails, upsets; 10 seeds a corner
      -
-     - 1.16
-     - 2.71
+     - 1.13
+     - 2.90
      - us
-     - T (limit 5; max: EN rising at slow_cold)
+     - L (limit 5; max: EN rising at slow_cold)
    * - outputs settled after a trim code change while running
      - 7 -> 0 -> 15 -> 7, 10 seeds a corner
      -
-     - 0.63
-     - 0.64
+     - 0.65
+     - 0.66
      - us
-     - T (row ``trim_change``, limit 5)
+     - L (row ``trim_change``, limit 5)
    * - start-up pull-down current once running
      - -40 and 125 C, 1.08 and 1.32 V at every corner
      -
      -
-     - 4.05
+     - 2.35
      - nA
-     - T (row ``pulldown``, limit 50)
+     - L (row ``pulldown``, limit 50)
    * - start-up pull-down current through trim code changes
      - each corner, 10 seeds
      -
      -
-     - 17.9
+     - 18.3
      - nA
-     - T (row ``trim_change_pd``, limit 50)
+     - L (row ``trim_change_pd``, limit 50)
    * - least saturation margin of a stacked device
      - every corner, trim codes 0, 7 and 15
-     - 0.061
-     - 0.066
+     - 0.0705
+     - 0.0705
      -
      - V
-     - T (row ``headroom``, at least 0.05)
+     - L (row ``headroom``, at least 0.05)
    * - output current with the pin at 0.4 V against 1.0 V, worst output
      - each corner
      - -0.90
      - -0.82
      -
      - %
-     - T (row ``compliance``, limit +-1)
+     - L (row ``compliance``, limit +-1)
    * - output current noise at 10 kHz
      - each corner
-     - 7.87
-     - 10.15
-     - 14.13
+     - 7.76
+     - 10.00
+     - 13.92
      - pA/rtHz
-     - T (row ``noise``, stretch 3: **missed**; three attempts, none kept: doc/attempts/lv_noise.md)
+     - L (row ``noise``, stretch 3: **missed**; three attempts, none kept: doc/attempts/lv_noise.md)
    * - output-to-output mismatch, sigma of (I1 - I2)/mean
      - tt, 30 seeds
      -
-     - 0.31
+     - 0.27
      -
      - %
-     - T (row ``mismatch``, stretch 0.5)
+     - L (row ``mismatch``, stretch 0.5)
    * - core loop gain (peak, 1 Hz-1 GHz)
      - each corner
-     - 0.546
-     - 0.555
-     - 0.569
+     - 0.548
+     - 0.557
+     - 0.571
      -
-     - T (row ``loop_gain``, limit 0.8)
+     - L (row ``loop_gain``, limit 0.8)
    * - power-down supply current
      - EN low, each corner
      -
@@ -908,6 +913,12 @@ mismatch draw): reaching 10 uA takes -14.2 % to +16.1 %, inside the trim's -20.1
 walk at each of those corners, as pudgem's ``make trim-accuracy`` records it, is not yet run for pudgem_lv.
 In power-down the low-voltage devices leak far more than pudgem's when hot: each parked sink carries 0.52 uA at
 ff, 125 C (5 % of its running current; 8.8 nA at tt), and the supply 2.1 uA. A column amplifier that must see no
-current from a parked generator at 125 C needs its own switch. Not
-yet given either: the model row (the model carries pudgem only), the curves and records of pudgem's Curves and
-Records sections, the layout and its area.
+current from a parked generator at 125 C needs its own switch. The three blocks are drawn by short klayout.db scripts (layout/pudgem_lv_core.py, pudgem_lv_casbias.py,
+pudgem_lv_outbank.py; pictures doc/pudgem_lv_*_layout.png): the core 155.97 x 72.00 um, the cascode bias
+76.09 x 38.90 um, the bank 212.95 x 161.26 um with its four plates: 48,530 um2 of blocks in all (signoff's
+LVS areas in run L: 11,230, 2,960 and 34,340 um2). Open, each in
+signoff/pending: the bank alone copies 1.8 to 5.1 % above half its reference (MNR a plain diode, the sinks'
+drains ~0.1 V higher; the whole generator meets its rows); at three crossings with slow NMOS at 1.08 V the
+cascode bias's XMPCC keeps less than 50 mV and compliance reads -1.08 % and -1.01 % (``make crossings
+VARIANT=lv``, doc/notes/crossings.md). Not yet given: the model row (the model carries pudgem only), and the
+curves and records of pudgem's Curves and Records sections.

@@ -4,8 +4,10 @@ Pudgem design-review table
 The project's record of every finding of its design reviews: the plan's review (R1-R10), the later review
 of the plan (P1), the review of the landed netlists (R11-R14) and the repairs that review asked of the
 benches (A2-A5), the review of the plan beyond the specification (R15-R19: the trim pins, the noise
-attempts, the layout's plates), and the review of the plan for the 1.2 V variant pudgem_lv (R20-R24). Each row gives the finding, its severity, the fix (or the reason for none) and the test or
-run that covers it, with the figure it gave.
+attempts, the layout's plates), the review of the plan for the 1.2 V variant pudgem_lv (R20-R24), and the
+review of the plan to draw it (R25-R29; R28, the model on the variant, comes with its model) with what drawing
+it found (S1, X1, B1, E1). Each row gives the finding, its severity, the fix (or the reason for none) and the test
+or run that covers it, with the figure it gave.
 
 Unless a row says otherwise, figures come from the CI run of 2026-12-26 on commit aabbb91 (``bash .ci/run``
 from a clean clone beside ../shared with an empty HOME, which calls ``make test``; signoff 1.6c,
@@ -13,9 +15,13 @@ ngspice-45): ``signoff run`` on signoff/pudgem.toml, pudgem_core.toml, pudgem_ca
 pudgem_outbank.toml, each SIGNOFF PASS, with the three planted circuit faults and the layout fault caught, and
 on signoff/pudgem_lv.toml, SIGNOFF OPEN (its model row pending) with its planted fault caught; 108 pytest
 cases passed. In that run pudgem's three blocks are simulated from their layouts, extracted with capacitance,
-and the routes between them are estimates in the top cell; pudgem_lv's blocks are schematics. Every row runs at
-trim code 7 but the trim rows. Start-up and trim figures are the worst over 10 mismatch seeds; "tt / slow_cold / fast_hot"
-lists the worst at each corner. "Closed" means that run met the row.
+and the routes between them are estimates in the top cell; pudgem_lv's blocks are schematics. Rows R25-R27, R29,
+S1, X1, B1 and E1 quote the CI run of 2026-12-26 on commit e9f0ad3 (the same command; 24 min 24 s on 8 cores;
+126 pytest cases passed; SIGNOFF PASS on pudgem and its three blocks and on pudgem_lv_core and
+pudgem_lv_casbias, SIGNOFF OPEN on pudgem_lv (its model row) and pudgem_lv_outbank (its own copy row, B1); all
+six planted faults caught), in which both variants' blocks are simulated from their extracted layouts. Every
+row runs at trim code 7 but the trim rows. Start-up and trim figures are the worst over 10 mismatch seeds;
+"tt / slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run met the row.
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +269,106 @@ lists the worst at each corner. "Closed" means that run met the row.
        run simulated (641 decks, 30 startup_enable runs: no finding); every pudgem row on the shared decks
        as in the table of the README
      - yes
+   * - R25
+     - the row library draws 3.3 V devices only: a ThickGateOx box over every MOS row and the nmosHV/pmosHV
+       PCells, and a gate bar as wide as the fingers it joins
+     - high
+     - layout/rows.py takes the device family (``new_block(name, "lv")``): lv rows use the kit's nmos/pmos
+       PCells with no ThickGateOx; a gate shorter than a contact's poly gets a 0.32 um head, and lv via pads are
+       0.29 x 0.50 um, so the pads of a 0.13 um gate's strips keep M2.b (the first lv drawing, XMNVE and
+       XMNEN: three M1.d and three M2.b errors before the fix); pudgem's three GDS are unchanged by it
+       (compared shape for shape)
+     - tests/test_lv_layout.py: the three lv blocks' GDS hold no ThickGateOx shape, pudgem's core does; DRC and
+       LVS of each lv block in the run below: zero DRC errors and an LVS match on pudgem_lv_core, pudgem_lv_casbias and pudgem_lv_outbank
+     - yes
+   * - R26
+     - LVS adds parallel fingers and drops ng, so a finger split that differs from the netlist passes it, and the
+       low-voltage model does not scale past 10 um a finger
+     - high
+     - every lv device drawn with its netlist's fingers; tests/lv_fingers.py, after signoff, reads each lv
+       block's extracted netlist: every device group (by its nets) has the schematic's finger count, and each
+       finger its width and length within 1 %; the variant's layout fault is such a slip (the sink MO1 in four
+       20 um fingers, tests/faults/lv_outbank_sink_finger.patch), which LVS passes
+     - tests/lv_fingers.py on the run below: 91 fingers in 29 groups (core), 12 in 9 (cascode bias), 106 in 49 (bank), no finding; its known answers in tests/test_lv_fingers.py (a 20 um
+       split, a 10.5 um finger, an unlabelled net refused); the layout fault caught by row ``iout``
+       (+30.9 % at tt, limit 2)
+     - yes
+   * - R27
+     - the gm·R bench took MN1 as exactly one NMOS diode; extraction writes one device a finger (pudgem_lv's MN1
+       has four), and a finger may list its source first, which the headroom bench's device search also
+       misread: on the first extracted lv run it took the start-up's sense cascode XMSPC for a stacked device
+       (headroom -0.143 V at slow_cold) and MNR's diode fingers for sinks, and on pudgem it read half the
+       core's cascode fingers
+     - high
+     - benches/gmr.py takes MN1 as every finger on (VNG, VNG, VSS), sums their drain currents and builds the
+       replica of the same lines; benches/headroom.py tells drains from sources by their nets, never by their
+       order on a line
+     - tests/test_gmr_fingers.py (a four-finger core, tests/cases/gmr_core_4finger.spice, one finger drawn
+       source first) and tests/test_headroom_groups.py (both variants' schematics split into fingers and with
+       drain and source swapped: the same devices, finger for finger); rows ``gmr`` and ``gmr_trim`` on the
+       extracted lv core: -1.74..+0.26 / -1.53..+0.50 / -2.12..+0.06 % (limit 10), gmr_trim the same; ``headroom``: 0.0705 / 0.0712 / 0.0816 V (at least 0.05); pudgem's figures unchanged (headroom 0.0735 / 0.0594 / 0.0543 V, as in the run of fa66ba5)
+     - yes
+   * - R29
+     - RS is 3.6 kohm in pudgem_lv and extraction is capacitance only, so wire in series with RS is seen by no
+       simulation; summed from the drawn geometry, pudgem's own core carried 148 ohm (2.06 % of its 7.2 kohm,
+       about -2.2 % of the current): single vias and 0.3 um tracks through two channels
+     - high
+     - both cores draw MN2's common source and RS's foot as short, wide straps with via arrays, and RS's foot
+       meets MN1's source at one VSS point (doc/notes/layout-rs-series-wires.md, doc/notes/layout-core-rs-straps.md)
+     - the note's sums from the drawn geometry and the kit's sheet and via resistances: pudgem_lv_core 1.38 ohm
+       (0.038 % of RS), pudgem_core 2.10 ohm (0.029 %), both under 0.1 %; row ``iout``: pudgem -0.61 %, pudgem_lv -1.24 % at tt
+     - yes
+   * - S1
+     - startup_dc on pudgem_lv at slow_cold reached every sweep's first operating point only through ngspice's
+       transient fallback (all 10 seeds); gmin and source stepping failed, the rppd model's internal voltages
+       passed its vmax (9.9e9 V) at every RS strip
+     - medium
+     - cause: nodes held by leakage alone (the start-up's return kd and the pull-downs' drain pd, which carry
+       nothing once the core runs), with no gmin in the OpenVAF-compiled models; the deck sets SPICE's customary
+       1e-12 S at every node (``.option rshunt=1e12``; doc/notes/bench-startup-dc-gmin.md)
+     - 30 runs of each variant (the row's 10 seeds at three corners; pudgem extracted, pudgem_lv on its
+       schematics) with no transient fallback, op_count 1 in each; in the run below, on the extracted lv
+       blocks: 30 runs, op_count 1 in each, no transient fallback (nor in pudgem's 30)
+     - yes
+   * - X1
+     - the three locked corners are not the specification's whole range: pudgem_lv's schematics at nine
+       crossings left the plan's budgets (headroom -19.6 mV at the cascode bias's XMPCC at ss, 1.08 V, 125 C,
+       wcs; compliance -1.008 % there; XMPCP 46-48 mV at ff, 1.32 V; pulldown 40.9 nA and linereg 0.88 % at
+       ff, 1.32 V, 125 C, wcs)
+     - high
+     - VPC's diode W/L 0.33 (its spread over the crossings), VNC's copy cascode W/L 5 (XMPCP's margin at ff),
+       the sense stack's lower diode 1u (VX 60 mV higher when hot); notes lv-crossings-vpc-spread.md,
+       -pulldown.md, -linereg.md, -vnc-process.md. VNC's own spread (two stacked NMOS diodes follow the NMOS
+       corner twice) is not closed: every sizing that lowers VNC when hot raises it when cold, and MN1C and
+       the iout row hold it where it is. Cost of the lower diode: at fast_hot VX (0.94 V) sits at MSPC's
+       ceiling, MSPC 36 mV into triode where R23 asked for it saturated; the shut-off holds (pulldown 2.35 nA
+       at fast_hot)
+     - ``make crossings VARIANT=lv`` on commit 5096391, every block extracted (doc/notes/crossings.md):
+       93 of 98 runs met; pulldown 7.2 nA and linereg 0.58 % at ff, 1.32 V, 125 C, wcs; XMPCP >= 51 mV at every
+       crossing; missed: headroom at XMPCC -33 / 5 / 38 mV at sf, 1.08 V, 125 C / ss, 1.08 V, 125 C, wcs /
+       ss, 1.08 V, -40 C, bcs, and compliance -1.077 / -1.008 % at the first two (signoff/pending)
+     - no: open in signoff/pending
+   * - B1
+     - the 1.2 V bank alone copies +3.2 / +1.8 / +5.1 % above half its reference (the row on the block alone,
+       limit 1 % as pudgem's): MNR is a plain diode at Vds = VNB while VNC holds the sinks' drains 94-148 mV
+       higher; the plan's budget (the copies' Vds within ~50 mV of the diodes' own) is missed, and the core's
+       -4 % at tt hides it in the whole generator
+     - medium
+     - none yet: VNC 100-150 mV lower takes the sinks' headroom at fast_hot, and a level-shifted MNR is a new
+       block (doc/notes/lv-outbank-layout-copy-row.md)
+     - row ``outbank_copy`` of signoff/pudgem_lv_outbank.toml, extracted: +3.20 / +1.82 / +5.12 % (limit 1); iout of the whole generator
+       pudgem -0.61 %, pudgem_lv -1.24 % at tt (limit 2)
+     - no: open in signoff/pending
+   * - E1
+     - supply rejection of pudgem_lv rises on its extracted blocks: 1.22 / 1.88 / 0.72 % against 0.83 / 1.32 /
+       0.49 % on the same schematics (``signoff run signoff/pudgem_lv.toml`` on the schematics of commit
+       5096391, 2026-12-26), 0.12 % from the limit at slow_cold; pudgem's fell on extraction (A3)
+     - medium
+     - none yet: the extra coupling from VDD (wire capacitance onto VNC, VNB or the core's inner nets) is not
+       traced; the limit holds at every corner and crossing
+     - row ``psr`` in the run above (limit 2); ``make crossings VARIANT=lv``: 1.88 % at slow_cold, the worst of
+       14 crossings
+     - met; its cause open
    * - A2
      - benches fed VDD and EN from ideal sources with ideal edges
      - medium

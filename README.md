@@ -89,49 +89,51 @@ the test or run that shows it closed.
 ## Results
 
 <!-- results:begin -->
-Figures of the CI run of 2026-12-26 on commit aabbb91 (`bash .ci/run` from a clean clone beside ../shared with an empty HOME, which calls `make test`: signoff 1.6c, ngspice-45, `signoff run` on the five configurations, pudgem and its three drawn blocks SIGNOFF PASS and pudgem_lv SIGNOFF OPEN with its model row pending, 25 min 28 s on 8 cores of which two were busy with other runs); every row at trim code 7 but the trim rows; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
+Figures of the CI run of 2026-12-26 on commit e9f0ad3 (`bash .ci/run` from a clean clone beside ../shared with an empty HOME, which calls `make test`: signoff 1.6c, ngspice-45, `signoff run` on the eight configurations at once, 24 min 24 s on 8 cores; pudgem and its three drawn blocks SIGNOFF PASS, pudgem_lv SIGNOFF OPEN with its model row pending, its core and cascode bias SIGNOFF PASS and its bank SIGNOFF OPEN with its own copy row pending; every planted fault caught); every row at trim code 7 but the trim rows; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
 
 | row | limit | tt | slow_cold | fast_hot | netlists | status |
 |---|---|---|---|---|---|---|
-| iout: Settled current of each output at typical, deviation of the worst output from 10 uA | -2 to 2 % | -0.6103 | - | - | core, casbias, outbank extracted | met |
-| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 1.162 | 1.571 | 1.168 | core, casbias, outbank extracted | met |
+| iout: Settled current of each output at typical, deviation of the worst output from 10 uA | -2 to 2 % | -0.6104 | - | - | core, casbias, outbank extracted | met |
+| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 1.171 | 1.58 | 1.176 | core, casbias, outbank extracted | met |
 | startup_ramp10: Start-up on a 10 us supply ramp | <= 5 us | 0 | 0 | 0 | core, casbias, outbank extracted | met |
 | startup_ramp100: Start-up on a 100 us supply ramp | <= 5 us | 0 | 0 | 0 | core, casbias, outbank extracted | met |
-| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.246 | 1.55 | 1.269 | core, casbias, outbank extracted | met |
-| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 1.25 | 1.53 | 1.218 | core, casbias, outbank extracted | met |
+| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.256 | 1.562 | 1.276 | core, casbias, outbank extracted | met |
+| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 1.262 | 1.542 | 1.226 | core, casbias, outbank extracted | met |
 | startup_dc: Operating points found by a DC sweep of the start-up node: only the intended one | = 1 | 1 | 1 | 1 | core, casbias, outbank extracted | met |
-| pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.1214 | 0.1224 | 0.1184 | core, casbias, outbank extracted | met |
+| pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.1186 | 0.1196 | 0.1155 | core, casbias, outbank extracted | met |
 | gmr: gm*R of a replica NMOS, deviation from its value at tt, 3.3 V, 27 C | -10 to 10 % | -3.266 | -3.908 | 2.977 | core, casbias, outbank extracted | met |
-| linereg: Output current change from VDD 3.0 V to 3.6 V | <= 1 % | 0.613 | 0.6973 | 0.4699 | core, casbias, outbank extracted | met |
-| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 0.6572 | 0.82 | 0.4742 | core, casbias, outbank extracted | met |
+| linereg: Output current change from VDD 3.0 V to 3.6 V | <= 1 % | 0.6131 | 0.6973 | 0.4699 | core, casbias, outbank extracted | met |
+| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 0.6864 | 0.8553 | 0.4953 | core, casbias, outbank extracted | met |
 | iq: Own supply current at the VDD pin, outputs excluded | <= 70 uA | 60.01 | - | - | core, casbias, outbank extracted | met |
 | loop_gain: Core loop gain, broken at VNG: peak magnitude over 1 Hz to 1 GHz | <= 0.8 | 0.6032 | 0.5983 | 0.6153 | core, casbias, outbank extracted | met |
-| model: Python model against transistors: output current error | <= 3 % | 0.0204 | 0.0406 | 0.0393 | core, casbias, outbank extracted | met |
+| model: Python model against transistors: output current error | <= 3 % | 0.0205 | 0.0406 | 0.0393 | core, casbias, outbank extracted | met |
 | noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 4.204 * | 3.491 * | 5.415 * | core, casbias, outbank extracted | missed (stretch) |
-| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.3176 | - | - | core, casbias, outbank extracted | met (stretch) |
+| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.3177 | - | - | core, casbias, outbank extracted | met (stretch) |
 | headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.07351 | 0.05936 | 0.05428 | core, casbias, outbank extracted | met |
-| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 1.073 | 1.164 | 1.013 | core, casbias, outbank extracted | met |
-| startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 1.336 | 1.418 | 1.376 | core, casbias, outbank extracted | met |
+| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 1.083 | 1.177 | 1.02 | core, casbias, outbank extracted | met |
+| startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 1.347 | 1.437 | 1.386 | core, casbias, outbank extracted | met |
 | trim_range_0: Trim reach down: every output at code 0 against code 7, 100 x (I(0)/I(7) - 1), the least reach of the four; covers the untrimmed spread over the kit's corners (12.13 uA at ss, resistors bcs) with mismatch and a margin | <= -19 % | -20.86 | -20.92 | -20.79 | core, casbias, outbank extracted | met |
 | trim_range_15: Trim reach up: every output at code 15 against code 7, 100 x (I(15)/I(7) - 1), the least reach of the four; covers the untrimmed spread (8.30 uA at ff, resistors wcs) with mismatch and a margin | >= 22 % | 23.77 | 23.84 | 23.68 | core, casbias, outbank extracted | met |
-| trim_step: Trim steps over one run that walks the codes 0 to 15: the step farthest from the run's mean step (I(15) - I(0))/15, over the 15 steps and the four outputs, in mean steps (monotonic, DNL within half a step) | 0.5 to 1.5 | 0.8962 | 0.8793 | 0.9131 | core, casbias, outbank extracted | met |
-| trim_change: Trim code changed while running, all four pins at once with 1 ns edges, 7 -> 0 -> 15 -> 7: every output within 1% of the new code's steady value, from the change | <= 5 us | 0.5442 | 0.5958 | 0.5042 | core, casbias, outbank extracted | met |
-| trim_change_pd: Trim code changed while running (as trim_change): the start-up pull-down's current at its largest, from settling through the three changes, so the core never re-enters start-up | <= 50 nA | 1.931 | 1.08 | 1.548 | core, casbias, outbank extracted | met |
-| trim_dc_core: Each trim pin in turn held from 0 V to VDD (50 mV points of a 50 mV/us ramp), the others at code 7: the core's rails VPG and VNG, largest peak-to-peak (design review R15) | <= 1 mV | 0.1386 | 0.06665 | 0.1943 | core, casbias, outbank extracted | met |
-| trim_dc_monotonic: Each trim pin in turn held from 0 V to VDD (as trim_dc_core): OUT1's largest excursion against the rise that the pin gives (a fall, or beyond either code's value), share of that pin's step; the transient's own resolution is ~0.1% | <= 1 % | 0.3775 | 0.3008 | 0.1991 | core, casbias, outbank extracted | met |
+| trim_step: Trim steps over one run that walks the codes 0 to 15: the step farthest from the run's mean step (I(15) - I(0))/15, over the 15 steps and the four outputs, in mean steps (monotonic, DNL within half a step) | 0.5 to 1.5 | 0.8963 | 0.8795 | 0.9132 | core, casbias, outbank extracted | met |
+| trim_change: Trim code changed while running, all four pins at once with 1 ns edges, 7 -> 0 -> 15 -> 7: every output within 1% of the new code's steady value, from the change | <= 5 us | 0.546 | 0.5977 | 0.5055 | core, casbias, outbank extracted | met |
+| trim_change_pd: Trim code changed while running (as trim_change): the start-up pull-down's current at its largest, from settling through the three changes, so the core never re-enters start-up | <= 50 nA | 1.783 | 1.067 | 1.539 | core, casbias, outbank extracted | met |
+| trim_dc_core: Each trim pin in turn held from 0 V to VDD (50 mV points of a 50 mV/us ramp), the others at code 7: the core's rails VPG and VNG, largest peak-to-peak (design review R15) | <= 1 mV | 0.1386 | 0.06663 | 0.1942 | core, casbias, outbank extracted | met |
+| trim_dc_monotonic: Each trim pin in turn held from 0 V to VDD (as trim_dc_core): OUT1's largest excursion against the rise that the pin gives (a fall, or beyond either code's value), share of that pin's step; the transient's own resolution is ~0.1% | <= 1 % | 0.3772 | 0.3005 | 0.199 | core, casbias, outbank extracted | met |
 | gmr_trim: gm*R of the replica NMOS at trim codes 0 and 15, each against its own code's value at tt, 3.3 V, 27 C, the one farther from 0 (design review R18) | -10 to 10 % | -3.266 | -3.908 | 2.977 | core, casbias, outbank extracted | met |
-| core_startup: The core alone: its branch current within 1% of final after a 1 ns supply step | <= 5 us | 0.6651 | 0.6358 | 0.6939 | core extracted, alone | met |
+| core_startup: The core alone: its branch current within 1% of final after a 1 ns supply step | <= 5 us | 0.666 | 0.6387 | 0.7017 | core extracted, alone | met |
 | casbias_alone: The cascode bias alone, on stand-ins of the core's mirror and the bank's stacks: least Vds - Vdsat of a device that VPC or VNC biases or sits under (design review R1, R3). VPC and VNC each have a window, not a level: too near their rail starves the cascodes that the core's and the bank's diodes run through, too far from it the mirrors and sinks below them; 50 mV is the margin the whole generator's headroom row holds. | >= 0.05 V | 0.1103 | 0.08868 | 0.09184 | casbias extracted, alone | met |
 | outbank_copy: The bank alone, fed as the core feeds it (MP2 under MP2C as drawn; the cascode bias's levels at each corner): worst output's deviation from half the reference current. Limit: half the iout row's 2%, the other half left to the core's own law | -1 to 1 % | -0.03774 | 0.1301 | -0.2171 | outbank extracted, alone | met |
 <!-- results:end -->
 
-CI's time on this 8-core machine: the run above took 25 min 28 s with two cores busy elsewhere; the same CI on
-commit cffe28a, the machine otherwise idle, took 20 min 57 s and gave these two tables unchanged.
+CI's time on this 8-core machine: the run above took 24 min 24 s, every configuration at once (`make signoff`),
+with both variants on their extracted blocks.
 
-The shared benches moved one figure of pudgem's: startup_enable now powers up parked and dips EN to 0.6 and 0.5 of
-vdd (design review R24; doc/notes/bench-enable-parked-op.md), and reads 1.246 / 1.550 / 1.269 us where the deck
-with the supply up at t = 0 and dips to 1.8 V and 2.0 V read 1.246 / 1.562 / 1.269 us (CI run of commit fa66ba5).
-Every other figure of pudgem is the same as in that run. loop_gain is now a row of the locked table.
+pudgem's core was redrawn for the wires in series with RS (design review R29: 148 ohm, 2.06 % of RS, before;
+2.10 ohm after, doc/notes/layout-rs-series-wires.md), which no simulation sees (extraction is capacitance only):
+against the CI run of commit aabbb91, iout and headroom read the same and the start-up rows move by at most
+0.02 us (ns carries twice its wire capacitance). startup_enable powers up parked and dips EN to 0.6 and 0.5 of
+vdd (design review R24; doc/notes/bench-enable-parked-op.md); startup_dc sets SPICE's customary gmin at every node
+(doc/notes/bench-startup-dc-gmin.md), with the same count. loop_gain is a row of the locked table.
 
 iout, iq and mismatch are rows at tt alone, as the locked table sets them; every other row is run at all three
 corners: `tt` (tt, 3.3 V, 27 C), `slow_cold` (ss, 3.0 V, -40 C, res/cap wcs) and `fast_hot` (ff, 3.6 V,
@@ -213,46 +215,64 @@ and in the layout, the sink MO1 drawn in four 20 um fingers where eight of 10 um
 (tests/faults/lv_outbank_sink_finger.patch), which LVS passes and the iout row catches.
 
 <!-- results-lv:begin -->
-Figures of the CI run of 2026-12-26 on commit aabbb91 (`bash .ci/run` from a clean clone beside ../shared with an empty HOME, which calls `make test`: signoff 1.6c, ngspice-45, `signoff run` on the five configurations, pudgem and its three drawn blocks SIGNOFF PASS and pudgem_lv SIGNOFF OPEN with its model row pending, 25 min 28 s on 8 cores of which two were busy with other runs); every row at trim code 7 but the trim rows; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
+Figures of the CI run of 2026-12-26 on commit e9f0ad3 (`bash .ci/run` from a clean clone beside ../shared with an empty HOME, which calls `make test`: signoff 1.6c, ngspice-45, `signoff run` on the eight configurations at once, 24 min 24 s on 8 cores; pudgem and its three drawn blocks SIGNOFF PASS, pudgem_lv SIGNOFF OPEN with its model row pending, its core and cascode bias SIGNOFF PASS and its bank SIGNOFF OPEN with its own copy row pending; every planted fault caught); every row at trim code 7 but the trim rows; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
 
 | row | limit | tt | slow_cold | fast_hot | netlists | status |
 |---|---|---|---|---|---|---|
-| iout: Settled current of each output at typical, deviation of the worst output from 10 uA | -2 to 2 % | -0.564 | - | - | core, casbias, outbank schematics | met |
-| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 1.139 | 2.337 | 0.8241 | core, casbias, outbank schematics | met |
-| startup_ramp10: Start-up on a 10 us supply ramp | <= 5 us | 0 | 1.442 | 0 | core, casbias, outbank schematics | met |
-| startup_ramp100: Start-up on a 100 us supply ramp | <= 5 us | 0 | 0 | 0 | core, casbias, outbank schematics | met |
-| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.156 | 2.707 | 0.8612 | core, casbias, outbank schematics | met |
-| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 1.141 | 2.335 | 0.7906 | core, casbias, outbank schematics | met |
-| startup_dc: Operating points found by a DC sweep of the start-up node: only the intended one | = 1 | 1 | 1 | 1 | core, casbias, outbank schematics | met |
-| pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.8445 | 0.474 | 4.046 | core, casbias, outbank schematics | met |
-| gmr: gm*R of a replica NMOS, deviation from its value at tt, 1.2 V, 27 C | -10 to 10 % | -1.834 | -1.542 | -2.343 | core, casbias, outbank schematics | met |
-| linereg: Output current change from VDD 1.08 V to 1.32 V | <= 1 % | 0.6362 | 0.7378 | 0.5568 | core, casbias, outbank schematics | met |
-| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 0.8117 | 1.304 | 0.4829 | core, casbias, outbank schematics | met |
-| iq: Own supply current at the VDD pin, outputs excluded | <= 70 uA | 56.39 | - | - | core, casbias, outbank schematics | met |
-| loop_gain: Core loop gain, broken at VNG: peak magnitude over 1 Hz to 1 GHz | <= 0.8 | 0.5552 | 0.5462 | 0.5694 | core, casbias, outbank schematics | met |
-| model: Python model against transistors: output current error | <= 3 % | - | - | - | core, casbias, outbank schematics | not measured (pending) |
-| noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 10.15 * | 7.874 * | 14.13 * | core, casbias, outbank schematics | missed (stretch) |
-| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.3084 | - | - | core, casbias, outbank schematics | met (stretch) |
-| headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.06585 | 0.06504 | 0.06129 | core, casbias, outbank schematics | met |
-| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 1.037 | 2.207 | 0.5821 | core, casbias, outbank schematics | met |
-| startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 0.9583 | 1.371 | 0.866 | core, casbias, outbank schematics | met |
-| trim_range_0: Trim reach down: every output at code 0 against code 7, 100 x (I(0)/I(7) - 1), the least reach of the four; pudgem's limit, which covers this variant's untrimmed spread over the kit's corners too (11.65 uA at ss, resistors bcs: sweeps/lv_spread.toml) | <= -19 % | -20.21 | -20.09 | -20.07 | core, casbias, outbank schematics | met |
-| trim_range_15: Trim reach up: every output at code 15 against code 7, 100 x (I(15)/I(7) - 1), the least reach of the four; pudgem's limit, which covers this variant's spread too (8.61 uA at ff, resistors wcs: sweeps/lv_spread.toml) | >= 22 % | 23.03 | 23.01 | 22.85 | core, casbias, outbank schematics | met |
-| trim_step: Trim steps over one run that walks the codes 0 to 15: the step farthest from the run's mean step (I(15) - I(0))/15, over the 15 steps and the four outputs, in mean steps (monotonic, DNL within half a step) | 0.5 to 1.5 | 0.8471 | 1.197 | 0.8789 | core, casbias, outbank schematics | met |
-| trim_change: Trim code changed while running, all four pins at once with 1 ns edges, 7 -> 0 -> 15 -> 7: every output within 1% of the new code's steady value, from the change | <= 5 us | 0.63 | 0.636 | 0.6366 | core, casbias, outbank schematics | met |
-| trim_change_pd: Trim code changed while running (as trim_change): the start-up pull-down's current at its largest, from settling through the three changes, so the core never re-enters start-up | <= 50 nA | 10.82 | 6.67 | 17.88 | core, casbias, outbank schematics | met |
-| trim_dc_core: Each trim pin in turn held from 0 V to VDD (50 mV points of a 50 mV/us ramp), the others at code 7: the core's rails VPG and VNG, largest peak-to-peak (design review R15) | <= 1 mV | 0.01236 | 0.006964 | 0.06839 | core, casbias, outbank schematics | met |
-| trim_dc_monotonic: Each trim pin in turn held from 0 V to VDD (as trim_dc_core): OUT1's largest excursion against the rise that the pin gives (a fall, or beyond either code's value), share of that pin's step; the transient's own resolution is ~0.1% | <= 1 % | 0.08007 | 0.389 | 0.02426 | core, casbias, outbank schematics | met |
-| gmr_trim: gm*R of the replica NMOS at trim codes 0 and 15, each against its own code's value at tt, 1.2 V, 27 C, the one farther from 0 (design review R18) | -10 to 10 % | -1.834 | -1.542 | -2.343 | core, casbias, outbank schematics | met |
-| compliance: Each output with its pin at 0.4 V against its value at 1.0 V, the worst output's change | -1 to 1 % | -0.815 | -0.9033 | -0.7505 | core, casbias, outbank schematics | met |
+| iout: Settled current of each output at typical, deviation of the worst output from 10 uA | -2 to 2 % | -1.241 | - | - | core, casbias, outbank extracted | met |
+| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 1.134 | 2.46 | 0.7993 | core, casbias, outbank extracted | met |
+| startup_ramp10: Start-up on a 10 us supply ramp | <= 5 us | 0 | 1.529 | 0 | core, casbias, outbank extracted | met |
+| startup_ramp100: Start-up on a 100 us supply ramp | <= 5 us | 0 | 0 | 0 | core, casbias, outbank extracted | met |
+| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.132 | 2.901 | 0.9059 | core, casbias, outbank extracted | met |
+| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 1.121 | 2.433 | 0.8045 | core, casbias, outbank extracted | met |
+| startup_dc: Operating points found by a DC sweep of the start-up node: only the intended one | = 1 | 1 | 1 | 1 | core, casbias, outbank extracted | met |
+| pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.8219 | 0.4715 | 2.353 | core, casbias, outbank extracted | met |
+| gmr: gm*R of a replica NMOS, deviation from its value at tt, 1.2 V, 27 C | -10 to 10 % | -1.742 | -1.526 | -2.117 | core, casbias, outbank extracted | met |
+| linereg: Output current change from VDD 1.08 V to 1.32 V | <= 1 % | 0.6537 | 0.7696 | 0.5479 | core, casbias, outbank extracted | met |
+| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 1.218 | 1.884 | 0.7242 | core, casbias, outbank extracted | met |
+| iq: Own supply current at the VDD pin, outputs excluded | <= 70 uA | 55.9 | - | - | core, casbias, outbank extracted | met |
+| loop_gain: Core loop gain, broken at VNG: peak magnitude over 1 Hz to 1 GHz | <= 0.8 | 0.5566 | 0.5482 | 0.5705 | core, casbias, outbank extracted | met |
+| model: Python model against transistors: output current error | <= 3 % | - | - | - | core, casbias, outbank extracted | not measured (pending) |
+| noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 10 * | 7.758 * | 13.92 * | core, casbias, outbank extracted | missed (stretch) |
+| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.2697 | - | - | core, casbias, outbank extracted | met (stretch) |
+| headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.0705 | 0.07121 | 0.08161 | core, casbias, outbank extracted | met |
+| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 1.014 | 2.29 | 0.4126 | core, casbias, outbank extracted | met |
+| startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 0.9167 | 1.476 | 0.9612 | core, casbias, outbank extracted | met |
+| trim_range_0: Trim reach down: every output at code 0 against code 7, 100 x (I(0)/I(7) - 1), the least reach of the four; pudgem's limit, which covers this variant's untrimmed spread over the kit's corners too (11.65 uA at ss, resistors bcs: sweeps/lv_spread.toml) | <= -19 % | -20.33 | -20.26 | -20.13 | core, casbias, outbank extracted | met |
+| trim_range_15: Trim reach up: every output at code 15 against code 7, 100 x (I(15)/I(7) - 1), the least reach of the four; pudgem's limit, which covers this variant's spread too (8.61 uA at ff, resistors wcs: sweeps/lv_spread.toml) | >= 22 % | 23.1 | 23.09 | 22.89 | core, casbias, outbank extracted | met |
+| trim_step: Trim steps over one run that walks the codes 0 to 15: the step farthest from the run's mean step (I(15) - I(0))/15, over the 15 steps and the four outputs, in mean steps (monotonic, DNL within half a step) | 0.5 to 1.5 | 1.098 | 1.143 | 0.9366 | core, casbias, outbank extracted | met |
+| trim_change: Trim code changed while running, all four pins at once with 1 ns edges, 7 -> 0 -> 15 -> 7: every output within 1% of the new code's steady value, from the change | <= 5 us | 0.6532 | 0.6622 | 0.6566 | core, casbias, outbank extracted | met |
+| trim_change_pd: Trim code changed while running (as trim_change): the start-up pull-down's current at its largest, from settling through the three changes, so the core never re-enters start-up | <= 50 nA | 10.13 | 6.2 | 18.3 | core, casbias, outbank extracted | met |
+| trim_dc_core: Each trim pin in turn held from 0 V to VDD (50 mV points of a 50 mV/us ramp), the others at code 7: the core's rails VPG and VNG, largest peak-to-peak (design review R15) | <= 1 mV | 0.01172 | 0.000837 | 0.06571 | core, casbias, outbank extracted | met |
+| trim_dc_monotonic: Each trim pin in turn held from 0 V to VDD (as trim_dc_core): OUT1's largest excursion against the rise that the pin gives (a fall, or beyond either code's value), share of that pin's step; the transient's own resolution is ~0.1% | <= 1 % | 0.1159 | 0.5005 | 0.06159 | core, casbias, outbank extracted | met |
+| gmr_trim: gm*R of the replica NMOS at trim codes 0 and 15, each against its own code's value at tt, 1.2 V, 27 C, the one farther from 0 (design review R18) | -10 to 10 % | -1.742 | -1.526 | -2.117 | core, casbias, outbank extracted | met |
+| compliance: Each output with its pin at 0.4 V against its value at 1.0 V, the worst output's change | -1 to 1 % | -0.816 | -0.9037 | -0.7517 | core, casbias, outbank extracted | met |
+| lv_core_startup: The core alone, with the cascode bias's schematic for VPC and VNC: its branch current within 1% of final after a 1 ns supply step | <= 5 us | 0.3485 | 0.821 | 0.357 | core extracted, alone | met |
+| casbias_alone: The 1.2 V cascode bias alone, on stand-ins of the core's mirror and pair and of the bank's copy and sinks: least Vds - Vdsat of a device that VPC or VNC biases or sits under (design review R1, R3). 50 mV is the margin the whole generator's headroom row holds. | >= 0.05 V | 0.0982 | 0.09191 | 0.124 | casbias extracted, alone | met |
+| outbank_copy: The bank alone, fed as the core feeds it (MP2 a plain diode; the cascode bias's levels at each corner): worst output's deviation from half the reference current. Limit: half the iout row's 2%, the other half left to the core's own law | -1 to 1 % | 3.204 * | 1.816 * | 5.123 * | outbank extracted, alone | missed |
 <!-- results-lv:end -->
 
-The model row has no bench on this variant yet (its model comes with its drawn blocks), and the noise stretch row
-is missed (three attempts recorded in doc/attempts/lv_noise_attempt1.md to lv_noise_attempt3.md with their
-summary doc/attempts/lv_noise.md, none kept: the best reached 5.65 / 4.53 / 7.39 pA/rtHz); both stand in
-signoff/pending. Two records outside CI (sweeps/lv_spread.toml; the datasheet's section
-on the variant): untrimmed at 27 C and 1.2 V the outputs span 8.61 to 11.65 uA over the kit's process and
-resistor corners, inside the trim's reach; in power-down a parked sink leaks 0.52 uA at ff, 125 C (8.8 nA at tt).
+Open on this variant, each in signoff/pending with its figures:
+- the model row: model/ carries pudgem's structure only, and pudgem_lv.toml has no model bench yet;
+- the noise stretch row, recorded as out of reach (three attempts in doc/attempts/lv_noise_attempt1.md to
+  lv_noise_attempt3.md with their summary doc/attempts/lv_noise.md, none kept: the best reached 5.65 / 4.53 /
+  7.39 pA/rtHz; 81 % of the noise is the PMOS mirror's flicker);
+- the bank's own row (outbank_copy of signoff/pudgem_lv_outbank.toml, so that configuration ends SIGNOFF OPEN):
+  alone, the bank copies 1.8 to 5.1 % above half its reference, since MNR is a plain diode while VNC holds the
+  sinks' drains ~0.1 V higher; the whole generator meets its rows, the core running ~4 % under its 20 uA at tt
+  (doc/notes/lv-outbank-layout-copy-row.md);
+- the crossings outside the locked corners (`make crossings VARIANT=lv`, doc/notes/crossings.md): 93 of 98 runs
+  met on the extracted blocks; at three crossings with slow NMOS at 1.08 V the cascode bias's XMPCC keeps -33 to
+  38 mV of its 50 mV and compliance reads -1.08 % and -1.01 %: VNC, two stacked NMOS diodes, follows the NMOS
+  corner twice (doc/notes/lv-crossings-vnc-process.md).
+
+Met with little margin, its cause not traced: supply rejection on the extracted blocks reads 1.22 / 1.88 /
+0.72 % against 0.83 / 1.32 / 0.49 % on the schematics (limit 2; design review E1).
+
+Two records outside CI (sweeps/lv_spread.toml; the datasheet's section on the variant, on the schematics of
+commit 26df0a3 and 64c8c0c): untrimmed at 27 C and 1.2 V the outputs span 8.61 to 11.65 uA over the kit's
+process and resistor corners, inside the trim's reach; in power-down a parked sink leaks 0.52 uA at ff, 125 C
+(8.8 nA at tt).
 
 ## Set-up
 
