@@ -30,21 +30,12 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from rows import GAP, NMLV as NM, PMLV as PM, Part, box, build, ly, mos, new_block, pcell, put, shapes, \
-    tapped  # noqa: E402
+from rows import GAP, NMLV as NM, PMLV as PM, Part, box, build, column, grid, ly, mos, new_block, pcell, put, \
+    repin, shapes, strips_x, tapped  # noqa: E402
 import klayout.db as db  # noqa: E402
 
 GDS = "build/gds/pudgem_lv_core.gds"
 cell = new_block("pudgem_lv_core", "lv")
-
-
-def repin(part, drop=(), gate_x=None, extra=()):
-    """part with the pins of nets `drop` left out (the script's straps join those strips), its gate pin
-    moved to x = gate_x along the gate bar, and `extra` pins added."""
-    pins = [p for p in part.pins if p[0] not in drop or not p[3]]
-    if gate_x is not None:
-        pins = pins[:-1] + [(pins[-1][0], gate_x, pins[-1][2], False)]
-    return Part(part.width, part.height, part.draw, pins + list(extra))
 
 
 def raised(part, dy):
@@ -61,11 +52,6 @@ def raised(part, dy):
     return Part(part.width, part.height, draw, pins)
 
 
-def strips_x(part):
-    """Centres of a transistor's source/drain strips (its up pins, left to right), in its own x."""
-    return [x for _n, x, _y, up in part.pins if up]
-
-
 def spacer(width):
     return Part(width, 1.0, lambda x, y: None, [], mos=False)
 
@@ -80,31 +66,6 @@ def row_end(parts):
             return x + w
         nxt = seq[i + 1]
         x += w + (GAP if mos_p and (nxt == "tap" or nxt.mos) else 2.0)
-
-
-def grid(layers, x0, y0, x1, y1, pitch_x=0.41, pitch_y=0.48):
-    """A via array (0.19 um vias) filling the box inset by 0.06 um; pitch 0.48 in y keeps V1.b1/V2.b1."""
-    nx = int((x1 - x0 - 0.12 - 0.19) / pitch_x + 1e-6) + 1
-    ny = int((y1 - y0 - 0.12 - 0.19) / pitch_y + 1e-6) + 1
-    cx0 = (x0 + x1) / 2 - (nx - 1) * pitch_x / 2
-    cy0 = (y0 + y1) / 2 - (ny - 1) * pitch_y / 2
-    for i in range(nx):
-        for j in range(ny):
-            cx, cy = cx0 + i * pitch_x, cy0 + j * pitch_y
-            for layer in layers:
-                box(layer, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
-    return nx * ny
-
-
-def column(layers, cx, y0, y1):
-    """Two columns of vias (pitch 0.41 both ways) on a 0.8 um strip centred on cx, from y0 to y1."""
-    n = int((y1 - y0 - 0.12 - 0.19) / 0.41 + 1e-6) + 1
-    cy0 = (y0 + y1) / 2 - (n - 1) * 0.41 / 2
-    for dx in (-0.205, 0.205):
-        for j in range(n):
-            for layer in layers:
-                box(layer, cx + dx - 0.095, cy0 + j * 0.41 - 0.095, cx + dx + 0.095, cy0 + j * 0.41 + 0.095)
-    return 2 * n
 
 
 # ---- RS: four rppd strips in series, a dummy strip each side ---------------------------------------------
