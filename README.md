@@ -321,7 +321,7 @@ uses and calls `make test`.
 | benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`), the trim figures (`trim.py`), devices found by their nets and the command benches' fixture (`netlist.py`) |
 | model/ | `pudgem_model.py` (the equations), `blocks.py` (the block simulations that give them their numbers at a corner), `records.py` (the model's records: a point, the noise spectrum, mismatch draws) |
 | tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice, the model's known answers and refusals, the curve scripts' refusals of missing or unreadable runs, the 1.2 V variant's netlists (fingers at most 10 um, low-voltage MOS only) and decks (no hv device or 3.3 V level, EN dips between 0.3 and 0.7 of vdd), its drawn blocks (no ThickGateOx), the finger check's and gm·R's known answers on extraction-like netlists, headroom's device search on finger-split copies; lv_run_decks.py and lv_fingers.py, run after signoff; tests/faults/ (the planted faults' patches) |
-| layout/ | rows.py (rows, channels and tracks, shared by the block scripts; hv and lv device families), pudgem_core.py, pudgem_casbias.py, pudgem_outbank.py and pudgem_lv_core.py, pudgem_lv_casbias.py, pudgem_lv_outbank.py (the drawn blocks, `make layout`), plot_layout.py (their pictures, `make layout-png`) |
+| layout/ | rows.py (rows, channels and tracks, shared by the block scripts; hv and lv device families), plates.py (the banks' cmim plates and their via stacks), pudgem_core.py, pudgem_casbias.py, pudgem_outbank.py and pudgem_lv_core.py, pudgem_lv_casbias.py, pudgem_lv_outbank.py (the drawn blocks, `make layout`), plot_layout.py (their pictures, `make layout-png`) |
 | signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows, three circuit faults), pudgem_core.toml, pudgem_casbias.toml, pudgem_outbank.toml (each drawn block: DRC, LVS, its own row; the core's the layout fault), pudgem_lv.limits.toml (locked), pudgem_lv.toml (the 1.2 V variant: its cells drawn, the same benches, the project's rows and compliance, its start-up fault and its layout fault), pudgem_lv_core.toml, pudgem_lv_casbias.toml, pudgem_lv_outbank.toml (each 1.2 V block: DRC, LVS, its own row), pending |
 | doc/ | datasheet.rst, design_review.rst (design-review table), notes/ (design failures and records), attempts/ (recorded attempts at a missed row), records/ (the record targets' tables), results_table.py (writes both results tables), plot_curves.py, plot_model.py and plot_trim.py (the curve_*.png plots), the layout pictures |
 | sweeps/ | runs outside CI and `make test`: the record targets' configurations and scripts (crossings, mismatch corners, curves, temp-sweep, model records, start-up seeds, trim-sweep, trim-accuracy; lv_spread.toml, the 1.2 V variant's untrimmed spread over the kit's corners), the noise attempts' configuration, per-device breakdown and its two scripts for degenerated cells (doc/attempts/) |
