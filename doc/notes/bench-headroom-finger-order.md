@@ -1,6 +1,6 @@
 # headroom: extracted fingers listed source first were misread (design review R27)
 
-**Seen.** `signoff run signoff/pudgem_lv.toml` on the first extracted lv blocks (a copy of commit 5096391's tree,
+**Seen.** `signoff run signoff/pudgem_lv.toml` on the first extracted lv blocks (a clone of commit acfee2e with the blocks' layout keys added to the configuration,
 2026-12-26): the headroom row read -0.143 V at slow_cold and -0.008 V at tt, at the core's x19, the start-up's
 sense cascode XMSPC; the bank's "reference and sinks" group held 36 fingers where the sinks have 32. On
 pudgem's extracted core the cascode group held 4 of MP1C's and MP2C's 8 fingers.
