@@ -195,7 +195,8 @@ after signoff: LVS adds parallel fingers, so it can't tell a 20 um finger from t
   off both cold and hot: R7, R23), pull-downs on VPG and VPC through an EN switch to SUD, the ~1 pF hold on VX,
   the dead-core detector, and EN through an inverter and a buffer.
 - **pudgem_lv_casbias** (spice/pudgem_lv_casbias.spice): VPC from a ~1:8 NMOS copy of VNG into one strongly
-  inverted PMOS diode (VDD - VPC ~0.73 V at every corner); VNC from a cascoded 1:8 PMOS copy of VPG into two
+  inverted PMOS diode (W/L 0.33: VDD - VPC 0.69 to 0.71 V at the three corners, 0.57 to 0.79 V over the
+  crossings); VNC from a cascoded 1:8 PMOS copy of VPG into two
   stacked NMOS diodes. VNC serves the bank's sink cascodes and the core pair's cascodes.
 - **pudgem_lv_outbank** (spice/pudgem_lv_outbank.spice): the 10 uA PMOS copy (a fixed 26/33 and four segments of
   one 4.78u/2u unit finger, each under its own cascode on VPC, steered by PMOS pairs as in pudgem) into MNR, a
