@@ -259,7 +259,7 @@ Open on this variant, each in signoff/pending with its figures:
   lv_noise_attempt3.md with their summary doc/attempts/lv_noise.md, none kept: the best reached 5.65 / 4.53 /
   7.39 pA/rtHz; 81 % of the noise is the PMOS mirror's flicker);
 - the bank's own row (outbank_copy of signoff/pudgem_lv_outbank.toml, so that configuration ends SIGNOFF OPEN):
-  alone, the bank copies 1.8 to 5.1 % above half its reference, since MNR is a plain diode while VNC holds the
+  alone, the bank copies 1.8 to 5.1 % above half its reference (the table above), since MNR is a plain diode while VNC holds the
   sinks' drains ~0.1 V higher; the whole generator meets its rows, the core running ~4 % under its 20 uA at tt
   (doc/notes/lv-outbank-layout-copy-row.md);
 - the crossings outside the locked corners (`make crossings VARIANT=lv`, doc/notes/crossings.md): 93 of 98 runs
@@ -268,7 +268,8 @@ Open on this variant, each in signoff/pending with its figures:
   corner twice (doc/notes/lv-crossings-vnc-process.md).
 
 Met with little margin, its cause not traced: supply rejection on the extracted blocks reads 1.22 / 1.88 /
-0.72 % against 0.83 / 1.32 / 0.49 % on the schematics (limit 2; design review E1).
+0.72 % (the table above) against 0.83 / 1.32 / 0.49 % on the schematics (`signoff run signoff/pudgem_lv.toml`
+on the schematics of commit 5096391; limit 2; design review E1).
 
 Two records outside CI (sweeps/lv_spread.toml; the datasheet's section on the variant, on the schematics of
 commit 26df0a3 and 64c8c0c): untrimmed at 27 C and 1.2 V the outputs span 8.61 to 11.65 uA over the kit's
