@@ -6,7 +6,8 @@
 #   make test   unit tests of the measurement scripts, then the layout, then signoff run on each configuration
 #               in signoff/ (pudgem and pudgem_lv, the 1.2 V variant, each with its three drawn blocks), the
 #               1.2 V run's decks read for hv devices and levels, the 1.2 V blocks' extracted fingers against
-#               their schematics, then the pending list. Fails on SIGNOFF FAIL or ERROR.
+#               their schematics, every drawn block's substrate ties within LU.b's reach of every part of its N+
+#               active, then the pending list. Fails on SIGNOFF FAIL or ERROR.
 # Needs: ngspice, KLayout, the IHP SG13G2 kit under $PDK_ROOT, signoff, python3 with numpy and pytest
 # (matplotlib for make curves).
 
@@ -16,7 +17,7 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit layout layout-png signoff lv-decks lv-fingers pending clean
+.PHONY: run test unit layout layout-png signoff lv-decks lv-fingers latchup pending clean
 
 # The nominal part (no mismatch draw): power-on and brown-out from 1 ns supply steps, then the supply current.
 run: layout
@@ -24,7 +25,7 @@ run: layout
 	@grep -h "^settled:" build/signoff/pudgem.sim.startup_step/spec/startup_step/tt/post.log
 	$(SIGNOFF) sim signoff/pudgem.toml iq --corner tt
 
-test: unit signoff lv-decks lv-fingers pending
+test: unit signoff lv-decks lv-fingers latchup pending
 
 unit:
 	$(PYTHON) tests/cases/make_cases.py
@@ -68,6 +69,11 @@ lv-decks:
 # schematic gives them, since LVS adds parallel fingers (R26)
 lv-fingers:
 	$(PYTHON) tests/lv_fingers.py
+
+# the six drawn blocks (build/gds/, from `make layout`): every part of every N+ area outside the N-well within 20 um
+# of a substrate tie, as the kit's rule LU.b states it; the kit's deck flags only an area wholly beyond that reach
+latchup:
+	$(PYTHON) tests/latchup.py
 
 pending:
 	@echo "== signoff/pending (open items: unmet rows with their figures, parts not built yet)"

@@ -181,7 +181,7 @@ three layouts extracted.
 | block | drawn | area | matching |
 |---|---|---|---|
 | pudgem_lv_core | ![core](doc/pudgem_lv_core_layout.png) | 155.97 x 72.00 um (11,230 um2) | MN1 and MN2's four units in one common-centroid row with a dummy at each end, MN1C and MN2K beside it; MP1 and MP2 interdigitated between dummies, MP1C and MSP beside them; RS's four strips between dummy strips; MN2's common source and RS's foot on wide straps with via arrays, meeting MN1's source at one VSS point (1.38 ohm in series with RS, 0.038 %: doc/notes/layout-rs-series-wires.md) |
-| pudgem_lv_casbias | ![casbias](doc/pudgem_lv_casbias_layout.png) | 76.09 x 38.90 um (2,960 um2) | each copy of the core (XMNV, XMPCP, XMPCC) between dummies of its own size |
+| pudgem_lv_casbias | ![casbias](doc/pudgem_lv_casbias_layout.png) | 76.09 x 41.10 um (3,127 um2) | each copy of the core (XMNV, XMPCP, XMPCC) between dummies of its own size; a substrate tie strip over XMNV and over each of its dummies, all three alike, since their 16 um length puts XMNV's middle 25 um from the row's tap columns (LU.b) |
 | pudgem_lv_outbank | ![outbank](doc/pudgem_lv_outbank_layout.png) | 212.95 x 161.26 um (34,340 um2) | MNR and MO1..MO4 as four quarters each in a 2-D common centroid with dummies, the cascodes in their own row; the fixed copy's fingers and the segments' units in one row mirrored about one centroid; the cmim plates beside the arrays |
 
 Every device is drawn with the fingers its netlist gives (tests/lv_fingers.py reads the extracted netlists
@@ -276,6 +276,16 @@ commit 26df0a3 and 64c8c0c): untrimmed at 27 C and 1.2 V the outputs span 8.61 t
 process and resistor corners, inside the trim's reach; in power-down a parked sink leaks 0.52 uA at ff, 125 C
 (8.8 nA at tt).
 
+## Known issues
+
+Breaches of the kit's rules or of the project's own limits that `signoff run` does not show are listed here by
+the name they carry (NAME:CHECK:ITEM), each with its state and the check that shows it; a miss among them stays
+here, with its figure, and not in signoff/pending. None is open.
+
+| name | rule | state | shown by |
+|---|---|---|---|
+| pudgem_lv_casbias:drc:pudgem_lv_casbias/LU.b | the kit's LU.b: each part of N+ active outside the N-well within 20 um of a substrate tie | met: a tie strip over XMNV and over each of its dummies; 0 findings on all six drawn blocks | tests/latchup.py in `make test`; the kit's KLayout deck, which signoff's drc runs, flags an N+ area under LU.b only when no part of it comes within 20 um of a tie, so it passes a long device tied near its ends alone |
+
 ## Set-up
 
 Needs: ngspice (45), KLayout (0.30), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and python3 with numpy,
@@ -286,7 +296,8 @@ pytest and matplotlib (`python3 -m pip install -r requirements.txt`).
                  # configuration in signoff/ (all eight at once, each into build/signoff-logs/NAME.log, printed
                  # whole when all have ended), the 1.2 V run's decks read for hv devices and 3.3 V levels
                  # (tests/lv_run_decks.py), the 1.2 V blocks' extracted fingers against their schematics
-                 # (tests/lv_fingers.py), then the pending list
+                 # (tests/lv_fingers.py), every drawn block's N+ active within 20 um of a substrate tie
+                 # (tests/latchup.py, LU.b over every part of an area), then the pending list
     make layout  # both variants' six blocks' GDS from their scripts (build/gds/); make layout-png their pictures
 
 Records too long for CI (make targets; each writes what it ran beside its result):
@@ -322,7 +333,7 @@ uses and calls `make test`.
 | benches/curves/ | the datasheet curves' decks, run by `make curves`: `psr_ac.sp` (supply rejection, 10 kHz-100 MHz), `compliance.sp` (OUT1's current against its pin voltage), `noise_spectrum.sp` (OUT1's noise, 10 Hz-10 MHz), `powerdown.sp` (supply current and output leakage with EN low) |
 | benches/measure/ | start-up time (`settle.py`), supply ripple (`ripple.py`), operating-point count (`opcount.py`), the trim figures (`trim.py`), devices found by their nets and the command benches' fixture (`netlist.py`) |
 | model/ | `pudgem_model.py` (the equations), `blocks.py` (the block simulations that give them their numbers at a corner), `records.py` (the model's records: a point, the noise spectrum, mismatch draws) |
-| tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice, the model's known answers and refusals, the curve scripts' refusals of missing or unreadable runs, the 1.2 V variant's netlists (fingers at most 10 um, low-voltage MOS only) and decks (no hv device or 3.3 V level, EN dips between 0.3 and 0.7 of vdd), its drawn blocks (no ThickGateOx), the finger check's and gm·R's known answers on extraction-like netlists, headroom's device search on finger-split copies; lv_run_decks.py and lv_fingers.py, run after signoff; tests/faults/ (the planted faults' patches) |
+| tests/ | pytest: known-answer waveforms in tests/cases/ (written by tests/cases/make_cases.py), noise-path cases run in ngspice, the model's known answers and refusals, the curve scripts' refusals of missing or unreadable runs, the 1.2 V variant's netlists (fingers at most 10 um, low-voltage MOS only) and decks (no hv device or 3.3 V level, EN dips between 0.3 and 0.7 of vdd), its drawn blocks (no ThickGateOx), the finger check's and gm·R's known answers on extraction-like netlists, headroom's device search on finger-split copies, the latch-up reach check's known answers on small layouts drawn in the test; lv_run_decks.py, lv_fingers.py and latchup.py, run after signoff; tests/faults/ (the planted faults' patches) |
 | layout/ | rows.py (rows, channels and tracks, shared by the block scripts; hv and lv device families), plates.py (the banks' cmim plates and their via stacks), pudgem_core.py, pudgem_casbias.py, pudgem_outbank.py and pudgem_lv_core.py, pudgem_lv_casbias.py, pudgem_lv_outbank.py (the drawn blocks, `make layout`), plot_layout.py (their pictures, `make layout-png`) |
 | signoff/ | pudgem.limits.toml (locked), pudgem.toml (cells, benches, the project's rows, three circuit faults), pudgem_core.toml, pudgem_casbias.toml, pudgem_outbank.toml (each drawn block: DRC, LVS, its own row; the core's the layout fault), pudgem_lv.limits.toml (locked), pudgem_lv.toml (the 1.2 V variant: its cells drawn, the same benches, the project's rows and compliance, its start-up fault and its layout fault), pudgem_lv_core.toml, pudgem_lv_casbias.toml, pudgem_lv_outbank.toml (each 1.2 V block: DRC, LVS, its own row), pending |
 | doc/ | datasheet.rst, design_review.rst (design-review table), notes/ (design failures and records), attempts/ (recorded attempts at a missed row), records/ (the record targets' tables), results_table.py (writes both results tables), plot_curves.py, plot_model.py and plot_trim.py (the curve_*.png plots), the layout pictures |
