@@ -115,8 +115,9 @@ The source column names the run:
   their extracted layouts (capacitance); SIGNOFF PASS on pudgem's four configurations. Every pudgem figure of
   this table is as in the run before it (commit fa66ba5) but startup_enable's, whose deck changed (its worst,
   1.55 us at slow_cold, stays under the table's start-up figures). pudgem's core has been redrawn since (the
-  wires in series with RS, design review R29); the CI run of commit e9f0ad3 (run L below) gives pudgem's rows
-  with the new core in the README's results table (iout and headroom as here; start-up within 0.03 us).
+  wires in series with RS, design review R29); the CI runs of commits e9f0ad3 and 9212fc5 (run L below) give
+  pudgem's rows with the new core in the README's results table, the same in both (iout and headroom as here;
+  start-up within 0.03 us).
 - **C**: ``make curves`` on commit 11758f3 (the design sources of T), no mismatch draw, every block extracted.
 - **M**: ``make model-records`` on commit 9fbca6e (the design sources of T): the Python model (block
   simulations at the corner, then its equations); marked "model".
@@ -759,7 +760,7 @@ above VDD - 0.2 V, low below 0.2 V; drive them from 1.2 V logic outputs, never f
 
 Electrical characteristics of pudgem_lv. Conditions as for pudgem: the three corners tt (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, wcs) and fast_hot (ff, 1.32 V, 125 C, bcs), trim code 7 unless a row names codes,
-start-up and trim rows over 10 fixed mismatch seeds. **L**: the CI run of commit e9f0ad3 on 2026-12-26 (``bash
+start-up and trim rows over 10 fixed mismatch seeds. **L**: the CI run of commit 9212fc5 on 2026-12-27 (``bash
 .ci/run`` from a clean clone with an empty HOME; signoff 1.6c, ngspice-45), ``signoff run
 signoff/pudgem_lv.toml``, its three blocks simulated from their extracted layouts (capacitance). **P**:
 ``signoff sim -j 3 sweeps/lv_spread.toml powerdown --corner tt,slow_cold,fast_hot`` on the schematics of commit
@@ -779,14 +780,14 @@ variant, no mismatch draw.
      - source
    * - output current, each of OUT1..OUT4
      - settled; min slow_cold, max fast_hot, over 10 seeds
-     - 6.16
+     - 6.15
      - 9.88
-     - 17.32
+     - 17.29
      - uA
      - L (``i_final_ua`` of startup_step; typ: ``iout``, -1.24 % from 10 uA, limit +-2)
    * - trim range: codes 0 and 15 against code 7, the least reach
      - each corner, 10 seeds
-     - -20.13
+     - -20.14
      -
      - +22.89
      - %
@@ -830,7 +831,7 @@ variant, no mismatch draw.
      - supply steps, 10 and 100 us ramps, EN, forced rails, upsets; 10 seeds a corner
      -
      - 1.13
-     - 2.90
+     - 2.93
      - us
      - L (limit 5; max: EN rising at slow_cold)
    * - outputs settled after a trim code change while running
@@ -915,8 +916,8 @@ In power-down the low-voltage devices leak far more than pudgem's when hot: each
 ff, 125 C (5 % of its running current; 8.8 nA at tt), and the supply 2.1 uA. A column amplifier that must see no
 current from a parked generator at 125 C needs its own switch. The three blocks are drawn by short klayout.db scripts (layout/pudgem_lv_core.py, pudgem_lv_casbias.py,
 pudgem_lv_outbank.py; pictures doc/pudgem_lv_*_layout.png): the core 155.97 x 72.00 um, the cascode bias
-76.09 x 38.90 um, the bank 212.95 x 161.26 um with its four plates: 48,530 um2 of blocks in all (signoff's
-LVS areas in run L: 11,230, 2,960 and 34,340 um2). Open, each in
+76.09 x 41.10 um (a substrate tie strip over XMNV and over each of its dummies, LU.b), the bank 212.95 x 161.26 um
+with its four plates: 48,697 um2 of blocks in all (signoff's LVS areas in run L: 11,230, 3,127 and 34,340 um2). Open, each in
 signoff/pending: the bank alone copies 1.8 to 5.1 % above half its reference (MNR a plain diode, the sinks'
 drains ~0.1 V higher; the whole generator meets its rows); at three crossings with slow NMOS at 1.08 V the
 cascode bias's XMPCC keeps less than 50 mV and compliance reads -1.08 % and -1.01 % (``make crossings

@@ -6,7 +6,7 @@ of the plan (P1), the review of the landed netlists (R11-R14) and the repairs th
 benches (A2-A5), the review of the plan beyond the specification (R15-R19: the trim pins, the noise
 attempts, the layout's plates), the review of the plan for the 1.2 V variant pudgem_lv (R20-R24), and the
 review of the plan to draw it (R25-R29; R28, the model on the variant, comes with its model) with what drawing
-it found (S1, X1, B1, E1). Each row gives the finding, its severity, the fix (or the reason for none) and the test
+it found (S1, X1, B1, E1), and a DRC reading of the drawn blocks outside the project (L1). Each row gives the finding, its severity, the fix (or the reason for none) and the test
 or run that covers it, with the figure it gave.
 
 Unless a row says otherwise, figures come from the CI run of 2026-12-26 on commit aabbb91 (``bash .ci/run``
@@ -19,7 +19,9 @@ and the routes between them are estimates in the top cell; pudgem_lv's blocks ar
 S1, X1, B1 and E1 quote the CI run of 2026-12-26 on commit e9f0ad3 (the same command; 24 min 24 s on 8 cores;
 126 pytest cases passed; SIGNOFF PASS on pudgem and its three blocks and on pudgem_lv_core and
 pudgem_lv_casbias, SIGNOFF OPEN on pudgem_lv (its model row) and pudgem_lv_outbank (its own copy row, B1); all
-six planted faults caught), in which both variants' blocks are simulated from their extracted layouts. Every
+six planted faults caught), in which both variants' blocks are simulated from their extracted layouts. Row L1
+quotes the CI run of 2026-12-27 on commit 9212fc5 (the same command; 51 min 9 s on 8 cores; 135 pytest cases
+passed; the same verdicts, all six planted faults caught). Every
 row runs at trim code 7 but the trim rows. Start-up and trim figures are the worst over 10 mismatch seeds;
 "tt / slow_cold / fast_hot" lists the worst at each corner. "Closed" means that run met the row.
 
@@ -369,6 +371,19 @@ row runs at trim code 7 but the trim rows. Start-up and trim figures are the wor
      - row ``psr`` in the run above (limit 2); ``make crossings VARIANT=lv``: 1.88 % at slow_cold, the worst of
        14 crossings
      - met; its cause open
+   * - L1
+     - LU.b on pudgem_lv_casbias at (27.62, 11.70) um, found by a DRC run that reads the rule over every part
+       of an N+ area: the middle of XMNV (10u/16u between two dummies of its size) about 25 um from the row's
+       tap columns. The kit's KLayout deck, which signoff's drc runs, flags only an N+ area no part of which
+       comes within 20 um of a tie, so signoff passed it
+     - medium
+     - a substrate tie strip 1 um above XMNV and above each of its dummies, all three alike for matching; the
+       block 76.09 x 41.10 um (doc/notes/lv-casbias-layout-lub-reach.md). tests/latchup.py reads every part of
+       every N+ area of the six drawn blocks in ``make test``; README, Known issues
+     - tests/latchup.py in the run above: 0 findings on all six blocks (on the block as it was drawn before: the
+       one area, x 21.00-34.24, y 6.70-16.70 um); its known answers in tests/test_latchup.py; row
+       ``casbias_alone`` 0.098 / 0.092 / 0.124 V as before, signoff/pudgem_lv_casbias.toml SIGNOFF PASS
+     - yes
    * - A2
      - benches fed VDD and EN from ideal sources with ideal edges
      - medium

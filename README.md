@@ -89,7 +89,7 @@ the test or run that shows it closed.
 ## Results
 
 <!-- results:begin -->
-Figures of the CI run of 2026-12-26 on commit e9f0ad3 (`bash .ci/run` from a clean clone beside ../shared with an empty HOME, which calls `make test`: signoff 1.6c, ngspice-45, `signoff run` on the eight configurations at once, 24 min 24 s on 8 cores; pudgem and its three drawn blocks SIGNOFF PASS, pudgem_lv SIGNOFF OPEN with its model row pending, its core and cascode bias SIGNOFF PASS and its bank SIGNOFF OPEN with its own copy row pending; every planted fault caught); every row at trim code 7 but the trim rows; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
+Figures of the CI run of 2026-12-27 on commit 9212fc5 (`bash .ci/run` from a clean clone beside ../shared with an empty HOME, which calls `make test`: signoff 1.6c, ngspice-45, `signoff run` on the eight configurations at once, 51 min 9 s on 8 cores; pudgem and its three drawn blocks SIGNOFF PASS, pudgem_lv SIGNOFF OPEN with its model row pending, its core and cascode bias SIGNOFF PASS and its bank SIGNOFF OPEN with its own copy row pending; every planted fault caught); every row at trim code 7 but the trim rows; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
 
 | row | limit | tt | slow_cold | fast_hot | netlists | status |
 |---|---|---|---|---|---|---|
@@ -125,8 +125,11 @@ Figures of the CI run of 2026-12-26 on commit e9f0ad3 (`bash .ci/run` from a cle
 | outbank_copy: The bank alone, fed as the core feeds it (MP2 under MP2C as drawn; the cascode bias's levels at each corner): worst output's deviation from half the reference current. Limit: half the iout row's 2%, the other half left to the core's own law | -1 to 1 % | -0.03774 | 0.1301 | -0.2171 | outbank extracted, alone | met |
 <!-- results:end -->
 
-CI's time on this 8-core machine: the run above took 24 min 24 s, every configuration at once (`make signoff`),
-with both variants on their extracted blocks.
+CI's time on this 8-core machine: the run above took 51 min 9 s, every configuration at once (`make signoff`),
+with both variants on their extracted blocks, over the 30 minutes that CI aims at. The same command took 24 min
+24 s on commit e9f0ad3, whose pudgem sources are those of the run above and whose pudgem rows read the same;
+pudgem's rows alone took 2,214 s of the run above, more than that whole run, so the machine ran slower than
+then.
 
 pudgem's core was redrawn for the wires in series with RS (design review R29: 148 ohm, 2.06 % of RS, before;
 2.10 ohm after, doc/notes/layout-rs-series-wires.md), which no simulation sees (extraction is capacitance only):
@@ -216,36 +219,36 @@ and in the layout, the sink MO1 drawn in four 20 um fingers where eight of 10 um
 (tests/faults/lv_outbank_sink_finger.patch), which LVS passes and the iout row catches.
 
 <!-- results-lv:begin -->
-Figures of the CI run of 2026-12-26 on commit e9f0ad3 (`bash .ci/run` from a clean clone beside ../shared with an empty HOME, which calls `make test`: signoff 1.6c, ngspice-45, `signoff run` on the eight configurations at once, 24 min 24 s on 8 cores; pudgem and its three drawn blocks SIGNOFF PASS, pudgem_lv SIGNOFF OPEN with its model row pending, its core and cascode bias SIGNOFF PASS and its bank SIGNOFF OPEN with its own copy row pending; every planted fault caught); every row at trim code 7 but the trim rows; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
+Figures of the CI run of 2026-12-27 on commit 9212fc5 (`bash .ci/run` from a clean clone beside ../shared with an empty HOME, which calls `make test`: signoff 1.6c, ngspice-45, `signoff run` on the eight configurations at once, 51 min 9 s on 8 cores; pudgem and its three drawn blocks SIGNOFF PASS, pudgem_lv SIGNOFF OPEN with its model row pending, its core and cascode bias SIGNOFF PASS and its bank SIGNOFF OPEN with its own copy row pending; every planted fault caught); every row at trim code 7 but the trim rows; each cell is the worst at that corner over its mismatch seeds or its supply and temperature points (`*`: outside the limit).
 
 | row | limit | tt | slow_cold | fast_hot | netlists | status |
 |---|---|---|---|---|---|---|
 | iout: Settled current of each output at typical, deviation of the worst output from 10 uA | -2 to 2 % | -1.241 | - | - | core, casbias, outbank extracted | met |
-| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 1.134 | 2.46 | 0.7993 | core, casbias, outbank extracted | met |
-| startup_ramp10: Start-up on a 10 us supply ramp | <= 5 us | 0 | 1.529 | 0 | core, casbias, outbank extracted | met |
+| startup_step: Start-up after 1 ns supply steps, power-on and brown-out | <= 5 us | 1.133 | 2.495 | 0.7971 | core, casbias, outbank extracted | met |
+| startup_ramp10: Start-up on a 10 us supply ramp | <= 5 us | 0 | 1.562 | 0 | core, casbias, outbank extracted | met |
 | startup_ramp100: Start-up on a 100 us supply ramp | <= 5 us | 0 | 0 | 0 | core, casbias, outbank extracted | met |
-| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.132 | 2.901 | 0.9059 | core, casbias, outbank extracted | met |
-| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 1.121 | 2.433 | 0.8045 | core, casbias, outbank extracted | met |
+| startup_enable: Start-up when EN rises with the supply already up | <= 5 us | 1.13 | 2.929 | 0.9081 | core, casbias, outbank extracted | met |
+| startup_forced: Start-up from the PMOS gate rail forced to VDD and the NMOS gate rail to ground | <= 5 us | 1.12 | 2.467 | 0.8045 | core, casbias, outbank extracted | met |
 | startup_dc: Operating points found by a DC sweep of the start-up node: only the intended one | = 1 | 1 | 1 | 1 | core, casbias, outbank extracted | met |
 | pulldown: Start-up pull-down device current after settling, at 125 C (and -40 C) | <= 50 nA | 0.8219 | 0.4715 | 2.353 | core, casbias, outbank extracted | met |
 | gmr: gm*R of a replica NMOS, deviation from its value at tt, 1.2 V, 27 C | -10 to 10 % | -1.742 | -1.526 | -2.117 | core, casbias, outbank extracted | met |
 | linereg: Output current change from VDD 1.08 V to 1.32 V | <= 1 % | 0.6537 | 0.7696 | 0.5479 | core, casbias, outbank extracted | met |
-| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 1.218 | 1.884 | 0.7242 | core, casbias, outbank extracted | met |
+| psr: Output ripple for 100 mVpp at 1 MHz on VDD through 1 ohm, share of DC | <= 2 % | 1.218 | 1.885 | 0.7246 | core, casbias, outbank extracted | met |
 | iq: Own supply current at the VDD pin, outputs excluded | <= 70 uA | 55.9 | - | - | core, casbias, outbank extracted | met |
 | loop_gain: Core loop gain, broken at VNG: peak magnitude over 1 Hz to 1 GHz | <= 0.8 | 0.5566 | 0.5482 | 0.5705 | core, casbias, outbank extracted | met |
 | model: Python model against transistors: output current error | <= 3 % | - | - | - | core, casbias, outbank extracted | not measured (pending) |
 | noise: Output current noise at 10 kHz, from .noise | <= 3 pA/rtHz | 10 * | 7.758 * | 13.92 * | core, casbias, outbank extracted | missed (stretch) |
-| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.2697 | - | - | core, casbias, outbank extracted | met (stretch) |
+| mismatch: Output-to-output mismatch, sigma of (I1 - I2)/mean | <= 0.5 % | 0.2696 | - | - | core, casbias, outbank extracted | met (stretch) |
 | headroom: Least saturation margin Vds - Vdsat of every stacked device (design review R1, R3) | >= 0.05 V | 0.0705 | 0.07121 | 0.08161 | core, casbias, outbank extracted | met |
-| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 1.014 | 2.29 | 0.4126 | core, casbias, outbank extracted | met |
-| startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 0.9167 | 1.476 | 0.9612 | core, casbias, outbank extracted | met |
-| trim_range_0: Trim reach down: every output at code 0 against code 7, 100 x (I(0)/I(7) - 1), the least reach of the four; pudgem's limit, which covers this variant's untrimmed spread over the kit's corners too (11.65 uA at ss, resistors bcs: sweeps/lv_spread.toml) | <= -19 % | -20.33 | -20.26 | -20.13 | core, casbias, outbank extracted | met |
-| trim_range_15: Trim reach up: every output at code 15 against code 7, 100 x (I(15)/I(7) - 1), the least reach of the four; pudgem's limit, which covers this variant's spread too (8.61 uA at ff, resistors wcs: sweeps/lv_spread.toml) | >= 22 % | 23.1 | 23.09 | 22.89 | core, casbias, outbank extracted | met |
-| trim_step: Trim steps over one run that walks the codes 0 to 15: the step farthest from the run's mean step (I(15) - I(0))/15, over the 15 steps and the four outputs, in mean steps (monotonic, DNL within half a step) | 0.5 to 1.5 | 1.098 | 1.143 | 0.9366 | core, casbias, outbank extracted | met |
-| trim_change: Trim code changed while running, all four pins at once with 1 ns edges, 7 -> 0 -> 15 -> 7: every output within 1% of the new code's steady value, from the change | <= 5 us | 0.6532 | 0.6622 | 0.6566 | core, casbias, outbank extracted | met |
-| trim_change_pd: Trim code changed while running (as trim_change): the start-up pull-down's current at its largest, from settling through the three changes, so the core never re-enters start-up | <= 50 nA | 10.13 | 6.2 | 18.3 | core, casbias, outbank extracted | met |
-| trim_dc_core: Each trim pin in turn held from 0 V to VDD (50 mV points of a 50 mV/us ramp), the others at code 7: the core's rails VPG and VNG, largest peak-to-peak (design review R15) | <= 1 mV | 0.01172 | 0.000837 | 0.06571 | core, casbias, outbank extracted | met |
-| trim_dc_monotonic: Each trim pin in turn held from 0 V to VDD (as trim_dc_core): OUT1's largest excursion against the rise that the pin gives (a fall, or beyond either code's value), share of that pin's step; the transient's own resolution is ~0.1% | <= 1 % | 0.1159 | 0.5005 | 0.06159 | core, casbias, outbank extracted | met |
+| startup_forced_vpc: Start-up from VPG forced low with VPC at VDD and VNG at VSS (a start-up that sensed VPG alone would stop here) | <= 5 us | 1.013 | 2.323 | 0.4071 | core, casbias, outbank extracted | met |
+| startup_upset: Start-up after VPG, VNG and VPC, alone and together, are forced from the running state for 50 ns to 1 us (design review R11, R13) | <= 5 us | 0.915 | 1.477 | 0.9604 | core, casbias, outbank extracted | met |
+| trim_range_0: Trim reach down: every output at code 0 against code 7, 100 x (I(0)/I(7) - 1), the least reach of the four; pudgem's limit, which covers this variant's untrimmed spread over the kit's corners too (11.65 uA at ss, resistors bcs: sweeps/lv_spread.toml) | <= -19 % | -20.33 | -20.26 | -20.14 | core, casbias, outbank extracted | met |
+| trim_range_15: Trim reach up: every output at code 15 against code 7, 100 x (I(15)/I(7) - 1), the least reach of the four; pudgem's limit, which covers this variant's spread too (8.61 uA at ff, resistors wcs: sweeps/lv_spread.toml) | >= 22 % | 23.1 | 23.1 | 22.89 | core, casbias, outbank extracted | met |
+| trim_step: Trim steps over one run that walks the codes 0 to 15: the step farthest from the run's mean step (I(15) - I(0))/15, over the 15 steps and the four outputs, in mean steps (monotonic, DNL within half a step) | 0.5 to 1.5 | 1.098 | 1.143 | 0.9365 | core, casbias, outbank extracted | met |
+| trim_change: Trim code changed while running, all four pins at once with 1 ns edges, 7 -> 0 -> 15 -> 7: every output within 1% of the new code's steady value, from the change | <= 5 us | 0.6536 | 0.6627 | 0.6569 | core, casbias, outbank extracted | met |
+| trim_change_pd: Trim code changed while running (as trim_change): the start-up pull-down's current at its largest, from settling through the three changes, so the core never re-enters start-up | <= 50 nA | 10.12 | 6.194 | 18.27 | core, casbias, outbank extracted | met |
+| trim_dc_core: Each trim pin in turn held from 0 V to VDD (50 mV points of a 50 mV/us ramp), the others at code 7: the core's rails VPG and VNG, largest peak-to-peak (design review R15) | <= 1 mV | 0.01172 | 0.0008377 | 0.06571 | core, casbias, outbank extracted | met |
+| trim_dc_monotonic: Each trim pin in turn held from 0 V to VDD (as trim_dc_core): OUT1's largest excursion against the rise that the pin gives (a fall, or beyond either code's value), share of that pin's step; the transient's own resolution is ~0.1% | <= 1 % | 0.1159 | 0.5005 | 0.0616 | core, casbias, outbank extracted | met |
 | gmr_trim: gm*R of the replica NMOS at trim codes 0 and 15, each against its own code's value at tt, 1.2 V, 27 C, the one farther from 0 (design review R18) | -10 to 10 % | -1.742 | -1.526 | -2.117 | core, casbias, outbank extracted | met |
 | compliance: Each output with its pin at 0.4 V against its value at 1.0 V, the worst output's change | -1 to 1 % | -0.816 | -0.9037 | -0.7517 | core, casbias, outbank extracted | met |
 | lv_core_startup: The core alone, with the cascode bias's schematic for VPC and VNC: its branch current within 1% of final after a 1 ns supply step | <= 5 us | 0.3485 | 0.821 | 0.357 | core extracted, alone | met |
@@ -284,7 +287,7 @@ here, with its figure, and not in signoff/pending. None is open.
 
 | name | rule | state | shown by |
 |---|---|---|---|
-| pudgem_lv_casbias:drc:pudgem_lv_casbias/LU.b | the kit's LU.b: each part of N+ active outside the N-well within 20 um of a substrate tie | met: a tie strip over XMNV and over each of its dummies; 0 findings on all six drawn blocks | tests/latchup.py in `make test`; the kit's KLayout deck, which signoff's drc runs, flags an N+ area under LU.b only when no part of it comes within 20 um of a tie, so it passes a long device tied near its ends alone |
+| pudgem_lv_casbias:drc:pudgem_lv_casbias/LU.b | the kit's LU.b: each part of N+ active outside the N-well within 20 um of a substrate tie | met: a tie strip over XMNV and over each of its dummies; 0 findings on all six drawn blocks in the CI run named under Results | tests/latchup.py in `make test`; the kit's KLayout deck, which signoff's drc runs, flags an N+ area under LU.b only when no part of it comes within 20 um of a tie, so it passes a long device tied near its ends alone |
 
 ## Set-up
 
